@@ -1,0 +1,263 @@
+# Phenda bench measurements
+
+import math
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 5e-9
+BOLTZMANN = 1.380649e-23
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path, names, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: no {scale} column in the header")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: missing columns {missing}")
+    if len(rows) < 4:
+        raise MeasurementError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: data[:, header.index(name)] for name in names}
+
+
+def resample(time, signal, start, stop, step):
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:.3e} to {stop:.3e} s lies outside the record")
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, signal)
+
+
+def bandwidth_from_step(time, response, stimulus, start, stop, step=1e-12):
+    """-3 dB frequency of the transfer from stimulus to response, from one step."""
+    _, output = resample(time, response, start, stop, step)
+    _, source = resample(time, stimulus, start, stop, step)
+    output_slope = np.diff(output)
+    source_slope = np.diff(source)
+    if abs(source_slope.sum()) < 1e-12:
+        raise MeasurementError("the stimulus has no step in the window")
+    points = 1 << int(math.ceil(math.log2(len(output_slope) * 8)))
+    transfer = np.fft.rfft(output_slope, points) / np.fft.rfft(source_slope, points)
+    frequency = np.fft.rfftfreq(points, step)
+    magnitude = np.abs(transfer / transfer[0])
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasurementError("no -3 dB point in the response")
+    upper = below[0]
+    lower = upper - 1
+    fraction = (magnitude[lower] - 1 / math.sqrt(2)) / (magnitude[lower] - magnitude[upper])
+    return frequency[lower] + fraction * (frequency[upper] - frequency[lower])
+
+
+def settle_time(time, response, step_time, tolerance, final=None):
+    """Time from step_time until the response stays within tolerance of its final value."""
+    after = time >= step_time
+    if not np.any(after) or time[-1] <= step_time:
+        raise MeasurementError("the record ends before the step")
+    times = time[after]
+    values = response[after]
+    if final is None:
+        final = values[-1]
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasurementError("the response never settles within the record")
+    error_last = abs(values[last] - final)
+    error_next = abs(values[last + 1] - final)
+    fraction = (error_last - tolerance) / (error_last - error_next)
+    return times[last] + fraction * (times[last + 1] - times[last]) - step_time
+
+
+def pedestal_spread(tracked, held):
+    """Spread (max - min) of held minus tracked values."""
+    tracked = np.asarray(tracked, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if tracked.shape != held.shape or tracked.size < 2:
+        raise MeasurementError("pedestal needs matching tracked and held values at two inputs or more")
+    pedestal = held - tracked
+    return pedestal.max() - pedestal.min(), pedestal
+
+
+def spectrum_figures(samples, signal_bin):
+    """SFDR in dBc and amplitude of a coherent record, rectangular window."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 8 or not 0 < signal_bin < count // 2:
+        raise MeasurementError(f"signal bin {signal_bin} does not fit a record of {count}")
+    spectrum = np.fft.rfft(samples - samples.mean()) / count * 2
+    power = np.abs(spectrum) ** 2
+    fundamental = power[signal_bin]
+    spurs = np.delete(power[1:], signal_bin - 1)
+    if fundamental <= 0:
+        raise MeasurementError("no signal in the record")
+    largest = max(spurs.max(), fundamental * 1e-15)
+    return 10 * math.log10(fundamental / largest), math.sqrt(fundamental)
+
+
+def hold_instants(first_rising_edge, count, offset=4e-9, period=PERIOD):
+    """Times inside the hold phases (clk high is track, the falling edge holds)."""
+    return first_rising_edge + offset + period * np.arange(count)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def measure_track(folder):
+    time, columns = read_table(os.path.join(folder, "track.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
+    bandwidth = bandwidth_from_step(time, columns["v(outp,outn)"], columns["v(srcp,srcn)"],
+                                    start=43.5e-9, stop=49.5e-9)
+    report("bandwidth_mhz", bandwidth / 1e6)
+
+    frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"], scale="frequency")
+    density = np.interp(1e6, frequency, noise["onoise_spectrum"])
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    hold_capacitance = 300e-15
+    buffer_power = density ** 2 * math.pi / 2 * bandwidth
+    sampled_power = 2 * BOLTZMANN * temperature / hold_capacitance
+    report("buffer_noise_uvrms", math.sqrt(buffer_power) * 1e6)
+    report("noise_uvrms", math.sqrt(buffer_power + sampled_power) * 1e6)
+
+
+def measure_step(folder):
+    time, columns = read_table(os.path.join(folder, "step.dat"), ["v(outp,outn)"])
+    response = columns["v(outp,outn)"]
+    window = time <= 50e-9
+    settle = settle_time(time[window], response[window], step_time=41.2e-9, tolerance=1e-3)
+    report("settle_ns", settle * 1e9)
+
+
+def measure_pedestal(folder):
+    time, columns = read_table(os.path.join(folder, "pedestal.dat"), ["v(outp,outn)"])
+    output = columns["v(outp,outn)"]
+    falling_edges = 3.5e-9 + PERIOD * (np.arange(5) * 4 + 7)
+    tracked = np.interp(falling_edges - 60e-12, time, output)
+    held = np.interp(falling_edges + 1.5e-9, time, output)
+    spread, pedestal = pedestal_spread(tracked, held)
+    for index, value in enumerate(pedestal):
+        report(f"pedestal{index}_mv", value * 1e3)
+    report("spread_mv", spread * 1e3)
+
+
+def measure_sine(folder, filename, first_edge, amplitude=0.2, count=128, signal_bin=63):
+    time, columns = read_table(os.path.join(folder, filename), ["v(outp,outn)"])
+    instants = hold_instants(first_edge, count)
+    if instants[-1] > time[-1]:
+        raise MeasurementError(f"{filename}: record ends before the last held sample")
+    samples = np.interp(instants, time, columns["v(outp,outn)"])
+    sfdr, held_amplitude = spectrum_figures(samples, signal_bin)
+    np.savetxt(os.path.join(folder, "held_samples.txt"), samples)
+    return sfdr, 20 * math.log10(held_amplitude / amplitude), time, columns
+
+
+def measure_sfdr(folder):
+    sfdr, gain, _, _ = measure_sine(folder, "sfdr.dat", first_edge=51e-9)
+    report("sfdr_dbc", sfdr)
+    report("gain_db", gain)
+
+
+def calibration_figures(time, columns, release):
+    done = columns["v(done)"]
+    vdd = float(np.median(columns["v(vdd)"]))
+    high = np.nonzero(done > vdd / 2)[0]
+    if len(high) == 0:
+        raise MeasurementError("done never rises")
+    done_time = time[high[0]]
+    cycles = math.ceil((done_time - release) / PERIOD - 1e-3)
+    bits = [columns[f"v(code{bit})"] for bit in range(6)]
+    end = -1
+    code = sum((1 << bit) for bit in range(6) if bits[bit][end] > vdd / 2)
+    return done_time, cycles, code
+
+
+def measure_calibrate(folder):
+    names = ["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)"] + [f"v(code{bit})" for bit in range(6)]
+    time, columns = read_table(os.path.join(folder, "calibrate.dat"), names)
+    release = 12e-9
+    done_time, cycles, code = calibration_figures(time, columns, release)
+    report("cycles", cycles)
+    report("code", code)
+
+    shorted = (columns["v(short_en)"] > float(np.median(columns["v(vdd)"])) / 2) & (time > release + 2 * PERIOD)
+    if not np.any(shorted):
+        raise MeasurementError("short_en is never high during the search")
+    report("short_mv", float(np.max(np.abs(columns["v(inp,inn)"][shorted]))) * 1e3)
+
+    first_edge = 1e-9 + PERIOD * math.ceil((done_time - 1e-9) / PERIOD) + 2 * PERIOD
+    instants = hold_instants(first_edge, 4)
+    if instants[-1] > time[-1]:
+        raise MeasurementError("the record ends before the held samples after calibration")
+    held = np.interp(instants, time, columns["v(outp,outn)"])
+    report("offset_mv", float(held.mean()) * 1e3)
+
+
+def measure_system(folder):
+    sfdr, gain, time, _ = measure_sine(folder, "system.dat", first_edge=201e-9)
+    _, columns = read_table(os.path.join(folder, "system.dat"), ["v(done)", "v(vdd)", "i(vdd)"] + [f"v(code{bit})" for bit in range(6)])
+    done_time, cycles, code = calibration_figures(time, columns, release=12e-9)
+    if done_time > 200e-9:
+        raise MeasurementError("calibration did not end before the sine record")
+    window = (time >= 201e-9) & (time <= 201e-9 + 128 * PERIOD)
+    power = -columns["v(vdd)"][window] * columns["i(vdd)"][window]
+    average = np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
+    report("cycles", cycles)
+    report("code", code)
+    report("sfdr_dbc", sfdr)
+    report("gain_db", gain)
+    report("power_mw", average * 1e3)
+
+
+MEASUREMENTS = {
+    "track": measure_track,
+    "step": measure_step,
+    "pedestal": measure_pedestal,
+    "sfdr": measure_sfdr,
+    "calibrate": measure_calibrate,
+    "system": measure_system,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MEASUREMENTS:
+        print(f"usage: measure.py {{{'|'.join(MEASUREMENTS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"measuring {arguments[0]} in {folder}", flush=True)
+    try:
+        MEASUREMENTS[arguments[0]](folder)
+    except MeasurementError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

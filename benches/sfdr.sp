@@ -1,0 +1,47 @@
+* Phenda SFDR near Nyquist
+.include $ROOT/ip/phenda_top.spice
+.param cm=0.90 fin=98.4375meg
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias pwl(0 0 100p 100u)
+
+* 0.4 Vppd sine, 63 cycles in 128 samples
+Vsp srcp 0 sin({cm} 0.1 {fin})
+Vsn srcn 0 sin({cm} -0.1 {fin})
+Rsp srcp inp 50
+Rsn srcn inn 50
+
+* 200 MHz clock, high is track
+Vclk clk 0 pulse(0 {vdd} 0.985n 30p 30p 2.47n 5n)
+
+* mid code through the kit cells, comparator off
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+Vcode3 code3 0 0
+Vcode4 code4 0 0
+Vcode5 code5 0 {vdd}
+Vswap swap 0 0
+Vshort short_en 0 0
+Venable cmp_en 0 0
+
+Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_en cmp_en cmp_out vdd vss phenda_top
+
+* next stage
+XCnextp outp vss cap_cmim w=5.72u l=5.72u
+XCnextn outn vss cap_cmim w=5.72u l=5.72u
+Cout cmp_out 0 2f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5p 692n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata sfdr.dat v(outp,outn)
+.endc
+.end

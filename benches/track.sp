@@ -1,0 +1,70 @@
+* Phenda track bandwidth and noise
+.include $ROOT/ip/phenda_top.spice
+.param cm=0.90 tedge=30p
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias pwl(0 0 100p 100u)
+
+* differential source, +-0.2 V peaks then a 10 mV step
+Vsp srcp 0 pwl(0 {cm} 33n {cm} 33.02n {cm+0.1} 37n {cm+0.1} 37.02n {cm-0.1} 41n {cm-0.1} 41.02n {cm} 44n {cm} 44.02n {cm+0.0025}) ac 0.5
+Vsn srcn 0 pwl(0 {cm} 33n {cm} 33.02n {cm-0.1} 37n {cm-0.1} 37.02n {cm+0.1} 41n {cm+0.1} 41.02n {cm} 44n {cm} 44.02n {cm-0.0025}) ac -0.5
+Rsp srcp inp 50
+Rsn srcn inn 50
+
+* clock, six cycles to charge the bootstrap capacitors, then track
+Vclk clk 0 pwl(0 0 0.985n 0 1.015n {vdd} 3.485n {vdd} 3.515n 0
++ 5.985n 0 6.015n {vdd} 8.485n {vdd} 8.515n 0 10.985n 0 11.015n {vdd} 13.485n {vdd} 13.515n 0
++ 15.985n 0 16.015n {vdd} 18.485n {vdd} 18.515n 0 20.985n 0 21.015n {vdd} 23.485n {vdd} 23.515n 0
++ 25.985n 0 26.015n {vdd} 28.485n {vdd} 28.515n 0 30.985n 0 31.015n {vdd})
+
+* mid code, comparator off
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+Vcode3 code3 0 0
+Vcode4 code4 0 0
+Vcode5 code5 0 {vdd}
+Vswap swap 0 0
+Vshort short_en 0 0
+Venable cmp_en 0 0
+
+Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_en cmp_en cmp_out vdd vss phenda_top
+
+* next stage
+XCnextp outp vss cap_cmim w=5.72u l=5.72u
+XCnextn outn vss cap_cmim w=5.72u l=5.72u
+Cout cmp_out 0 2f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* buffer noise with the sampler attached
+noise v(xdut.bufp,xdut.bufn) vsp dec 10 1e5 2e10
+setplot noise1
+wrdata noise.dat onoise_spectrum
+
+* track step
+save v(outp) v(outn) v(srcp) v(srcn) v(xdut.bufp) v(xdut.bufn) v(xdut.xbuf.sp) v(xdut.xbuf.sn)
++ @n.xdut.xbuf.xm1.nsg13_lv_nmos[vdss] @n.xdut.xbuf.xm2.nsg13_lv_nmos[vdss]
++ @n.xdut.xbuf.xmtp.nsg13_lv_nmos[vdss] @n.xdut.xbuf.xmtn.nsg13_lv_nmos[vdss]
+tran 2p 50n
+wrdata track.dat v(outp,outn) v(srcp,srcn)
+
+* headroom at both input peaks (V_DS - V_DSAT)
+let input_pos = v(xdut.bufn) - v(xdut.xbuf.sp) - @n.xdut.xbuf.xm1.nsg13_lv_nmos[vdss]
+let input_neg = v(xdut.bufp) - v(xdut.xbuf.sn) - @n.xdut.xbuf.xm2.nsg13_lv_nmos[vdss]
+let tail_pos = v(xdut.xbuf.sn) - @n.xdut.xbuf.xmtn.nsg13_lv_nmos[vdss]
+let tail_neg = v(xdut.xbuf.sp) - @n.xdut.xbuf.xmtp.nsg13_lv_nmos[vdss]
+meas tran input_margin_pos find input_pos at=36.9n
+meas tran tail_margin_pos find tail_pos at=36.9n
+meas tran input_margin_neg find input_neg at=40.9n
+meas tran tail_margin_neg find tail_neg at=40.9n
+
+.endc
+.end

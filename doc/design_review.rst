@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the
+kit's model files and working concrete cases through them. A second reading of the plan added the
+cases R12 to R14. Each finding below is kept with the run or test that exercises it, and a finding
+is closed only where that run meets its limit. Rows that still miss are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An AC or noise analysis cannot hold a bootstrapped switch on, because the boosted gate has
+       no DC path. A bandwidth from ``.ac`` measures feedthrough only.
+     - serious
+     - Bandwidth from the FFT of a transient step response in track. Noise is an estimate from
+       ``.noise`` of the buffer with the sampler attached, plus the kT/C of the hold capacitors.
+     - ``track`` bench at every corner, ``test_bandwidth_*`` in ``tests/test_measure.py``
+   * - R2
+     - The hold capacitor charges through R_L and the switch in series, so the time constants add.
+       With the first sizes the bandwidth fell below 700 MHz at slow_cold.
+     - serious
+     - R_L 170 ohm, C_H 300 fF, C_B 300 fF, switch 15/0.13 um, cross switch open after calibration.
+       A slow_hot corner is simulated, since the switch is weakest hot.
+     - ``track`` and ``step`` benches at all four corners
+   * - R3
+     - At slow_cold the negative input peak drives the tail mirror out of saturation and HD3 rises
+       to about -23 dBc.
+     - serious
+     - Input common mode 0.95 V and tails with low saturation voltage. The headroom is printed at
+       both input peaks.
+     - ``track`` bench prints the buffer outputs at the peaks, ``sfdr`` at slow_cold
+   * - R4
+     - At slow_cold the held common mode (0.65 V) leaves an NMOS cross switch off and a plain PMOS
+       at its threshold, so the comparator inputs float.
+     - serious
+     - PMOS cross switches with their n-wells on the comparator side, pulled to vdd when open.
+     - ``calibrate`` bench at slow_cold
+   * - R5
+     - The trim range scales with R_L, and at rppd bcs it no longer covers the offset.
+     - serious
+     - I_unit of 4 uA, which gives 38.6 mV of range at rppd bcs. The chopped search leaves a residual
+       between -0.5 and +1 LSB.
+     - ``calibrate`` bench at fast_hot
+   * - R6
+     - The offset before trim was underestimated (comparator pair too small, narrow loads, tails
+       left out).
+     - serious
+     - Comparator pair 16/0.5 um, loads at least 4 um wide, tails of more than 100 um2.
+     - ``trim_yield`` (not built yet, listed as pending)
+   * - R7
+     - The gate-drain overlap of the switch carries a signal-dependent charge onto C_H after
+       turn-off, so the pedestal varies by more than 2 mV over the input range.
+     - serious
+     - A cross-coupled dummy from each boosted gate to the opposite hold node.
+     - ``pedestal`` bench at every corner, and the planted bootstrap fault on it
+   * - R8
+     - A half-weight DAC MSB as a planted fault escapes the yield run about one time in three.
+     - serious
+     - Plant the MSB steered to bufn for both code values instead, and take the bit weights from the
+       transistors of the same sample.
+     - the DAC fault on ``trim_yield`` (not built yet, listed as pending)
+   * - R9
+     - At fast_hot the cascode in the pull-down of the boosted gate sees more than vdd.
+     - minor
+     - A PMOS holds the mid node of the pull-down at vdd during track.
+     - ``step`` bench, over-range phase
+   * - R10
+     - Track noise comes to about 250 uVrms, above the stretch goal, because the split tails add
+       noise.
+     - minor
+     - None. The hold capacitor was traded for bandwidth, and the row is a stretch goal.
+     - ``track`` bench, stretch row
+   * - R11
+     - Truncating searches bias the residual by +0.25 LSB on average.
+     - minor
+     - Bound stated as -0.5 to +1 LSB.
+     - ``calibrate`` bench
+   * - R12
+     - Nothing constrains the path from the comparator to the routed logic. cmp_out arrives late
+       in the cycle, and the co-simulation runs the RTL behind 50 ps bridges, so a slow routed
+       path would still pass.
+     - serious
+     - The flow must constrain cmp_out with its worst simulated arrival after clk, and code and
+       swap with the latest arrival that lets the DAC settle before hold. The co-simulation bridges
+       must then carry the routed delays.
+     - flow and routed-delay co-simulation (not built yet, listed as pending)
+   * - R13
+     - At fast process, 85 C and 1.08 V the input device of the buffer reaches triode at the
+       positive peak, and clips with rppd wcs. All four corners can pass while SFDR fails there.
+     - serious
+     - I_D reduced to 1.5 mA a side at the same R_L and overdrive.
+     - buffer headroom at the fast, hot, low-supply crossing (outside CI)
+   * - R14
+     - Every row passes with an input-short switch that never closes, because the injected offset
+       sits inside the buffer and the source is quiet.
+     - serious
+     - The short switch has at most 5 ohm at slow_cold. The calibrate bench applies 10 mV of
+       differential source DC until done and bounds the voltage between the gates while
+       short_en is high.
+     - ``input_short`` row on the ``calibrate`` bench

@@ -1,0 +1,231 @@
+# Bench measurement tests
+
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def single_pole_step(tau, gain=1.0, step_time=1e-9, stop=8e-9, points=20000, edge=20e-12):
+    time = np.linspace(0, stop, points)
+    stimulus = np.clip((time - step_time) / edge, 0, 1)
+    elapsed = np.clip(time - step_time, 0, None)
+    response = gain * (1 - np.exp(-elapsed / tau)) * (time > step_time)
+    return time, response, stimulus
+
+
+def write_table(path, names, columns, scale="time"):
+    with open(path, "w") as handle:
+        handle.write(" ".join([scale] + names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# bandwidth
+
+def test_bandwidth_of_single_pole():
+    tau = 120e-12
+    time, response, stimulus = single_pole_step(tau, gain=0.84)
+    bandwidth = measure.bandwidth_from_step(time, response, stimulus, 0.5e-9, 7.5e-9)
+    assert bandwidth == pytest.approx(1 / (2 * math.pi * tau), rel=0.03)
+
+
+def test_bandwidth_scales_with_pole():
+    time, slow, stimulus = single_pole_step(240e-12)
+    _, fast, _ = single_pole_step(120e-12)
+    ratio = (measure.bandwidth_from_step(time, fast, stimulus, 0.5e-9, 7.5e-9)
+             / measure.bandwidth_from_step(time, slow, stimulus, 0.5e-9, 7.5e-9))
+    assert ratio == pytest.approx(2.0, rel=0.05)
+
+
+def test_bandwidth_of_falling_step():
+    time, response, stimulus = single_pole_step(120e-12)
+    bandwidth = measure.bandwidth_from_step(time, -response, -stimulus, 0.5e-9, 7.5e-9)
+    assert bandwidth == pytest.approx(1 / (2 * math.pi * 120e-12), rel=0.03)
+
+
+def test_bandwidth_needs_a_step():
+    time = np.linspace(0, 8e-9, 1000)
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError):
+        measure.bandwidth_from_step(time, flat, flat, 0.5e-9, 7.5e-9)
+
+
+def test_bandwidth_window_outside_record():
+    time, response, stimulus = single_pole_step(120e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.bandwidth_from_step(time, response, stimulus, 0.5e-9, 9e-9)
+
+
+# settling
+
+def test_settle_time_of_exponential():
+    tau = 100e-12
+    time, response, _ = single_pole_step(tau, gain=0.4, stop=10e-9)
+    settle = measure.settle_time(time, response, 1e-9, 1e-3)
+    assert settle == pytest.approx(tau * math.log(0.4 / 1e-3), rel=0.02)
+
+
+def test_settle_time_of_negative_step():
+    tau = 100e-12
+    time, response, _ = single_pole_step(tau, gain=-0.4, stop=10e-9)
+    settle = measure.settle_time(time, response, 1e-9, 1e-3)
+    assert settle == pytest.approx(tau * math.log(0.4 / 1e-3), rel=0.02)
+
+
+def test_settle_time_counts_the_last_excursion():
+    time = np.linspace(0, 10e-9, 10001)
+    response = np.where(time > 1e-9, 0.4, 0.0)
+    response = response + np.where((time > 3e-9) & (time < 3.5e-9), 5e-3, 0.0)
+    settle = measure.settle_time(time, response, 1e-9, 1e-3)
+    assert settle == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_settle_time_never_settles():
+    time = np.linspace(0, 10e-9, 1001)
+    ramp = time * 1e8
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_time(time, ramp, 1e-9, 1e-3, final=2.0)
+
+
+# pedestal
+
+def test_pedestal_spread_sign_and_order():
+    tracked = [0.0, 0.1, 0.2]
+    held = [0.001, 0.103, 0.202]
+    spread, pedestal = measure.pedestal_spread(tracked, held)
+    assert spread == pytest.approx(2e-3)
+    assert list(pedestal) == pytest.approx([1e-3, 3e-3, 2e-3])
+    spread_reversed, _ = measure.pedestal_spread(tracked[::-1], held[::-1])
+    assert spread_reversed == pytest.approx(2e-3)
+
+
+def test_pedestal_needs_pairs():
+    with pytest.raises(measure.MeasurementError):
+        measure.pedestal_spread([0.0, 0.1], [0.0])
+
+
+# spectrum
+
+def sine_record(spurs, amplitude=0.2, count=128, signal_bin=63):
+    index = np.arange(count)
+    samples = amplitude * np.sin(2 * math.pi * signal_bin * index / count + 0.3)
+    for spur_bin, dbc in spurs:
+        samples = samples + amplitude * 10 ** (dbc / 20) * np.sin(2 * math.pi * spur_bin * index / count)
+    return samples
+
+
+def test_sfdr_of_known_harmonic():
+    sfdr, amplitude = measure.spectrum_figures(sine_record([(61, -50.0)]), 63)
+    assert sfdr == pytest.approx(50.0, abs=0.05)
+    assert amplitude == pytest.approx(0.2, rel=1e-6)
+
+
+def test_sfdr_picks_the_largest_spur_in_either_order():
+    first = measure.spectrum_figures(sine_record([(61, -50.0), (3, -60.0)]), 63)[0]
+    second = measure.spectrum_figures(sine_record([(61, -60.0), (3, -50.0)]), 63)[0]
+    assert first == pytest.approx(50.0, abs=0.05)
+    assert second == pytest.approx(50.0, abs=0.05)
+
+
+def test_sfdr_ignores_dc():
+    sfdr, _ = measure.spectrum_figures(sine_record([(61, -70.0)]) + 0.5, 63)
+    assert sfdr == pytest.approx(70.0, abs=0.05)
+
+
+def test_sfdr_rejects_a_bin_outside_the_record():
+    with pytest.raises(measure.MeasurementError):
+        measure.spectrum_figures(sine_record([]), 64)
+
+
+# calibration
+
+def calibration_columns(code, done_time, vdd=1.2):
+    time = np.linspace(0, 200e-9, 4001)
+    columns = {"v(done)": np.where(time >= done_time, vdd, 0.0), "v(vdd)": np.full_like(time, vdd)}
+    for bit in range(6):
+        columns[f"v(code{bit})"] = np.full_like(time, vdd if code >> bit & 1 else 0.0)
+    return time, columns
+
+
+@pytest.mark.parametrize("code", [1, 41, 62])
+def test_calibration_code_bit_order(code):
+    time, columns = calibration_columns(code, 111.1e-9)
+    _, _, decoded = measure.calibration_figures(time, columns, 12e-9)
+    assert decoded == code
+
+
+def test_calibration_cycles():
+    time, columns = calibration_columns(32, 111.1e-9)
+    done_time, cycles, _ = measure.calibration_figures(time, columns, 12e-9)
+    assert done_time == pytest.approx(111.1e-9, abs=0.1e-9)
+    assert cycles == 20
+
+
+def test_calibration_without_done_fails():
+    time, columns = calibration_columns(32, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.calibration_figures(time, columns, 12e-9)
+
+
+# files
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "table.dat"
+    write_table(path, ["v(a)"], [[0.0, 1.0, 2.0, 3.0], [0.5, 0.6, 0.7, 0.8]])
+    time, columns = measure.read_table(str(path), ["v(a)"])
+    assert list(time) == [0.0, 1.0, 2.0, 3.0]
+    assert list(columns["v(a)"]) == pytest.approx([0.5, 0.6, 0.7, 0.8])
+
+
+def test_table_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(str(tmp_path / "absent.dat"), ["v(a)"])
+
+
+def test_table_missing_column(tmp_path):
+    path = tmp_path / "table.dat"
+    write_table(path, ["v(a)"], [[0.0, 1.0, 2.0, 3.0], [0.5, 0.6, 0.7, 0.8]])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(str(path), ["v(b)"])
+
+
+def test_table_garbled_case():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(os.path.join(CASES, "garbled_step.dat"), ["v(outp,outn)"])
+
+
+def test_table_truncated_case():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(os.path.join(CASES, "truncated_step.dat"), ["v(outp,outn)"])
+
+
+def test_step_command_on_known_record(tmp_path, capsys, monkeypatch):
+    tau = 100e-12
+    time = np.linspace(0, 70e-9, 70001)
+    elapsed = np.clip(time - 41.2e-9, 0, None)
+    response = -0.2 + 0.4 * (1 - np.exp(-elapsed / tau)) * (time > 41.2e-9)
+    write_table(tmp_path / "step.dat", ["v(outp,outn)"], [time, response])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("settle_ns = ")[1].split()[0])
+    assert value == pytest.approx(tau * math.log(0.4 / 1e-3) * 1e9, rel=0.02)
+
+
+def test_step_command_on_garbled_record(tmp_path, monkeypatch):
+    shutil.copy(os.path.join(CASES, "garbled_step.dat"), tmp_path / "step.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 1
+
+
+def test_unknown_measurement():
+    assert measure.main(["nothing"]) == 2
