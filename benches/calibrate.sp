@@ -5,7 +5,7 @@
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias pwl(0 0 100p 100u)
+Ibias vdd ibias dc 100u
 
 * quiet source with a known differential DC until done
 Bsp srcp 0 V = {cm} + {source_dc}/2 * (1 - v(done)/{vdd})
@@ -34,7 +34,7 @@ Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_
 XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 

@@ -5,7 +5,7 @@
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias pwl(0 0 100p 100u)
+Ibias vdd ibias dc 100u
 
 * five differential DC inputs, -0.2 V to +0.2 V, 20 ns each
 Vsp srcp 0 pwl(0 {cm-0.1} 41n {cm-0.1} 41.05n {cm-0.05} 61n {cm-0.05} 61.05n {cm} 81n {cm} 81.05n {cm+0.05} 101n {cm+0.05} 101.05n {cm+0.1})
@@ -34,7 +34,7 @@ XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 Cout cmp_out 0 2f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(outp) v(outn)

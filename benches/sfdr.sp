@@ -5,7 +5,7 @@
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias pwl(0 0 100p 100u)
+Ibias vdd ibias dc 100u
 
 * 0.4 Vppd sine, 63 cycles in 128 samples
 Vsp srcp 0 sin({cm} 0.1 {fin})
@@ -34,7 +34,7 @@ XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 Cout cmp_out 0 2f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(outp) v(outn)

@@ -5,7 +5,7 @@
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias pwl(0 0 100p 100u)
+Ibias vdd ibias dc 100u
 
 * 0.4 V differential step at 41.2 ns, then 1.3 x over-range for the stress check
 Vsp srcp 0 pwl(0 {cm-0.1} 41.2n {cm-0.1} 41.22n {cm+0.1} 53n {cm+0.1} 53.02n {cm+0.13} 61n {cm+0.13} 61.02n {cm-0.13})
@@ -39,14 +39,24 @@ XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 Cout cmp_out 0 2f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.bufp) v(xdut.xsam.boostp) v(xdut.xsam.midp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(vdd)
 tran 2p 70n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata step.dat v(outp,outn)
+
+* largest device voltages with the over-range input
+let cascode_vds = v(xdut.xsam.boostp) - v(xdut.xsam.midp)
+let switch_vgs = v(xdut.xsam.boostp) - v(xdut.bufp)
+let boost_capacitor = v(xdut.xsam.topp) - v(xdut.xsam.botp)
+let charge_vds = v(xdut.xsam.topp) - v(vdd)
+meas tran stress_cascode_v max cascode_vds from=53n to=70n
+meas tran stress_switch_vgs_v max switch_vgs from=53n to=70n
+meas tran stress_capacitor_v max boost_capacitor from=53n to=70n
+meas tran stress_charge_v max charge_vds from=53n to=70n
 .endc
 .end

@@ -5,7 +5,7 @@
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias pwl(0 0 100p 100u)
+Ibias vdd ibias dc 100u
 
 * differential source, +-0.2 V peaks then a 10 mV step
 Vsp srcp 0 pwl(0 {cm} 33n {cm} 33.02n {cm+0.1} 37n {cm+0.1} 37.02n {cm-0.1} 41n {cm-0.1} 41.02n {cm} 44n {cm} 44.02n {cm+0.0025}) ac 0.5
@@ -37,7 +37,7 @@ XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 Cout cmp_out 0 2f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -2,15 +2,15 @@
 .subckt phenda_sampler bufp bufn outp outn track track_b vdd vss
 
 * positive switch
-XMSP bufp boostp outp vss sg13_lv_nmos w=15u l=0.13u ng=4  $ about 80 ohm at the boosted V_GS near 0.97 V
+XMSP bufp boostp outp vss sg13_lv_nmos w=15u l=0.13u ng=4  $ R_sw C_H near 35 ps with V_GS boosted to about 0.93 V
 
 * positive bootstrap capacitor
-XCBP topp botp cap_cmim w=14u l=14u  $ 296 fF against about 70 fF on the gate side
+XCBP topp botp cap_cmim w=14u l=14u  $ 296 fF against about 85 fF on the gate side
 XMCHP vdd boostp topp topp sg13_lv_pmos w=3u l=0.13u  $ recharges C_B well within the hold phase
 XMBOTP botp releasep vss vss sg13_lv_nmos w=3u l=0.13u
 
 * positive gate drive
-XMTOPP topp gatepp boostp topp sg13_lv_pmos w=6u l=0.13u  $ lifts the switch gate within about 200 ps
+XMTOPP topp gatepp boostp topp sg13_lv_pmos w=6u l=0.13u  $ lifts the switch gate within about 250 ps
 XMINP botp boostp bufp vss sg13_lv_nmos w=4u l=0.13u
 XMKICKP gatepp track botp vss sg13_lv_nmos w=1u l=0.13u
 XMFOLLOWP gatepp boostp botp vss sg13_lv_nmos w=1u l=0.13u
@@ -55,10 +55,10 @@ XMRELNP releasen midn vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * cross-coupled dummies
 * Use MIM rather than a MOS dummy, which would see vdd plus the differential
-* input across its gate. About 8 fF cancels the overlap and body-effect terms
+* input across its gate. About 7.6 fF cancels the overlap and body-effect terms
 * of the held differential signal, more than the bare overlap would.
-XCDP boostp outn cap_cmim w=2.3u l=2.3u
-XCDN boostn outp cap_cmim w=2.3u l=2.3u
+XCDP boostp outn cap_cmim w=2.2u l=2.2u
+XCDN boostn outp cap_cmim w=2.2u l=2.2u
 
 * positive hold capacitor
 XCHP1 outp vss cap_cmim w=7u l=7u

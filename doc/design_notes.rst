@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was
+kept. Figures come from schematic simulations at the corner named.
+
+Buffer clips at fast process, 85 C and 1.08 V
+---------------------------------------------
+
+With 2.1 mA a side at an input common mode of 0.95 V, the input device was 0.136 V into triode at
+the positive input peak and HD3 of the buffer was -34 dBc (ff, rppd wcs, 1.08 V, 85 C). The drop
+across R_L left the drain below the source plus the saturation voltage. A current of 1.5 mA still
+left -0.029 V and -47 dBc, because the tails run 15 to 18 % above the mirror ratio at ff and 85 C,
+and the PSP saturation voltage of the input device is 0.14 to 0.17 V rather than the square-law
+figure. The buffer now runs 1.25 mA a side with 240 um wide input devices, R_deg of 320 ohm and an
+input common mode of 0.90 V. HD3 is -56.6 dBc at that crossing, with 0.022 V of margin.
+
+Tail saturation voltage above 0.07 V
+------------------------------------
+
+The tails follow the reference diode at 2 uA per um and l = 0.5 um, which gives a PSP saturation
+voltage of 0.105 to 0.156 V, not 0.07 V. The tails still keep at least 0.14 V of margin at the
+negative peak at slow_cold, so the density was kept.
+
+Input-short switch too weak at the lower common mode
+----------------------------------------------------
+
+Moving the input common mode to 0.90 V reduced the gate drive of the PMOS short switch, and a
+720 um device reached 5.6 ohm at slow_cold. It was widened to 880 um (4.6 ohm).
+
+Comparator hysteresis from the SR latch load
+--------------------------------------------
+
+With the NAND latch driven directly from the StrongARM outputs, a +-0.5 mV input gave the same
+decision every cycle. The NAND input capacitance depends on the stored state and loaded one latch
+node more than the other. Two balanced inverters per side now isolate the latch nodes. An earlier
+skewed inverter made the slow_cold delay worse (1.30 ns), because both latch nodes dip to about
+0.55 V before they resolve.
+
+DAC bits with unequal current density
+-------------------------------------
+
+The first DAC had a DNL of 0.23 to 0.36 LSB. Each bit's tail voltage followed the current density
+of its steering switches, and the l = 0.5 um sources change current by about 50 % between 0.3 and
+0.9 V of drain voltage. Giving every bit the same current per square on fingers of at most 1 um
+brought all tail voltages within 12 mV and the DNL to 0.054 LSB at typical.
+
+Operating point fails at slow_cold
+----------------------------------
+
+The whole-circuit operating point failed at slow_cold (gmin and source stepping both failed, and
+every node came out as nan), first in the ``.noise`` analysis of the track bench. A 1 Tohm shunt
+on every node (``rshunt=1e12``) lets it converge and changes no figure measurably. Every bench
+carries it, and the bias current is a DC source so that the operating point starts with the
+mirrors on.
+
+Noise analysis after a saved transient
+--------------------------------------
+
+The track bench first ran ``.noise`` after a ``save`` list meant for the transient, and ngspice
+then saved nothing for the noise analysis. The noise analysis now runs first, and its spectrum is
+read from the ``noise1`` plot.
