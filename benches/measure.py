@@ -138,7 +138,7 @@ def measure_track(folder):
     report("bandwidth_mhz", bandwidth / 1e6)
 
     frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"], scale="frequency")
-    density = np.interp(1e6, frequency, noise["onoise_spectrum"])
+    density = np.interp(100e6, frequency, noise["onoise_spectrum"])
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     hold_capacitance = 300e-15
     buffer_power = density ** 2 * math.pi / 2 * bandwidth

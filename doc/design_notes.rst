@@ -60,3 +60,44 @@ Noise analysis after a saved transient
 The track bench first ran ``.noise`` after a ``save`` list meant for the transient, and ngspice
 then saved nothing for the noise analysis. The noise analysis now runs first, and its spectrum is
 read from the ``noise1`` plot.
+
+Buffer dip at the hold edge
+---------------------------
+
+Grounding the bottom plate of the bootstrap capacitor directly from track_b pulled bufp down by
+120 mV through the input device of the bootstrap circuit while the switch was still closing. The
+bottom plate is now grounded by an inverter driven from the mid node of the gate pull-down, so it
+is released only once the switch gate is low.
+
+Pedestal that depended on the clock edge order
+----------------------------------------------
+
+With track_b rising before track fell, the gate pull-down and the top-plate switch conducted
+together and the linear pedestal term moved by about 0.35 % with small timing changes. track_b is
+now the NAND of the inverted clock and the track predriver, so it rises only after track has fallen
+and falls before track rises.
+
+MOS dummy over-cancels the pedestal
+-----------------------------------
+
+A half-width NMOS dummy from each boosted gate to the opposite hold node over-cancelled (12.7 mV
+spread at typical, against 7.3 mV with no dummy), because its channel charge doubles the
+correction, and its gate sees vdd plus the differential input. A 7.6 fF MIM dummy gives 0.065 mV
+on the sampler bench, because it cancels the body-effect term as well as the overlap.
+
+Cascode overstress in the gate pull-down
+----------------------------------------
+
+At fast_hot the drain-source voltage of the pull-down cascode spiked to 1.59 V at the hold edge,
+because the mid node ran ahead of the boosted gate. The cascode is now twice the width of the
+bottom device, and the spike is 1.47 V for about 5 ps. A NOR-based release of the bottom plate was
+also dropped, because its stack node sat at 1.48 V for the whole track phase.
+
+Bootstrap fault escapes the pedestal bench
+------------------------------------------
+
+A bottom plate of the positive bootstrap capacitor tied to vss was expected to fail the pedestal
+row. It does not. The positive switch gate then stays near vdd, so the switch is nearly off, but
+the pedestal bench holds each DC level for four cycles, the held output still settles, and the
+spread stays at 0.08 to 0.40 mV. The track bandwidth row catches the same patch (74 MHz at
+slow_cold). Both planted entries are kept, and the pedestal entry is listed as a miss.

@@ -60,7 +60,8 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        turn-off, so the pedestal varies by more than 2 mV over the input range.
      - serious
      - A cross-coupled dummy from each boosted gate to the opposite hold node.
-     - ``pedestal`` bench at every corner, and the planted bootstrap fault on it
+     - ``pedestal`` bench at every corner. The planted bootstrap fault is not caught by this
+       bench and is listed as a miss (see the design notes)
    * - R8
      - A half-weight DAC MSB as a planted fault escapes the yield run about one time in three.
      - serious
@@ -96,13 +97,15 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - At fast process, 85 C and 1.08 V the input device of the buffer reaches triode at the
        positive peak, and clips with rppd wcs. All four corners can pass while SFDR fails there.
      - serious
-     - I_D reduced to 1.5 mA a side at the same R_L and overdrive.
-     - buffer headroom at the fast, hot, low-supply crossing (outside CI)
+     - 1.5 mA a side still clipped in simulation, so the buffer runs 1.25 mA a side with wider
+       input devices, R_deg of 320 ohm and an input common mode of 0.90 V.
+     - ``sfdr_fast_low_supply`` row (fast_hot with vdd at 1.08 V), and the input-device margin
+       printed by the ``track`` bench
    * - R14
      - Every row passes with an input-short switch that never closes, because the injected offset
        sits inside the buffer and the source is quiet.
      - serious
-     - The short switch has at most 5 ohm at slow_cold. The calibrate bench applies 10 mV of
+     - The short switch has at most 5 ohm at every corner. The calibrate bench applies 10 mV of
        differential source DC until done and bounds the voltage between the gates while
        short_en is high.
      - ``input_short`` row on the ``calibrate`` bench
