@@ -101,3 +101,13 @@ row. It does not. The positive switch gate then stays near vdd, so the switch is
 the pedestal bench holds each DC level for four cycles, the held output still settles, and the
 spread stays at 0.08 to 0.40 mV. The track bandwidth row catches the same patch (74 MHz at
 slow_cold). Both planted entries are kept, and the pedestal entry is listed as a miss.
+
+DAC unit current below 4 uA
+---------------------------
+
+The DAC units mirror the reference diode at the same current per um of width, but a 2 um finger
+conducts less per um than the 5 um fingers of the diode, and the unit drains sit near 0.48 V
+against 0.32 V on the diode. The unit current is 3.5 uA at typical, 2.5 uA at slow_cold and
+4.4 uA at fast_hot, so the trim range is +-37.5 mV at typical and +-29.4 mV at slow_cold (DAC
+bench with 170 ohm loads). That still covers the 15 mV injected offset at every corner, and the
+final codes lie between 18 and 23. The yield run will show whether it covers the mismatch.
