@@ -167,8 +167,8 @@ def measure_pedestal(folder):
     report("spread_mv", spread * 1e3)
 
 
-def measure_sine(folder, filename, first_edge, amplitude=0.2, count=128, signal_bin=63):
-    time, columns = read_table(os.path.join(folder, filename), ["v(outp,outn)"])
+def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=128, signal_bin=63):
+    time, columns = read_table(os.path.join(folder, filename), ["v(outp,outn)", *extra])
     instants = hold_instants(first_edge, count)
     if instants[-1] > time[-1]:
         raise MeasurementError(f"{filename}: record ends before the last held sample")
@@ -220,8 +220,8 @@ def measure_calibrate(folder):
 
 
 def measure_system(folder):
-    sfdr, gain, time, _ = measure_sine(folder, "system.dat", first_edge=201e-9)
-    _, columns = read_table(os.path.join(folder, "system.dat"), ["v(done)", "v(vdd)", "i(vdd)"] + [f"v(code{bit})" for bit in range(6)])
+    extra = ["v(done)", "v(vdd)", "i(vdd)"] + [f"v(code{bit})" for bit in range(6)]
+    sfdr, gain, time, columns = measure_sine(folder, "system.dat", first_edge=201e-9, extra=extra)
     done_time, cycles, code = calibration_figures(time, columns, release=12e-9)
     if done_time > 200e-9:
         raise MeasurementError("calibration did not end before the sine record")
