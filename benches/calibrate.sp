@@ -23,7 +23,7 @@ Ain [cmp_out rst_n clk] [cmp_digital rst_digital clk_digital] to_logic
 Acal [cmp_digital rst_digital clk_digital]
 + [done_digital enable_digital short_digital swap_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
 + null calibration
-.model calibration d_cosim simulation="$ROOT/build/cosim/phenda_cal_cosim.so"
+.model calibration d_cosim simulation="$ROOT/build/cosim/phenda_cal_cosim.so" delay=50p
 Aout [done_digital enable_digital short_digital swap_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
 + [done cmp_en short_en swap code5 code4 code3 code2 code1 code0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that was
-kept. Figures come from schematic simulations at the corner named.
+kept. Every figure comes from a schematic simulation at the corner named. Where a note names a
+bench of ``signoff/phenda.toml``, the figure comes from that bench. The other figures come from
+block testbenches that were run while each block was designed, which are not kept in the
+repository.
 
 Buffer clips at fast process, 85 C and 1.08 V
 ---------------------------------------------
@@ -26,7 +29,12 @@ Input-short switch too weak at the lower common mode
 ----------------------------------------------------
 
 Moving the input common mode to 0.90 V reduced the gate drive of the PMOS short switch, and a
-720 um device reached 5.6 ohm at slow_cold. It was widened to 880 um (4.6 ohm).
+720 um device reached 5.6 ohm at slow_cold. It was widened to 880 um (4.6 ohm). The calibrate
+bench then showed that each clock edge also kicks about 0.05 mV between the gates through the input
+pair, and with the faster logic outputs the largest gate-to-gate voltage reached 0.513 mV at
+slow_hot, above the 0.5 mV bound of the ``input_short`` row. The switch is now 1040 um wide, which
+gives 2.8 to 4.1 ohm over the corners (from the settled gate-to-gate voltage in the calibrate
+bench) and 0.32 to 0.44 mV on the row.
 
 Comparator hysteresis from the SR latch load
 --------------------------------------------
@@ -111,3 +119,11 @@ against 0.32 V on the diode. The unit current is 3.5 uA at typical, 2.5 uA at sl
 4.4 uA at fast_hot, so the trim range is +-37.5 mV at typical and +-29.4 mV at slow_cold (DAC
 bench with 170 ohm loads). That still covers the 15 mV injected offset at every corner, and the
 final codes lie between 18 and 23. The yield run will show whether it covers the mismatch.
+
+Logic outputs one nanosecond late
+---------------------------------
+
+The first calibrate and system runs reported 21 cycles where the sequence takes 20, because the
+done flag rose 1.08 ns after the clock edge. The bridges had their 50 ps delays, but the
+``d_cosim`` model itself adds a default output delay of 1 ns, so the DAC code also arrived 1 ns
+into the 2.5 ns track phase. The co-simulation model now sets ``delay=50p`` as well.

@@ -24,9 +24,10 @@ XMTP sp ibias vss vss sg13_lv_nmos w=625u l=0.5u ng=125  $ 1.25 mA
 XMTN sn ibias vss vss sg13_lv_nmos w=625u l=0.5u ng=125
 
 * input short switch
-* Size the PMOS for 5 ohm at slow_cold with the gates at 0.90 V, so 10 mV of
-* driver DC across the 100 ohm source leaves under 0.5 mV between the gates.
-XMSH inp short_b inn vdd sg13_lv_pmos w=880u l=0.13u ng=176  $ 4.6 ohm at slow_cold
+* Size the PMOS for about 4 ohm at the slow corners with the gates at 0.90 V, so
+* 10 mV of driver DC across the 100 ohm source, plus the kick of each clock edge
+* through the input pair, leaves under 0.5 mV between the gates.
+XMSH inp short_b inn vdd sg13_lv_pmos w=1040u l=0.13u ng=208  $ about 4.1 ohm at slow_hot
 
 * short enable inverter
 XMIN short_b short_en vss vss sg13_lv_nmos w=4u l=0.13u

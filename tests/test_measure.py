@@ -231,7 +231,8 @@ def test_unknown_measurement():
     assert measure.main(["nothing"]) == 2
 
 
-def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     vdd = 1.2
     time = np.linspace(0, 180e-9, 18001)
     done = np.where(time >= 111e-9, vdd, 0.0)
@@ -241,7 +242,7 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch):
         np.full_like(time, -0.7e-3),
         done,
         np.full_like(time, vdd),
-        np.where(time < 111e-9, 0.3e-3, 0.0) - np.where((time > 50e-9) & (time < 50.1e-9), 0.1e-3, 0.0),
+        sign * (np.where(time < 111e-9, 0.3e-3, 0.0) - np.where((time > 50e-9) & (time < 50.1e-9), 0.7e-3, 0.0)),
         vdd - done,
     ] + [np.full_like(time, vdd if 41 >> bit & 1 else 0.0) for bit in range(6)]
     write_table(tmp_path / "calibrate.dat", names, columns)
@@ -252,4 +253,4 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch):
     assert int(float(figures["code"])) == 41
     assert int(float(figures["cycles"])) == 20
     assert float(figures["offset_mv"]) == pytest.approx(-0.7, abs=1e-6)
-    assert float(figures["short_mv"]) == pytest.approx(0.3, abs=1e-6)
+    assert float(figures["short_mv"]) == pytest.approx(0.4, abs=1e-6)

@@ -30,29 +30,30 @@ and passes every logic input through a kit standard cell (sg13g2_buf_1). The cal
 ## Results
 
 The figures below come from the schematics with estimated wire loads (no block is drawn yet), in
-the run `signoff run signoff/phenda.toml` of 2026-12-24. Limits are those of the specification.
-A row that is not met, or has no bench yet, is listed in `signoff/pending`.
+the runs `signoff sim signoff/phenda.toml BENCH` of 2026-12-24 made after the last circuit change
+(BENCH is the bench named in the last column; `system` was run at typical only, as its rows name).
+Limits are those of the specification. A row that is not met, or has no bench yet, is listed in
+`signoff/pending`.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source |
-|---|---|---|---|---|---|---|
-| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 61.8 | 57.7 | 61.7 | 61.3 | schematic |
-| SFDR at fast process, 85 C, 1.08 V | at least 48 dBc | | | | 58.6 | schematic |
-| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.33 | -1.80 | -2.36 | -2.71 | schematic |
-| Track bandwidth | at least 700 MHz | 1258 | 965 | 987 | 1515 | schematic |
-| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 0.88 | 1.36 | 1.30 | 0.65 | schematic |
-| Pedestal spread over +-0.2 V | at most 2 mV | 0.002 | 0.77 | 0.60 | 0.70 | schematic |
-| Offset after calibration, 15 mV injected | within +-2 mV | 0.39 | -0.10 | 0.13 | -0.04 | schematic and logic |
-| Calibration cycles after reset | at most 64 | 21 | 21 | 21 | 21 | schematic and logic |
-| Final trim code, 15 mV injected | 1 to 62 | 21 | 18 | 21 | 23 | schematic and logic |
-| Gate-to-gate voltage with the short on, 10 mV source DC | at most 0.5 mV | 0.42 | 0.47 | 0.49 | 0.35 | schematic and logic |
-| Gain after reset and calibration (whole system) | -4 to 1 dB | -2.33 | | | | schematic and logic |
-| Power after calibration | at most 8 mW | 3.80 | | | | schematic |
-| Track noise, estimate (stretch) | at most 250 uVrms | 257 | 222 | 266 | 283 | schematic |
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 61.8 | 57.7 | 61.7 | 61.3 | schematic | sfdr |
+| SFDR at fast process, 85 C, 1.08 V | at least 48 dBc | | | | 58.6 | schematic | sfdr |
+| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.33 | -1.80 | -2.36 | -2.71 | schematic | sfdr |
+| Track bandwidth | at least 700 MHz | 1235 | 954 | 974 | 1480 | schematic | track |
+| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 0.88 | 1.36 | 1.30 | 0.66 | schematic | step |
+| Pedestal spread over +-0.2 V | at most 2 mV | 0.006 | 0.76 | 0.60 | 0.70 | schematic | pedestal |
+| Offset after calibration, 15 mV injected | within +-2 mV | 0.39 | -0.10 | 0.13 | -0.04 | schematic and logic | calibrate |
+| Calibration cycles after reset | at most 64 | 20 | 20 | 20 | 20 | schematic and logic | calibrate |
+| Final trim code, 15 mV injected | 1 to 62 | 21 | 18 | 21 | 23 | schematic and logic | calibrate |
+| Gate-to-gate voltage with the short on, 10 mV source DC | at most 0.5 mV | 0.37 | 0.42 | 0.44 | 0.32 | schematic and logic | calibrate |
+| Gain after reset and calibration (whole system) | -4 to 1 dB | -2.33 | | | | schematic and logic | system |
+| Power after calibration | at most 8 mW | 3.80 | | | | schematic | system |
+| Track noise, estimate (stretch) | at most 250 uVrms | 256 | 221 | 265 | 281 | schematic | track |
 
-All rows except the track noise come from the whole run of `signoff run signoff/phenda.toml`.
-The track noise comes from the later run `signoff sim signoff/phenda.toml track`, after the noise
-estimate was moved from the flicker region at 1 MHz to the white floor at 100 MHz. The rows for the
-trim yield, the model, the logic bench, the reset test and the flow have no bench yet.
+The whole run `signoff run signoff/phenda.toml` in CI makes the same benches again and judges
+them; its log is the record of a given commit. The rows for the trim yield, the model, the logic
+bench, the reset test and the flow have no bench yet.
 
 The track noise is an estimate, because ngspice has no periodic noise analysis. It adds the
 low-frequency output noise density of the buffer from `.noise`, integrated over the noise bandwidth
