@@ -8,6 +8,8 @@ import numpy as np
 
 PERIOD = 5e-9
 BOLTZMANN = 1.380649e-23
+RELEASE = 12e-9  # reset release in the calibrate and system benches
+CALIBRATION_COLUMNS = ["v(done)", "v(vdd)"] + [f"v(code{bit})" for bit in range(6)]
 
 
 class MeasurementError(Exception):
@@ -184,29 +186,30 @@ def measure_sfdr(folder):
     report("gain_db", gain)
 
 
+def logic_threshold(columns):
+    """Half the supply, the level at which a logic output counts as high."""
+    return float(np.median(columns["v(vdd)"])) / 2
+
+
 def calibration_figures(time, columns, release):
-    done = columns["v(done)"]
-    vdd = float(np.median(columns["v(vdd)"]))
-    high = np.nonzero(done > vdd / 2)[0]
+    threshold = logic_threshold(columns)
+    high = np.nonzero(columns["v(done)"] > threshold)[0]
     if len(high) == 0:
         raise MeasurementError("done never rises")
     done_time = time[high[0]]
     cycles = math.ceil((done_time - release) / PERIOD - 1e-3)
-    bits = [columns[f"v(code{bit})"] for bit in range(6)]
-    end = -1
-    code = sum((1 << bit) for bit in range(6) if bits[bit][end] > vdd / 2)
+    code = sum((1 << bit) for bit in range(6) if columns[f"v(code{bit})"][-1] > threshold)
     return done_time, cycles, code
 
 
 def measure_calibrate(folder):
-    names = ["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)"] + [f"v(code{bit})" for bit in range(6)]
+    names = ["v(outp,outn)", "v(inp,inn)", "v(short_en)"] + CALIBRATION_COLUMNS
     time, columns = read_table(os.path.join(folder, "calibrate.dat"), names)
-    release = 12e-9
-    done_time, cycles, code = calibration_figures(time, columns, release)
+    done_time, cycles, code = calibration_figures(time, columns, RELEASE)
     report("cycles", cycles)
     report("code", code)
 
-    shorted = (columns["v(short_en)"] > float(np.median(columns["v(vdd)"])) / 2) & (time > release + 2 * PERIOD)
+    shorted = (columns["v(short_en)"] > logic_threshold(columns)) & (time > RELEASE + 2 * PERIOD)
     if not np.any(shorted):
         raise MeasurementError("short_en is never high during the search")
     report("short_mv", float(np.max(np.abs(columns["v(inp,inn)"][shorted]))) * 1e3)
@@ -220,12 +223,13 @@ def measure_calibrate(folder):
 
 
 def measure_system(folder):
-    extra = ["v(done)", "v(vdd)", "i(vdd)"] + [f"v(code{bit})" for bit in range(6)]
-    sfdr, gain, time, columns = measure_sine(folder, "system.dat", first_edge=201e-9, extra=extra)
-    done_time, cycles, code = calibration_figures(time, columns, release=12e-9)
-    if done_time > 200e-9:
+    first_edge = 201e-9
+    extra = ["i(vdd)"] + CALIBRATION_COLUMNS
+    sfdr, gain, time, columns = measure_sine(folder, "system.dat", first_edge=first_edge, extra=extra)
+    done_time, cycles, code = calibration_figures(time, columns, RELEASE)
+    if done_time > first_edge - PERIOD / 5:
         raise MeasurementError("calibration did not end before the sine record")
-    window = (time >= 201e-9) & (time <= 201e-9 + 128 * PERIOD)
+    window = (time >= first_edge) & (time <= first_edge + 128 * PERIOD)
     power = -columns["v(vdd)"][window] * columns["i(vdd)"][window]
     average = np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
     report("cycles", cycles)
