@@ -98,7 +98,9 @@ Cascode overstress in the gate pull-down
 
 At fast_hot the drain-source voltage of the pull-down cascode spiked to 1.59 V at the hold edge,
 because the mid node ran ahead of the boosted gate. The cascode is now twice the width of the
-bottom device, and the spike is 1.47 V for about 5 ps. A NOR-based release of the bottom plate was
+bottom device, and the spike on the sampler block testbench is 1.47 V for about 5 ps. In the
+``step`` bench of the whole circuit, with a 1.3 x over-range input, it is still 1.38 to 1.54 V
+over the corners (``stress_cascode_v``), so the spike is on the pending list. A NOR-based release of the bottom plate was
 also dropped, because its stack node sat at 1.48 V for the whole track phase.
 
 Bootstrap fault escapes the pedestal bench
@@ -127,3 +129,14 @@ The first calibrate and system runs reported 21 cycles where the sequence takes 
 done flag rose 1.08 ns after the clock edge. The bridges had their 50 ps delays, but the
 ``d_cosim`` model itself adds a default output delay of 1 ns, so the DAC code also arrived 1 ns
 into the 2.5 ns track phase. The co-simulation model now sets ``delay=50p`` as well.
+
+Noise estimate read in the flicker region
+-----------------------------------------
+
+The first track-noise estimate took the output noise density of the buffer at 1 MHz and
+integrated it over the whole track bandwidth. At 1 MHz the density still holds flicker noise of
+the buffer, which falls away long before the track pole, so the estimate counted flicker noise
+over a gigahertz. In the ``track`` bench of CI's ``signoff run`` of 2026-12-24 at typical
+(schematic) the density is 5.8 nV/rtHz at 1 MHz, 4.4 nV/rtHz at 100 MHz and 4.3 nV/rtHz at 1 GHz.
+The density is now read at 100 MHz, above the flicker corner. The row still misses its stretch
+limit (221 to 281 uVrms).

@@ -34,8 +34,8 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - At slow_cold the negative input peak drives the tail mirror out of saturation and HD3 rises
        to about -23 dBc.
      - serious
-     - Input common mode 0.95 V and tails with low saturation voltage. The headroom is printed at
-       both input peaks.
+     - Input common mode 0.95 V in the plan (0.90 V since R13) and tails with low saturation
+       voltage. The headroom is printed at both input peaks.
      - ``track`` bench prints the buffer outputs at the peaks, ``sfdr`` at slow_cold
    * - R4
      - At slow_cold the held common mode (0.65 V) leaves an NMOS cross switch off and a plain PMOS
@@ -72,7 +72,8 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - At fast_hot the cascode in the pull-down of the boosted gate sees more than vdd.
      - minor
      - A PMOS holds the mid node of the pull-down at vdd during track.
-     - ``step`` bench, over-range phase
+     - ``step`` bench, over-range phase (``stress_cascode_v``). A spike of 1.38 to 1.54 V for a
+       few ps remains, above vdd, so this finding stays open on the pending list
    * - R10
      - Track noise comes to about 250 uVrms, above the stretch goal, because the split tails add
        noise.

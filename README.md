@@ -55,11 +55,12 @@ The whole run `signoff run signoff/phenda.toml` in CI makes the same benches aga
 them; its log is the record of a given commit. The rows for the trim yield, the model, the logic
 bench, the reset test and the flow have no bench yet.
 
-The track noise is an estimate, because ngspice has no periodic noise analysis. It adds the
-low-frequency output noise density of the buffer from `.noise`, integrated over the noise bandwidth
-of the measured track pole, to the kT/C noise of two 300 fF hold capacitors. The power is the
-average supply power of the analog blocks and the kit buffers while a full-scale sine is sampled
-after calibration. The calibration logic runs in the XSPICE co-simulation and is not counted.
+The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the
+output noise density of the buffer from `.noise` at 100 MHz, above its flicker corner, integrates
+it over the noise bandwidth of the measured track pole, and adds that to the kT/C noise of two
+300 fF hold capacitors. The power is the average supply power of the analog blocks and the kit
+buffers while a full-scale sine is sampled after calibration. The calibration logic runs in the
+XSPICE co-simulation and is not counted.
 
 ## Getting started
 
@@ -102,8 +103,10 @@ signoff sim signoff/phenda.toml calibrate --corner typical
 | code0 to code5, swap, short_en, cmp_en | digital input | from the calibration logic |
 | cmp_out | digital output | comparator decision, held until the next evaluation |
 
-The buffer gain is about 0.77, so full scale at the output is about 0.31 Vppd. Raising the code
-lowers outp - outn by one LSB (about 1.2 mV at typical) a step.
+The held gain is about 0.77 (-2.33 dB in the `sfdr` run at typical, schematic), so full scale at
+the output is about 0.31 Vppd. Raising the code lowers outp - outn by one LSB a step: twice the
+unit current of 3.5 uA across the 170 ohm loads, about 1.2 mV at typical (DAC block testbench,
+schematic, run while the DAC was designed and not kept).
 
 ## Calibration
 
@@ -119,7 +122,8 @@ track, the sampler holds on the falling edge, and the comparator fires in the ho
 | 20 | code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high |
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
-on-resistance of the input-short switch (at most 5 ohm) into the trimmed offset.
+on-resistance of the input-short switch (2.8 to 4.1 ohm over the corners, from the settled
+gate-to-gate voltage in the `calibrate` runs, schematic) into the trimmed offset.
 
 ## Repository
 
