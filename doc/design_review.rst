@@ -46,8 +46,8 @@ is closed only where that run meets its limit. Rows that still miss are listed i
    * - R5
      - The trim range scales with R_L, and at rppd bcs it no longer covers the offset.
      - serious
-     - I_unit of 4 uA, which gives 38.6 mV of range at rppd bcs. The chopped search leaves a residual
-       between -0.5 and +1 LSB.
+     - I_unit of 4 uA in the plan, which gives 38.6 mV of range at rppd bcs (3.5 uA at typical as
+       built, see the design notes). The chopped search leaves a residual between -0.5 and +1 LSB.
      - ``calibrate`` bench at fast_hot
    * - R6
      - The offset before trim was underestimated (comparator pair too small, narrow loads, tails

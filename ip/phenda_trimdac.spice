@@ -15,18 +15,20 @@ XMI4P code4_b code4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 XMI5N code5_b code5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMI5P code5_b code5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
-* unit sources, 2 um fingers at 2 uA/um
-XMS0 tail0 ibias vss vss sg13_lv_nmos w=2u l=0.5u  $ 4 uA
-XMS1 tail1 ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 8 uA
-XMS2 tail2 ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 16 uA
-XMS3 tail3 ibias vss vss sg13_lv_nmos w=16u l=0.5u ng=8  $ 32 uA
-XMS4 tail4 ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16  $ 64 uA
-XMS5 tail5 ibias vss vss sg13_lv_nmos w=64u l=0.5u ng=32  $ 128 uA
+* unit sources, 2 um fingers at the 2 uA/um of the reference diode, aimed at 4 uA a unit.
+* The short fingers and the higher drain voltage give 3.5 uA a unit at typical
+* (DAC block testbench, schematic; see the design notes).
+XMS0 tail0 ibias vss vss sg13_lv_nmos w=2u l=0.5u  $ 1 unit
+XMS1 tail1 ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 2 units
+XMS2 tail2 ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 4 units
+XMS3 tail3 ibias vss vss sg13_lv_nmos w=16u l=0.5u ng=8  $ 8 units
+XMS4 tail4 ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16  $ 16 units
+XMS5 tail5 ibias vss vss sg13_lv_nmos w=64u l=0.5u ng=32  $ 32 units
 
 * steering pairs
 * Every switch runs at about the same current per square on fingers of 1 um or less, so all tail nodes sit within 12 mV.
 * The l=0.5u sources have a strong drain-voltage pull, and a 2 um finger on bit 5 alone cost 0.37 LSB of DNL.
-* Bit 0 is two minimum devices in series because one is already too wide for 4 uA.
+* Bit 0 is two minimum devices in series because one is already too wide for one unit.
 XMP0 bufp code0 mid0p vss sg13_lv_nmos w=0.15u l=0.13u
 XMP0B mid0p code0 tail0 vss sg13_lv_nmos w=0.15u l=0.13u
 XMN0 bufn code0_b mid0n vss sg13_lv_nmos w=0.15u l=0.13u
