@@ -149,12 +149,70 @@ def measure_track(folder):
     report("noise_uvrms", math.sqrt(buffer_power + sampled_power) * 1e6)
 
 
+# sampler devices as drain, gate, source, with {side} for p or n
+SAMPLER_DEVICES = {
+    "switch": ("buf{side}", "boost{side}", "out{side}"),
+    "charge": ("vdd", "boost{side}", "top{side}"),
+    "bottom": ("bot{side}", "release{side}", "vss"),
+    "topplate": ("top{side}", "gatep{side}", "boost{side}"),
+    "input": ("bot{side}", "boost{side}", "buf{side}"),
+    "kick": ("gatep{side}", "track", "bot{side}"),
+    "follow": ("gatep{side}", "boost{side}", "bot{side}"),
+    "off": ("gatep{side}", "track", "vdd"),
+    "cascode": ("boost{side}", "vdd", "mid{side}"),
+    "down": ("mid{side}", "track_b", "vss"),
+    "mid": ("mid{side}", "track_b", "vdd"),
+    "release_n": ("release{side}", "mid{side}", "vss"),
+    "release_p": ("release{side}", "mid{side}", "vdd"),
+}
+OVER_RANGE = (53e-9, 70e-9)
+
+
+def sampler_column(net):
+    """Column of a sampler net in the stress record."""
+    if net in ("outp", "outn", "vdd"):
+        return f"v({net})"
+    if net in ("bufp", "bufn", "track", "track_b"):
+        return f"v(xdut.{net})"
+    return f"v(xdut.xsam.{net})"
+
+
+def device_stress(columns, window):
+    """Largest of |V_DS|, |V_GS| and |V_GD| of each sampler device over both sides."""
+    stress = {}
+    for device, terminals in SAMPLER_DEVICES.items():
+        worst = 0.0
+        for side in "pn":
+            drain, gate, source = [
+                np.zeros(np.count_nonzero(window)) if net == "vss" else columns[sampler_column(net.format(side=side))][window]
+                for net in terminals]
+            pairs = np.abs(np.stack([drain - source, gate - source, gate - drain]))
+            worst = max(worst, float(pairs.max()))
+        stress[device] = worst
+    return stress
+
+
+def stress_columns():
+    nets = {net.format(side=side) for terminals in SAMPLER_DEVICES.values()
+            for net in terminals for side in "pn"} - {"vss"}
+    return sorted(sampler_column(net) for net in nets)
+
+
 def measure_step(folder):
     time, columns = read_table(os.path.join(folder, "step.dat"), ["v(outp,outn)"])
     response = columns["v(outp,outn)"]
     window = time <= 50e-9
     settle = settle_time(time[window], response[window], step_time=41.2e-9, tolerance=1e-3)
     report("settle_ns", settle * 1e9)
+
+    time, columns = read_table(os.path.join(folder, "stress.dat"), stress_columns())
+    window = (time >= OVER_RANGE[0]) & (time <= OVER_RANGE[1])
+    if time[-1] < OVER_RANGE[1] - PERIOD:
+        raise MeasurementError("the stress record ends before the over-range input")
+    stress = device_stress(columns, window)
+    for device, value in stress.items():
+        report(f"stress_{device}_v", value)
+    report("stress_max_v", max(stress.values()))
 
 
 def measure_pedestal(folder):

@@ -42,21 +42,18 @@ Cout cmp_out 0 2f
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.bufp) v(xdut.xsam.boostp) v(xdut.xsam.midp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(vdd)
+save v(outp) v(outn) v(vdd) v(xdut.bufp) v(xdut.bufn) v(xdut.track) v(xdut.track_b)
++ v(xdut.xsam.boostp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(xdut.xsam.gatepp) v(xdut.xsam.midp) v(xdut.xsam.releasep)
++ v(xdut.xsam.boostn) v(xdut.xsam.topn) v(xdut.xsam.botn) v(xdut.xsam.gatepn) v(xdut.xsam.midn) v(xdut.xsam.releasen)
 tran 2p 70n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata step.dat v(outp,outn)
 
-* largest device voltages with the over-range input
-let cascode_vds = v(xdut.xsam.boostp) - v(xdut.xsam.midp)
-let switch_vgs = v(xdut.xsam.boostp) - v(xdut.bufp)
-let boost_capacitor = v(xdut.xsam.topp) - v(xdut.xsam.botp)
-let charge_vds = v(xdut.xsam.topp) - v(vdd)
-meas tran stress_cascode_v max cascode_vds from=53n to=70n
-meas tran stress_switch_vgs_v max switch_vgs from=53n to=70n
-meas tran stress_capacitor_v max boost_capacitor from=53n to=70n
-meas tran stress_charge_v max charge_vds from=53n to=70n
+* sampler nodes for the device stress with the over-range input
+wrdata stress.dat v(outp) v(outn) v(vdd) v(xdut.bufp) v(xdut.bufn) v(xdut.track) v(xdut.track_b)
++ v(xdut.xsam.boostp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(xdut.xsam.gatepp) v(xdut.xsam.midp) v(xdut.xsam.releasep)
++ v(xdut.xsam.boostn) v(xdut.xsam.topn) v(xdut.xsam.botn) v(xdut.xsam.gatepn) v(xdut.xsam.midn) v(xdut.xsam.releasen)
 .endc
 .end

@@ -19,7 +19,7 @@ XMOFFP gatepp track vdd vdd sg13_lv_pmos w=1u l=0.13u
 * positive gate pull-down
 * Hold midp at vdd in track because the cascode would otherwise see the
 * whole boosted gate voltage across its drain and source.
-XMCASP boostp vdd midp vss sg13_lv_nmos w=12u l=0.13u ng=2  $ twice XMDOWNP so midp cannot run far ahead of boostp
+XMCASP boostp vdd midp vss sg13_lv_nmos w=24u l=0.13u ng=4  $ four times XMDOWNP, so midp cannot run ahead of boostp at the hold edge
 XMDOWNP midp track_b vss vss sg13_lv_nmos w=6u l=0.13u
 XMMIDP midp track_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -45,7 +45,7 @@ XMFOLLOWN gatepn boostn botn vss sg13_lv_nmos w=1u l=0.13u
 XMOFFN gatepn track vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * negative gate pull-down
-XMCASN boostn vdd midn vss sg13_lv_nmos w=12u l=0.13u ng=2
+XMCASN boostn vdd midn vss sg13_lv_nmos w=24u l=0.13u ng=4
 XMDOWNN midn track_b vss vss sg13_lv_nmos w=6u l=0.13u
 XMMIDN midn track_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 

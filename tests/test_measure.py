@@ -214,11 +214,91 @@ def test_step_command_on_known_record(tmp_path, capsys, monkeypatch):
     elapsed = np.clip(time - 41.2e-9, 0, None)
     response = -0.2 + 0.4 * (1 - np.exp(-elapsed / tau)) * (time > 41.2e-9)
     write_table(tmp_path / "step.dat", ["v(outp,outn)"], [time, response])
+    write_stress(tmp_path, {})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["step"]) == 0
     printed = capsys.readouterr().out
     value = float(printed.split("settle_ns = ")[1].split()[0])
     assert value == pytest.approx(tau * math.log(0.4 / 1e-3) * 1e9, rel=0.02)
+    assert figure(printed, "stress_max_v") == pytest.approx(1.2)
+
+
+# device stress
+
+def write_stress(folder, spikes, stop=70e-9):
+    """Quiet sampler nodes at 0 V and vdd at 1.2 V, plus spikes as {column: (time, volts)}."""
+    time = np.linspace(0, stop, 7001)
+    names = measure.stress_columns()
+    columns = [time]
+    for name in names:
+        column = np.full_like(time, 1.2 if name == "v(vdd)" else 0.0)
+        if name in spikes:
+            start, volts = spikes[name]
+            column[(time >= start) & (time < start + 0.1e-9)] = volts
+        columns.append(column)
+    write_table(folder / "stress.dat", names, columns)
+
+
+def figure(printed, name):
+    return float(printed.split(f"{name} = ")[1].split()[0])
+
+
+def test_stress_columns_cover_both_sides():
+    columns = measure.stress_columns()
+    assert "v(xdut.xsam.boostp)" in columns and "v(xdut.xsam.boostn)" in columns
+    assert "v(xdut.bufn)" in columns and "v(outp)" in columns
+
+
+@pytest.mark.parametrize("large, small", [("p", "n"), ("n", "p")])
+def test_stress_takes_the_worse_side(tmp_path, large, small):
+    write_stress(tmp_path, {f"v(xdut.xsam.boost{large})": (60e-9, 1.9),
+                            f"v(xdut.xsam.boost{small})": (61e-9, 1.5)})
+    time, columns = measure.read_table(str(tmp_path / "stress.dat"), measure.stress_columns())
+    window = (time >= measure.OVER_RANGE[0]) & (time <= measure.OVER_RANGE[1])
+    stress = measure.device_stress(columns, window)
+    assert stress["switch"] == pytest.approx(1.9)
+    assert stress["cascode"] == pytest.approx(1.9)
+    assert stress["release_n"] == pytest.approx(0.0)
+    assert stress["off"] == pytest.approx(1.2)
+
+
+def test_stress_reads_topplate_against_boost(tmp_path):
+    write_stress(tmp_path, {"v(xdut.xsam.topn)": (55e-9, 2.3), "v(xdut.xsam.gatepn)": (55e-9, 2.3),
+                            "v(xdut.xsam.boostn)": (55e-9, 0.6)})
+    time, columns = measure.read_table(str(tmp_path / "stress.dat"), measure.stress_columns())
+    window = (time >= measure.OVER_RANGE[0]) & (time <= measure.OVER_RANGE[1])
+    stress = measure.device_stress(columns, window)
+    assert stress["topplate"] == pytest.approx(2.3 - 0.6)
+    assert stress["charge"] == pytest.approx(2.3 - 0.6)
+    assert stress["switch"] == pytest.approx(0.6)
+
+
+def test_stress_ignores_spikes_before_the_over_range_input(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 70e-9, 7001)
+    write_table(tmp_path / "step.dat", ["v(outp,outn)"], [time, np.where(time > 41.2e-9, 0.2, -0.2)])
+    write_stress(tmp_path, {"v(xdut.xsam.midp)": (30e-9, -1.0), "v(xdut.xsam.midn)": (65e-9, -0.4)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "stress_cascode_v") == pytest.approx(1.6)
+    assert figure(printed, "stress_max_v") == pytest.approx(1.6)
+
+
+def test_stress_record_missing_a_node_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 70e-9, 7001)
+    write_table(tmp_path / "step.dat", ["v(outp,outn)"], [time, np.where(time > 41.2e-9, 0.2, -0.2)])
+    names = [name for name in measure.stress_columns() if name != "v(xdut.xsam.midn)"]
+    write_table(tmp_path / "stress.dat", names, [time] + [np.zeros_like(time) for _ in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 1
+
+
+def test_stress_record_ending_early_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 70e-9, 7001)
+    write_table(tmp_path / "step.dat", ["v(outp,outn)"], [time, np.where(time > 41.2e-9, 0.2, -0.2)])
+    write_stress(tmp_path, {}, stop=50e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 1
 
 
 def test_step_command_on_garbled_record(tmp_path, monkeypatch):
