@@ -4,10 +4,11 @@ COSIM := build/cosim/phenda_cal_cosim.so
 RTL := rtl/phenda_cal_cosim.v rtl/phenda_cal.sv
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test signoff clean
+.PHONY: all cosim layout plot test signoff clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -17,6 +18,14 @@ $(COSIM): $(RTL)
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL))
 	test -f $@
+
+# Draw the sampler every time, because the script takes seconds
+layout:
+	$(KLAYOUT) -r layout/phenda_sampler.py
+	test -f build/gds/phenda_sampler.gds
+
+plot: layout
+	$(KLAYOUT) -r layout/plot.py
 
 test:
 	$(PYTHON) -m pytest -q tests

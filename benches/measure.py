@@ -297,6 +297,13 @@ def measure_system(folder):
     report("power_mw", average * 1e3)
 
 
+def measure_sampler(folder):
+    time, columns = read_table(os.path.join(folder, "sampler.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
+    bandwidth = bandwidth_from_step(time, columns["v(outp,outn)"], columns["v(srcp,srcn)"],
+                                    start=43.5e-9, stop=49.5e-9)
+    report("bandwidth_mhz", bandwidth / 1e6)
+
+
 MEASUREMENTS = {
     "track": measure_track,
     "step": measure_step,
@@ -304,6 +311,7 @@ MEASUREMENTS = {
     "sfdr": measure_sfdr,
     "calibrate": measure_calibrate,
     "system": measure_system,
+    "sampler": measure_sampler,
 }
 
 

@@ -1,5 +1,19 @@
 * Phenda offset comparator
-.subckt phenda_comparator cinp cinn cmp_clk cmp_out vdd vss
+.subckt phenda_comparator cinp cinn cmp_en cmp_clk ibias cmp_out vdd vss
+
+* preamplifier tail, on only while cmp_en is high
+* Mirror the tail from ibias so that the load drop follows the rppd corner
+* like the buffer load, and the pair keeps its headroom from 0.80 to 1.10 V common mode.
+XMPT tail_source ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 40 uA, 0.4 of the buffer reference
+XMPS ptail cmp_en tail_source vss sg13_lv_nmos w=4u l=0.13u
+
+* preamplifier
+* It keeps the StrongARM kickback off the cross switch. The kickback charge would
+* otherwise flow through whichever switch pair is on, and the chopped search cannot cancel it.
+XMP1 amp_n cinp ptail vss sg13_lv_nmos w=8u l=0.26u ng=4
+XMP2 amp_p cinn ptail vss sg13_lv_nmos w=8u l=0.26u ng=4
+XRP1 vdd amp_n vss rppd w=0.5u l=38u b=0  $ 20 kohm, 0.4 V drop, gain 3.5 to 6 over the corners
+XRP2 vdd amp_p vss rppd w=0.5u l=38u b=0
 
 * buffer the clock
 XMCN1 clk_b cmp_clk vss vss sg13_lv_nmos w=0.74u l=0.13u
@@ -9,11 +23,13 @@ XMCP2 clk clk_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XCCLK clk vss cparasitic c=5f
 
 * tail
-XMT tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4  $ fast first discharge at 0.65 V common mode
+XMT tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * input pair
-XM1 xn cinp tail vss sg13_lv_nmos w=16u l=0.5u ng=4  $ 3 sigma offset about 6 mV
-XM2 xp cinn tail vss sg13_lv_nmos w=16u l=0.5u ng=4
+* Keep it small, because its kickback lands on the preamplifier loads and its
+* offset is divided by the preamplifier gain.
+XM1 xn amp_p tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM2 xp amp_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cross-coupled latch
 XM3 latn latp xn vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -55,10 +55,11 @@ XMRELNP releasen midn vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * cross-coupled dummies
 * Use MIM rather than a MOS dummy, which would see vdd plus the differential
-* input across its gate. About 7.6 fF cancels the overlap and body-effect terms
-* of the held differential signal, more than the bare overlap would.
-XCDP boostp outn cap_cmim w=2.2u l=2.2u
-XCDN boostn outp cap_cmim w=2.2u l=2.2u
+* input across its gate. About 7.1 fF cancels the overlap and body-effect terms
+* of the held differential signal, more than the bare overlap would. The size
+* comes from the extracted pedestal, where it sets slow_cold against fast_hot.
+XCDP outn boostp cap_cmim w=2.12u l=2.12u
+XCDN outp boostn cap_cmim w=2.12u l=2.12u
 
 * positive hold capacitor
 XCHP1 outp vss cap_cmim w=7u l=7u
@@ -71,13 +72,5 @@ XCHN1 outn vss cap_cmim w=7u l=7u
 XCHN2 outn vss cap_cmim w=7u l=7u
 XCHN3 outn vss cap_cmim w=7u l=7u
 XCHN4 outn vss cap_cmim w=7u l=7u
-
-* wire loads
-XWBP boostp vss cparasitic c=5f
-XWBN boostn vss cparasitic c=5f
-XWOP outp vss cparasitic c=10f
-XWON outn vss cparasitic c=10f
-XWCP botp vss cparasitic c=5f
-XWCN botn vss cparasitic c=5f
 
 .ends phenda_sampler

@@ -131,12 +131,32 @@ def check(path):
     return figures
 
 
+def netlist_cells(path):
+    """Names of the subcircuits in a SPICE netlist."""
+    if not os.path.isfile(path):
+        raise RuleError(f"{path}: no such netlist")
+    with open(path) as handle:
+        names = [line.split()[1].lower() for line in handle
+                 if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if not names:
+        raise RuleError(f"{path}: no subcircuit in the netlist")
+    return names
+
+
 def main(arguments):
+    netlist = None
+    if len(arguments) == 3 and arguments[0] == "--netlist":
+        netlist, arguments = arguments[1], arguments[2:]
     if len(arguments) != 1:
-        print("usage: rules.py LAYOUT.gds", file=sys.stderr)
+        print("usage: rules.py [--netlist NETLIST] LAYOUT.gds", file=sys.stderr)
         return 2
     print(f"checking LU.b and wide-line spacing on {arguments[0]}", flush=True)
     try:
+        # measure only a layout whose top cell the extracted netlist holds
+        if netlist is not None:
+            layout, top = load_top(arguments[0])
+            if top.name.lower() not in netlist_cells(netlist):
+                raise RuleError(f"top cell {top.name} of {arguments[0]} is not in {netlist}")
         figures = check(arguments[0])
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)

@@ -120,3 +120,23 @@ def test_garbled_file_fails(tmp_path):
     path.write_bytes(b"this is not a stream file\n" * 4)
     with pytest.raises(rules.RuleError):
         rules.check(str(path))
+
+
+def test_netlist_with_the_top_cell_passes(tmp_path, capsys):
+    layout = clean_drawing().save(tmp_path, "clean.gds")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n.SUBCKT top a b\n.ends\n")
+    assert rules.main(["--netlist", str(netlist), layout]) == 0
+    assert "lu_b_violations = 0" in capsys.readouterr().out
+
+
+def test_netlist_without_the_top_cell_fails(tmp_path):
+    layout = clean_drawing().save(tmp_path, "clean.gds")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    assert rules.main(["--netlist", str(netlist), layout]) == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    layout = clean_drawing().save(tmp_path, "clean.gds")
+    assert rules.main(["--netlist", str(tmp_path / "none.spice"), layout]) == 1

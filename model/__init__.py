@@ -1,0 +1,1 @@
+# Phenda behavioural models
