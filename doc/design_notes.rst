@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that was
-kept. Every figure comes from a schematic simulation at the corner named. Where a note names a
+kept. Every figure comes from a schematic simulation at the corner named, unless the note says that
+it comes from the extracted sampler. Where a note names a
 bench of ``signoff/phenda.toml``, the figure comes from that bench. The other figures come from
 block testbenches that were run while each block was designed, which are not kept in the
 repository.
@@ -97,11 +98,19 @@ Cascode overstress in the gate pull-down
 ----------------------------------------
 
 At fast_hot the drain-source voltage of the pull-down cascode spiked to 1.59 V at the hold edge,
-because the mid node ran ahead of the boosted gate. The cascode is now twice the width of the
-bottom device, and the spike on the sampler block testbench is 1.47 V for about 5 ps. In the
-``step`` bench of the whole circuit, with a 1.3 x over-range input, it is still 1.38 to 1.54 V
-over the corners (``stress_cascode_v``), so the spike is on the pending list. A NOR-based release of the bottom plate was
-also dropped, because its stack node sat at 1.48 V for the whole track phase.
+because the mid node ran ahead of the boosted gate. The cascode was made twice the width of the
+bottom device, and the spike on the sampler block testbench fell to 1.47 V for about 5 ps. A
+NOR-based release of the bottom plate was also dropped, because its stack node sat at 1.48 V for
+the whole track phase.
+
+With a 1.3 x over-range input at slow process, -40 C and 1.32 V, the spike still reached 1.73 V
+(``step`` bench on the schematic). At the hold edge the top-plate PMOS stays on while topp is
+at 2.2 V, so the cascode must discharge the boosted gate, topp and C_B together, and the mid node
+fell from 1.43 to 0.43 V in about 18 ps while boostp was still at 2.22 V. Two sizes were
+tried at that crossing. A cascode of 24/0.13 um with four fingers, four times the bottom device,
+gave 1.58 V and 0.87 ns of settling. Halving the bottom device as well gave 1.68 V and 0.76 ns.
+The 24 um cascode with the 6 um bottom device was kept. The ``sampler_stress`` rows bound the largest voltage across any sampler device
+at 1.65 V.
 
 Bootstrap fault escapes the pedestal bench
 ------------------------------------------
@@ -140,3 +149,87 @@ over a gigahertz. In the ``track`` bench of CI's ``signoff run`` of 2026-12-24 a
 (schematic) the density is 5.8 nV/rtHz at 1 MHz, 4.4 nV/rtHz at 100 MHz and 4.3 nV/rtHz at 1 GHz.
 The density is now read at 100 MHz, above the flicker corner. The row still misses its stretch
 limit (221 to 281 uVrms).
+
+Comparator kickback through the cross switch
+--------------------------------------------
+
+In a mismatch run of the calibrate bench at slow_cold, one sample in eight calibrated to
+-2.30 mV. Both searches ended at code 17, because the comparator decided against its input in
+both chop states. When the StrongARM fired, cinp and cinn fell by about 210 mV, and before the
+latch resolved their difference moved by 1 to 7 mV in the straight state and by 7 to 10 mV in
+the crossed state. The kickback charge of the large input pair flowed through whichever pair of
+the 3.3 kohm PMOS cross switch was on, and the two pairs do not match, so the differential part of
+the kickback changed with the chop state and the chopped search could not cancel it.
+
+A preamplifier now sits between the cross switch and the StrongARM. It is a resistor-loaded NMOS
+pair with a 40 uA tail mirrored from ibias, switched by cmp_en so that it draws no current after
+calibration, with a gain of 3.5 to 6 over the corners. The StrongARM input pair shrank to
+4/0.13 um, because its offset is now divided by the preamplifier gain. cinp and cinn now fall by
+about 9 mV when the StrongARM fires, and near the trip point their difference moves by less than
+1 mV. Both stages sit behind the cross switch, so both offsets still cancel. Over the eight
+samples the calibrated offset now lies between -0.68 and +0.52 mV.
+
+A first preamplifier took its tail current from vdd minus a gate-source voltage. It met the row,
+but a DC check found its pair in triode at fast_hot with a gain of 0.67, so the tail is now
+mirrored from ibias.
+
+Trim search under the old comparator
+------------------------------------
+
+The first ``trim_yield`` runs stopped at once with "unknown subckt sg13g2_buf_1", because a
+command bench's netlist holds only the cells that it lists and phenda_top passes every logic input
+through the kit buffer. The script now includes the kit's standard-cell netlist itself. With the
+comparator that had no preamplifier, 2 of 25 mismatch samples at slow_cold lay outside 2 mV
+(2.73 and 2.50 mV). In one of them the straight and crossed trip points of the clocked chain were
++2.17 and +1.98 mV, so the kickback error did not change sign with the cross switch and the
+chopped mean kept it. With the preamplifier the two trip points are equal and opposite within
+0.3 mV. The largest residual left (1.54 mV) comes from a 2.4 mV step of the DAC at the major
+carry.
+
+The bench trims the mismatch alone and leaves the 15 mV offset of the calibrate bench out. With
+that offset every search ends between codes 16 and 25, where the planted fault with the DAC MSB
+on bufn changes nothing, so the fault would never be seen. The fault fails the samples whose
+straight or crossed search needs a code above 31, 20 of 40 in the run that caught it.
+
+Buried layer beside the topp well tie
+-------------------------------------
+
+The first drawn sampler failed NBL.a next to the tie of the topp well. The rule deck derives a
+buried n-layer from any wide n-well (shrunk by 1.5 um, then grown by 0.5 um), and next to the
+tie's own buried layer that left a sliver 0.55 um wide. The topp well now runs 1 um past its tie,
+so the derived layer covers that of the tie.
+
+Open dummy top plates
+---------------------
+
+LVS found both dummy top plates open. Each hold-node trunk stopped at the edge of the capacitor
+array and never reached the dummy on the far side. Each trunk now runs from its own exit across
+the array to the far dummy.
+
+Boost load from wiring
+----------------------
+
+The first extraction put 24 fF of wiring on boostp, against the 5 fF estimate. The bandwidth of
+the sampler alone at slow_cold fell from 1140 MHz (schematic with no wire loads) to 884 MHz, and
+the step settling of the whole circuit at slow_cold rose to 1.91 ns against 2.0 ns. Deleting only
+the boost couplings from the extracted netlist brought the settling back to 1.54 ns. boostp ran
+through three long Metal2 channels beside gatepp and track_b, which fall while boostp rises. It
+now crosses between channels at the cascode end, and the tracks are ordered so that boostp lies
+beside nets that rise with it and gatepp beside nets that fall with it. boostp now carries
+15.5 fF, the sampler alone reaches 954 MHz at slow_cold, and the settling at slow_cold is 1.72 ns
+(extracted).
+
+Dummy retuned on the extracted pedestal
+---------------------------------------
+
+With the 2.2 um dummy, the extracted pedestal grew linearly with the input, to a spread of
+1.16 mV at slow_cold and 0.44 mV at typical. The slope follows the dummy area by about 1 mV per
+um2, but with the opposite sign at fast_hot. A 2.12 um dummy (about 7.1 fF) balances slow_cold
+(0.60 mV) against fast_hot (0.62 mV) on the extracted sampler.
+
+Small pedestal spreads voided
+-----------------------------
+
+signoff voided the pedestal run at typical on the extracted sampler as not measured, because a
+spread of 0.045 to 0.059 mV looked to it like a figure that lacks its unit prefix. The pedestal
+bench now lists ``spread_mv`` under ``as_printed``, so the figure is taken as printed.

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the
 kit's model files and working concrete cases through them. A second reading of the plan added the
-cases R12 to R14. Each finding below is kept with the run or test that exercises it, and a finding
+cases R12 to R14. A second round, R15 to R22, read the built first cut and the plan for mismatch,
+layout, model and logic, together with a mismatch run of the calibrate bench at slow_cold and a
+step run at slow process, -40 C and 1.32 V. Each finding below is kept with the run or test that exercises it, and a finding
 is closed only where that run meets its limit. Rows that still miss are listed in
 ``signoff/pending``.
 
@@ -53,8 +55,11 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - The offset before trim was underestimated (comparator pair too small, narrow loads, tails
        left out).
      - serious
-     - Comparator pair 16/0.5 um, loads at least 4 um wide, tails of more than 100 um2.
-     - ``trim_yield`` (not built yet, listed as pending)
+     - Comparator pair 16/0.5 um, loads at least 4 um wide, tails of more than 100 um2. The
+       comparator now has a preamplifier in front (R15), whose offset cancels in the chopped
+       search like that of the StrongARM.
+     - ``trim_yield`` (40 samples at slow_cold), which prints each sample's offset at code 32,
+       bit weights and trip points
    * - R7
      - The gate-drain overlap of the switch carries a signal-dependent charge onto C_H after
        turn-off, so the pedestal varies by more than 2 mV over the input range.
@@ -67,13 +72,14 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - serious
      - Plant the MSB steered to bufn for both code values instead, and take the bit weights from the
        transistors of the same sample.
-     - the DAC fault on ``trim_yield`` (not built yet, listed as pending)
+     - the ``dac_msb_to_bufn`` fault on ``trim_yield``. It fails the samples whose search needs a
+       code above 31, so the bench trims the mismatch alone, without the 15 mV offset of the
+       calibrate bench that would keep every code below 32
    * - R9
      - At fast_hot the cascode in the pull-down of the boosted gate sees more than vdd.
      - minor
      - A PMOS holds the mid node of the pull-down at vdd during track.
-     - ``step`` bench, over-range phase (``stress_cascode_v``). A spike of 1.38 to 1.54 V for a
-       few ps remains, above vdd, so this finding stays open on the pending list
+     - ``step`` bench, over-range phase, the ``sampler_stress`` rows (see R20)
    * - R10
      - Track noise comes to about 250 uVrms, above the stretch goal, because the split tails add
        noise.
@@ -110,3 +116,63 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        differential source DC until done and bounds the voltage between the gates while
        short_en is high.
      - ``input_short`` row on the ``calibrate`` bench
+   * - R15
+     - The calibration does not hold under mismatch. In a mismatch run at slow_cold one sample in
+       eight calibrated to -2.29 mV, because the comparator decided against its input in both chop
+       states. Its kickback (inputs falling by about 200 mV behind the 3.3 kohm cross switch) has a
+       differential part of 5 to 7 mV that depends on which switch pair is on, so the chopping
+       cannot cancel it.
+     - serious
+     - A resistor-loaded preamplifier between the cross switch and the StrongARM, powered only
+       while cmp_en is high. The inputs now move by about 9 mV when the latch fires.
+     - ``calibrated_offset_mismatch`` row (8 fixed-seed samples at slow_cold) on the
+       ``calibrate`` bench, and the trip points printed by ``trim_yield``
+   * - R16
+     - The last decision of each search reaches all six code flops through the adder in the same
+       cycle. A cmp_out inside the setup window can leave parts of 31 and 32 in the flops.
+     - serious
+     - Capture cmp_out in one flop and form the codes from the registered bit a cycle later.
+     - logic bench and flow slack rows (not built yet, listed as pending)
+   * - R17
+     - A model with seeded noise against a noiseless transistor record passes or fails the
+       agreement row on the seed, and a DC pedestal misses the slope-dependent hold-edge error.
+     - serious
+     - Agreement with the model's noise off, pedestal from held minus tracked samples of one sine
+       with an odd cubic term.
+     - model bench (not built yet, listed as pending)
+   * - R18
+     - One n-well for every PMOS of a side would short topp to vdd or forward-bias the topp
+       diffusions.
+     - serious
+     - Two n-wells a side, a small one on topp for the charge and top-plate PMOS and one on vdd,
+       2.93 um apart.
+     - DRC and LVS of ``signoff/phenda_sampler.toml``, ``sampler_bandwidth``
+   * - R19
+     - Offsets and bit weights from separate decks come from other transistors, because mismatch
+       draws follow the instance order of each netlist.
+     - serious
+     - Every measurement of a sample in one ngspice run of the whole circuit.
+     - ``trim_yield``
+   * - R20
+     - Device stress at the hold edge was judged nowhere. At slow process, -40 C and 1.32 V the
+       pull-down cascode spiked to 1.73 V.
+     - minor
+     - The step bench prints the largest voltage across every sampler device with a 1.3 x
+       over-range input, and a cascode four times the bottom device keeps the spike under the
+       1.65 V bound taken from the kit's process specification.
+     - ``sampler_stress`` and ``sampler_stress_high_supply`` rows on the ``step`` bench, and the
+       crossing runs in ``doc/crossings.rst``
+   * - R21
+     - Each fF of same-side wiring coupling from a boosted gate to its hold node moves the
+       pedestal spread by about 0.8 mV.
+     - minor
+     - Wiring that couples each boosted gate to both hold nodes alike (extracted 0.272 fF from
+       boostp to outp and 0.214 fF to outn, mirrored on the n side), and the dummy retuned to
+       2.12 um on the extracted pedestal.
+     - ``pedestal`` bench on the extracted sampler at every corner
+   * - R22
+     - 98.4375 MHz shares a factor of 32 with a 4096-point record, which then repeats every 128
+       samples.
+     - minor
+     - 2017 cycles (98.49 MHz) for the 4096-point record.
+     - model bench (not built yet, listed as pending)

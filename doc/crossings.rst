@@ -1,0 +1,182 @@
+Crossings
+=========
+
+The four signed corners pair slow process with the low supply and wcs passives, and fast process
+with the high supply and bcs passives. The specification's ranges also allow the crossings below,
+and each block's shortest bench was run once at each of them. The crossings are corners of
+``benches/crossings.toml``, which includes ``signoff/phenda.toml`` and lies outside ``signoff/``,
+so CI does not run it. Every figure below comes from the commit that added this page, with the
+sampler extracted from its drawn layout and the other blocks as schematics, in the runs
+
+.. code-block:: text
+
+   signoff sim benches/crossings.toml BENCH --corner slow_cold_high,fast_hot_low,slow_bcs,fast_wcs,sf,fs --samples 0
+
+for BENCH in ``track``, ``step``, ``pedestal`` and ``calibrate``. The ``track`` and ``step``
+benches cover the buffer and the sampler, ``pedestal`` the sampler, and ``calibrate`` the DAC,
+clock generator, cross switch, comparator and logic. No mismatch was drawn.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - slow_cold_high
+     - ss
+     - 1.32
+     - -40
+     - bcs
+   * - fast_hot_low
+     - ff
+     - 1.08
+     - 85
+     - wcs
+   * - slow_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - fast_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+   * - sf
+     - sf
+     - 1.2
+     - 27
+     - typical
+   * - fs
+     - fs
+     - 1.2
+     - 27
+     - typical
+
+Results
+-------
+
+.. list-table:: Figures at the crossings (extracted sampler)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_high
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+     - sf
+     - fs
+   * - Track bandwidth (MHz)
+     - at least 700
+     - 1266
+     - 971
+     - 927
+     - 1057
+     - 1100
+     - 1124
+   * - Track noise, estimate (uVrms)
+     - at most 250 (stretch)
+     - 221
+     - 269
+     - 202
+     - 278
+     - 247
+     - 251
+   * - Buffer input margin at the peaks (V)
+     - above 0
+     - 0.55
+     - 0.022
+     - 0.32
+     - 0.24
+     - 0.31
+     - 0.25
+   * - Settling of a 0.4 V step (ns)
+     - at most 2.0
+     - 1.01
+     - 1.13
+     - 1.70
+     - 0.96
+     - 1.09
+     - 1.06
+   * - Largest sampler device voltage (V)
+     - at most 1.65
+     - 1.56
+     - 1.24
+     - 1.32
+     - 1.49
+     - 1.40
+     - 1.39
+   * - Same, supply at 1.32 V (V)
+     - at most 1.65
+     - 1.56
+     - 1.49
+     - 1.56
+     - 1.49
+     - 1.52
+     - 1.51
+   * - Pedestal spread (mV)
+     - at most 2
+     - 0.18
+     - 0.020
+     - 0.11
+     - 0.019
+     - 0.064
+     - 0.10
+   * - Offset after calibration (mV)
+     - within +-2
+     - -0.31
+     - 0.14
+     - 0.10
+     - -0.05
+     - 0.77
+     - -0.18
+   * - Calibration cycles
+     - at most 64
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+   * - Final trim code
+     - 1 to 62
+     - 19
+     - 23
+     - 16
+     - 24
+     - 20
+     - 22
+   * - Gate-to-gate voltage with the short on (mV)
+     - at most 0.5
+     - 0.47
+     - 0.28
+     - 0.42
+     - 0.32
+     - 0.32
+     - 0.42
+
+Every block works at every crossing, and every binding row is met there. The track noise
+estimate misses its stretch limit at fast_hot_low, fast_wcs and fs, as it does at the signed
+corners, and gates nothing.
+
+Two crossings keep little margin. At fast_hot_low the input device of the buffer is 22 mV from
+triode at the input peaks, which is why ``sfdr_fast_low_supply`` is a row of its own. The input
+short leaves 0.47 mV between the gates at slow_cold_high, against 0.5 mV.
+
+Device stress
+-------------
+
+The ``step`` bench samples a 1.3 x over-range input after the step and prints the largest
+|V_DS|, |V_GS| or |V_GD| of each sampler device over both halves. The bound of 1.65 V follows the
+IHP SG13G2 Process Specification (sections 2.1 and 2.2), which states the thin-oxide devices at
+V_GS up to 1.65 V. The same bound on V_DS keeps 0.35 V below the least drain breakdown of 2.0 V
+given there for a 10 x 0.13 um NMOS.
+
+At slow_cold_high the largest voltage is 1.56 V, across the PMOS of the bottom-plate release
+(``stress_release_p_v``). The pull-down cascode, which spiked to 1.73 V there on the schematic
+before it was widened (see the design notes), reaches 1.51 V. The rows ``sampler_stress`` (every corner) and
+``sampler_stress_high_supply`` (slow_cold at 1.32 V, which differs from slow_cold_high only in
+its passives) keep this bound in CI.
