@@ -167,7 +167,8 @@ calibration, with a gain of 3.5 to 6 over the corners. The StrongARM input pair 
 4/0.13 um, because its offset is now divided by the preamplifier gain. cinp and cinn now fall by
 about 9 mV when the StrongARM fires, and near the trip point their difference moves by less than
 1 mV. Both stages sit behind the cross switch, so both offsets still cancel. Over the eight
-samples the calibrated offset now lies between -0.68 and +0.52 mV.
+samples the calibrated offset then lay between -0.68 and +0.52 mV with the sampler schematic, and
+between -0.74 and +0.03 mV in CI's ``calibrated_offset_mismatch`` row with the sampler extracted.
 
 A first preamplifier took its tail current from vdd minus a gate-source voltage. It met the row,
 but a DC check found its pair in triode at fast_hot with a gain of 0.67, so the tail is now
@@ -183,8 +184,8 @@ comparator that had no preamplifier, 2 of 25 mismatch samples at slow_cold lay o
 (2.73 and 2.50 mV). In one of them the straight and crossed trip points of the clocked chain were
 +2.17 and +1.98 mV, so the kickback error did not change sign with the cross switch and the
 chopped mean kept it. With the preamplifier the two trip points are equal and opposite within
-0.3 mV. The largest residual left (1.54 mV) comes from a 2.4 mV step of the DAC at the major
-carry.
+0.3 mV, and all 40 residuals lay between -0.45 and +1.54 mV (``trim_yield`` at slow_cold with the
+sampler schematic). The largest comes from a 2.4 mV step of the DAC at the major carry.
 
 The bench trims the mismatch alone and leaves the 15 mV offset of the calibrate bench out. With
 that offset every search ends between codes 16 and 25, where the planted fault with the DAC MSB

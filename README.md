@@ -4,9 +4,10 @@ Phenda is a differential track-and-hold for the sampling IF path of a 2.4 GHz re
 SG13G2. It samples at 200 MS/s from one supply of 1.08 to 1.32 V, on sg13_lv devices, from -40 to
 85 C. A degenerated common-source buffer drives two bootstrapped NMOS switches onto MIM hold
 capacitors. After reset, a SAR search trims the offset of the buffer with a 6-bit current DAC while
-a StrongARM comparator reads the held output. The search runs twice, the second time with the
-comparator inputs crossed and its decisions inverted, and the rounded mean of the two codes is
-kept, so the offset of the comparator cancels.
+a comparator (a switched preamplifier and a StrongARM latch) reads the held output. The search runs
+twice, the second time with the comparator inputs crossed and its decisions inverted, and the
+rounded mean of the two codes is kept, so the offset of the comparator cancels. The sampler is
+drawn, and every whole-circuit bench simulates its extracted layout.
 
 ## Block diagram
 
@@ -14,10 +15,10 @@ kept, so the offset of the comparator cancels.
               ibias                 short_en            track, track_b
                 |                      |                      |
 inp --50R--+--[ phenda_buffer ]--bufp--+--[ phenda_sampler ]--+-- outp --+--[ phenda_cross ]--[ phenda_comparator ]-- cmp_out
-           |  [ CS pair, rppd  ]       |  [ 2 bootstrapped ]  |  C_H     |  straight/crossed/open   cmp_clk
-        [short][ split tails,   ]--bufn-+--[ switches, C_H, ]--+-- outn --+
+           |  [ CS pair, rppd  ]       |  [ 2 bootstrapped ]  |  C_H     |  straight/crossed/open  [ preamp, StrongARM ]
+        [short][ split tails,   ]--bufn-+--[ switches, C_H, ]--+-- outn --+                          cmp_clk, cmp_en
 inn --50R--+  [ R_deg, mirrors ]   ^      [ C_B, dummies    ]
-                                   |
+                                   |      [ drawn, extracted]
                           [ phenda_trimdac ] <-- code[5:0]
 clk --> [ phenda_clockgen ] --> track, track_b to the sampler, cmp_clk = delayed hold AND cmp_en
 [ phenda_cal (SystemVerilog) ]  clk, rst_n, cmp_out  -->  code[5:0], swap, short_en, cmp_en, done
@@ -29,31 +30,43 @@ and passes every logic input through a kit standard cell (sg13g2_buf_1). The cal
 
 ## Results
 
-The figures below come from the schematics with estimated wire loads (no block is drawn yet), in
-the runs `signoff sim signoff/phenda.toml BENCH` of 2026-12-24 made after the last circuit change
-(BENCH is the bench named in the last column; `system` was run at typical only, as its rows name).
-Limits are those of the specification. A row that is not met, or has no bench yet, is listed in
-`signoff/pending`.
+The figures below come from CI's `signoff run` of commit 67443a3 on 2026-12-25, from a clean
+clone. In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
+(capacitance only) and the other blocks are schematics with estimated wire loads. The column
+Source says "extracted sampler" for those figures. The `sampler` and `rules` rows come from
+`signoff/phenda_sampler.toml` in the same CI run. Limits are those of the specification, except
+the rows marked own, which are the project's. A row that is not met, or has no bench yet, is
+listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 61.8 | 57.7 | 61.7 | 61.3 | schematic | sfdr |
-| SFDR at fast process, 85 C, 1.08 V | at least 48 dBc | | | | 58.6 | schematic | sfdr |
-| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.33 | -1.80 | -2.36 | -2.71 | schematic | sfdr |
-| Track bandwidth | at least 700 MHz | 1235 | 954 | 974 | 1480 | schematic | track |
-| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 0.88 | 1.36 | 1.30 | 0.66 | schematic | step |
-| Pedestal spread over +-0.2 V | at most 2 mV | 0.006 | 0.76 | 0.60 | 0.70 | schematic | pedestal |
-| Offset after calibration, 15 mV injected | within +-2 mV | 0.39 | -0.10 | 0.13 | -0.04 | schematic and logic | calibrate |
-| Calibration cycles after reset | at most 64 | 20 | 20 | 20 | 20 | schematic and logic | calibrate |
-| Final trim code, 15 mV injected | 1 to 62 | 21 | 18 | 21 | 23 | schematic and logic | calibrate |
-| Gate-to-gate voltage with the short on, 10 mV source DC | at most 0.5 mV | 0.37 | 0.42 | 0.44 | 0.32 | schematic and logic | calibrate |
-| Gain after reset and calibration (whole system) | -4 to 1 dB | -2.33 | | | | schematic and logic | system |
-| Power after calibration | at most 8 mW | 3.80 | | | | schematic | system |
-| Track noise, estimate (stretch) | at most 250 uVrms | 256 | 221 | 265 | 281 | schematic | track |
+| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 61.8 | 57.7 | 61.6 | 61.4 | extracted sampler | sfdr |
+| SFDR at fast process, 85 C, 1.08 V (own) | at least 48 dBc | | | | 58.6 | extracted sampler | sfdr |
+| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.35 | -1.83 | -2.39 | -2.73 | extracted sampler | sfdr |
+| Track bandwidth | at least 700 MHz | 1110 | 834 | 870 | 1339 | extracted sampler | track |
+| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 1.07 | 1.72 | 1.59 | 0.77 | extracted sampler | step |
+| Largest sampler device voltage, 1.3 x over-range (own) | at most 1.65 V | 1.40 | 1.32 | 1.28 | 1.49 | extracted sampler | step |
+| Same at 1.32 V (own) | at most 1.65 V | | 1.55 | | | extracted sampler | step |
+| Pedestal spread over +-0.2 V | at most 2 mV | 0.059 | 0.60 | 0.35 | 0.62 | extracted sampler | pedestal |
+| Offset after calibration, 15 mV injected | within +-2 mV | 0.38 | -0.10 | 0.13 | -0.05 | extracted sampler and logic | calibrate |
+| Same, 8 mismatch samples (own) | within +-2 mV | | -0.74 to 0.03 | | | extracted sampler and logic | calibrate |
+| Calibration cycles after reset | at most 64 | 20 | 20 | 20 | 20 | extracted sampler and logic | calibrate |
+| Final trim code, 15 mV injected | 1 to 62 | 21 | 18 | 21 | 23 | extracted sampler and logic | calibrate |
+| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.37 | 0.42 | 0.44 | 0.32 | extracted sampler and logic | calibrate |
+| Gain after reset and calibration (whole system) | -4 to 1 dB | -2.35 | | | | extracted sampler and logic | system |
+| Power after calibration | at most 8 mW | 3.86 | | | | extracted sampler | system |
+| Residual within 2 mV after trim, share of 40 mismatch samples | at least 0.95 | | 1.00 | | | extracted sampler, trim search | trim_yield |
+| Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
+| LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
+| Track noise, estimate (stretch) | at most 250 uVrms | 248 | 213 | 257 | 273 | extracted sampler | track |
 
-The whole run `signoff run signoff/phenda.toml` in CI makes the same benches again and judges
-them; its log is the record of a given commit. The rows for the trim yield, the model, the logic
-bench, the reset test and the flow have no bench yet.
+The drawn sampler passes the kit's DRC and matches its schematic in LVS. Of the planted faults,
+the DAC MSB on bufn brings the trim yield down to 0.55, the bootstrap bottom plate on vss brings
+the track bandwidth down to 74 MHz at slow_cold, and the via dropped from a bootstrap top plate
+fails LVS. The same bootstrap fault is listed as a miss of the pedestal bench. The rows for the model,
+the logic bench, the reset test and the flow have no bench yet. `doc/crossings.rst` gives the
+figures of the shortest benches at the crossings of process, supply, temperature and passives
+that the corners leave out.
 
 The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the
 output noise density of the buffer from `.noise` at 100 MHz, above its flicker corner, integrates
@@ -65,9 +78,9 @@ XSPICE co-simulation and is not counted.
 ## Getting started
 
 You need the tools of the build machine: `signoff` (the project's sign-off, which judges every
-figure against the specification), ngspice 45 with XSPICE `d_cosim`, Verilator, GNU make, and
-Python 3 with numpy, scipy, matplotlib and pytest. The IHP SG13G2 PDK must be installed under
-`$PDK_ROOT`.
+figure against the specification), ngspice 45 with XSPICE `d_cosim`, Verilator, KLayout, Magic,
+Netgen, GNU make, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module. The
+IHP SG13G2 PDK must be installed under `$PDK_ROOT`.
 
 Build everything and run the whole sign-off:
 
@@ -87,9 +100,14 @@ OPEN` means that every failure is on the pending list, so the design is not fini
 To run one bench at one corner while you design:
 
 ```
-make cosim
+make all
 signoff sim signoff/phenda.toml calibrate --corner typical
 ```
+
+`make all` builds the co-simulation library and draws the sampler into
+`build/gds/phenda_sampler.gds`, which every bench of `signoff/phenda.toml` extracts. Add
+`--schematic` to simulate the sampler's schematic instead. `make plot` redraws the layout picture
+in `doc/`.
 
 ## Ports
 
@@ -103,10 +121,29 @@ signoff sim signoff/phenda.toml calibrate --corner typical
 | code0 to code5, swap, short_en, cmp_en | digital input | from the calibration logic |
 | cmp_out | digital output | comparator decision, held until the next evaluation |
 
-The held gain is about 0.77 (-2.33 dB in the `sfdr` run at typical, schematic), so full scale at
+The held gain is about 0.76 (-2.35 dB in the `sfdr` run of CI at typical, extracted sampler), so full scale at
 the output is about 0.31 Vppd. Raising the code lowers outp - outn by one LSB a step: twice the
 unit current of 3.5 uA across the 170 ohm loads, about 1.2 mV at typical (DAC block testbench,
 schematic, run while the DAC was designed and not kept).
+
+## Sampler layout
+
+![Sampler layout](doc/phenda_sampler_layout.png)
+
+`layout/phenda_sampler.py` places the kit's PCells at typed coordinates and draws straight wires
+between them. The cell is 4240 um2 and mirror-symmetric about a vertical axis, with the positive
+half on the left. The eight 7 x 7 um hold capacitor units form a 2 x 4 array in the centre, in
+rows P N N P and N P P N, so both hold nodes share one centroid. The switches sit beside the array,
+and the bootstrap capacitors and their drive outside them. Each half has two n-wells, a small one
+on topp for the charge and top-plate PMOS and one on vdd for the other PMOS devices. The wiring
+couples each boosted gate to both hold nodes alike (0.272 fF to its own, 0.214 fF to the other,
+extracted), and the 2.12 x 2.12 um MIM dummies were tuned on the extracted pedestal.
+
+`signoff/phenda_sampler.toml` checks the drawn sampler on its own: the kit's DRC, LVS, the track
+bandwidth of the sampler alone from 2 x 170 ohm into a 50 fF next stage (`sampler` bench), and the
+own rule checks of `layout/rules.py`. That script counts the N+ areas outside a well that lie more
+than 20 um from a contacted substrate tie (LU.b), and the spaces beside wide lines on Metal1 to
+Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 
 ## Calibration
 
@@ -125,13 +162,30 @@ The input must be quiet during calibration. A differential DC from the driver le
 on-resistance of the input-short switch (2.8 to 4.1 ohm over the corners, from the settled
 gate-to-gate voltage in the `calibrate` runs, schematic) into the trimmed offset.
 
+The comparator has a resistor-loaded preamplifier in front of the StrongARM latch. It draws its
+40 uA tail from ibias only while cmp_en is high, so it costs no power after calibration. It keeps
+the latch's kickback off the cross switch, whose two switch pairs do not match, so the chopped
+search cancels the offset of both stages.
+
+## Trim yield
+
+The `trim_yield` bench (`benches/trim_yield.py`) runs one ngspice simulation of the whole circuit
+for each of 40 fixed-seed mismatch samples at slow_cold. The script drives the logic inputs
+itself. In one run it measures the held offset at code 32 in normal mode, the weight of every DAC
+bit, and the trip point of the clocked chain as it runs during calibration, straight and crossed.
+The trim search of `model/trim.py` then finds the two search codes, their rounded mean and the
+offset left at that code. The bench trims the mismatch alone, without the 15 mV offset that the
+`calibrate` bench injects.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one subcircuit a file |
 | `rtl/` | calibration logic and its co-simulation wrapper |
-| `benches/` | ngspice testbenches and `measure.py` |
+| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield` command and the crossing corners |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, test cases and planted faults |
-| `doc/` | design review and design notes |
+| `layout/` | sampler layout script, layout picture script and own rule checks |
+| `model/` | trim search |
+| `doc/` | design review, design notes, crossings and the layout picture |
