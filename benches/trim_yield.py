@@ -314,26 +314,21 @@ def shorted_gain(rows):
     return gain
 
 
-def keeps(row, crossed):
-    return row.cmp_out == 0 if crossed else row.cmp_out == 1
-
-
 def chain_search(rows, crossed):
-    """The search that the chain ran, checked bit by bit against its decisions."""
+    """The search that the chain ran, replayed from its decisions and checked code by code."""
     prefix = "crossed" if crossed else "straight"
     steps = rows_of(rows, f"{prefix}_search")
     if len(steps) != SEARCH_BITS:
         raise BenchError(f"{len(steps)} {prefix} search cycles, expected {SEARCH_BITS}")
-    code = MID_CODE
-    trial = MID_CODE
-    for row in steps:
+    remaining = iter(steps)
+
+    def keep_at(code):
+        row = next(remaining)
         if row.code != code or row.swap != int(crossed) or not row.enable or not row.short:
             raise BenchError(f"cycle {row.index} ran code {row.code}, the search expected {code}")
-        if not keeps(row, crossed):
-            code &= ~trial
-        trial >>= 1
-        code |= trial
-    return code
+        return trim.keeps(row.cmp_out, crossed)
+
+    return trim.successive_approximation(keep_at)
 
 
 def trip_point(rows, crossed, offset_mv, weights_mv, gain):
@@ -347,8 +342,8 @@ def trip_point(rows, crossed, offset_mv, weights_mv, gain):
     fine = rows_of(rows, f"{prefix}_fine")
     if len(fine) != FINE_STEPS or any(row.code != result for row in fine):
         raise BenchError(f"the {prefix} fine search did not run {FINE_STEPS} cycles at code {result}")
-    kept = [row.source for row in fine if keeps(row, crossed)]
-    dropped = [row.source for row in fine if not keeps(row, crossed)]
+    kept = [row.source for row in fine if trim.keeps(row.cmp_out, crossed)]
+    dropped = [row.source for row in fine if not trim.keeps(row.cmp_out, crossed)]
     if kept and dropped and max(dropped) >= min(kept):
         raise BenchError(f"the {prefix} decisions do not follow the source step")
     lower = max(dropped, default=-FINE_RANGE)

@@ -117,8 +117,11 @@ def spacing_violations(layout, top, region, wide_um, run_um, space_um):
     return count
 
 
-def check(path):
+def check(path, cells=None):
+    """Violation counts of the layout at path, whose top cell must be one of cells if given."""
     layout, top = load_top(path)
+    if cells is not None and top.name.lower() not in cells:
+        raise RuleError(f"top cell {top.name} of {path} is not in the netlist")
     figures = {"lu_b_violations": latchup_violations(layout, top)}
     layers = {
         "metal1": [flat_region(layout, top, METAL1)],
@@ -153,11 +156,8 @@ def main(arguments):
     print(f"checking LU.b and wide-line spacing on {arguments[0]}", flush=True)
     try:
         # measure only a layout whose top cell the extracted netlist holds
-        if netlist is not None:
-            layout, top = load_top(arguments[0])
-            if top.name.lower() not in netlist_cells(netlist):
-                raise RuleError(f"top cell {top.name} of {arguments[0]} is not in {netlist}")
-        figures = check(arguments[0])
+        cells = netlist_cells(netlist) if netlist is not None else None
+        figures = check(arguments[0], cells)
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1

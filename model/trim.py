@@ -58,21 +58,27 @@ def comparator_high(held_mv, trip_mv, crossed):
     return held_mv > trip_mv
 
 
-def search(offset_mv, weights_mv, trip_mv, crossed):
-    """One SAR search from the MSB, as in phenda_cal."""
+def keeps(cmp_out, crossed):
+    """Search A keeps a bit on a high decision, search B on a low one."""
+    return not cmp_out if crossed else bool(cmp_out)
+
+
+def successive_approximation(keep_at):
+    """SAR from the MSB, as in phenda_cal. keep_at(code) says whether the trial bit stays."""
     code = MID_CODE
     trial = MID_CODE
     while trial:
-        cmp_out = comparator_high(held_output(code, offset_mv, weights_mv), trip_mv, crossed)
-
-        # search B keeps a bit on a low decision
-        keep = not cmp_out if crossed else cmp_out
-        if not keep:
+        if not keep_at(code):
             code &= ~trial
-
         trial >>= 1
         code |= trial
     return code
+
+
+def search(offset_mv, weights_mv, trip_mv, crossed):
+    """One search on a chain whose comparator flips at trip_mv."""
+    return successive_approximation(lambda code: keeps(
+        comparator_high(held_output(code, offset_mv, weights_mv), trip_mv, crossed), crossed))
 
 
 def trim(offset_mv, weights_mv, trip_straight_mv, trip_crossed_mv, limit_mv=RESIDUAL_LIMIT_MV):

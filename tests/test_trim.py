@@ -141,3 +141,11 @@ def test_garbled_weights_fail(weights):
 def test_garbled_figures_fail(offset_mv, trip_straight_mv, trip_crossed_mv):
     with pytest.raises(ValueError):
         trim.trim(offset_mv, IDEAL_WEIGHTS, trip_straight_mv, trip_crossed_mv)
+
+
+def test_successive_approximation_follows_its_decisions():
+    assert trim.successive_approximation(lambda code: True) == 63
+    assert trim.successive_approximation(lambda code: False) == 0
+    tried = []
+    assert trim.successive_approximation(lambda code: tried.append(code) or code < 40) == 39
+    assert tried == [32, 48, 40, 36, 38, 39]
