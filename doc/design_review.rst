@@ -124,7 +124,8 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        cannot cancel it.
      - serious
      - A resistor-loaded preamplifier between the cross switch and the StrongARM, powered only
-       while cmp_en is high. The inputs now move by about 9 mV when the latch fires.
+       while cmp_en is high. The inputs now move by about 9 mV when the latch fires (comparator
+       block testbench at slow_cold, schematic, not kept).
      - ``calibrated_offset_mismatch`` row (8 fixed-seed samples at slow_cold) on the
        ``calibrate`` bench, and the trip points printed by ``trim_yield``
    * - R16
@@ -166,7 +167,7 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - Each fF of same-side wiring coupling from a boosted gate to its hold node moves the
        pedestal spread by about 0.8 mV.
      - minor
-     - Wiring that couples each boosted gate to both hold nodes alike (extracted 0.272 fF from
+     - Wiring that couples each boosted gate to both hold nodes nearly alike (extracted 0.272 fF from
        boostp to outp and 0.214 fF to outn, mirrored on the n side), and the dummy retuned to
        2.12 um on the extracted pedestal.
      - ``pedestal`` bench on the extracted sampler at every corner

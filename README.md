@@ -131,13 +131,15 @@ schematic, run while the DAC was designed and not kept).
 ![Sampler layout](doc/phenda_sampler_layout.png)
 
 `layout/phenda_sampler.py` places the kit's PCells at typed coordinates and draws straight wires
-between them. The cell is 4240 um2 and mirror-symmetric about a vertical axis, with the positive
-half on the left. The eight 7 x 7 um hold capacitor units form a 2 x 4 array in the centre, in
-rows P N N P and N P P N, so both hold nodes share one centroid. The switches sit beside the array,
+between them. The cell is 4240 um2 (area from the LVS check in CI). The two switch drives are mirror
+images about a vertical axis, with the positive half on the left. The eight 7 x 7 um hold capacitor
+units form a 2 x 4 array in the centre, in rows P N N P and N P P N, so both hold nodes share one
+centroid. The array and its two exit trunks are symmetric under a half turn, which swaps P and N. The switches sit beside the array,
 and the bootstrap capacitors and their drive outside them. Each half has two n-wells, a small one
 on topp for the charge and top-plate PMOS and one on vdd for the other PMOS devices. The wiring
-couples each boosted gate to both hold nodes alike (0.272 fF to its own, 0.214 fF to the other,
-extracted), and the 2.12 x 2.12 um MIM dummies were tuned on the extracted pedestal.
+couples each boosted gate to both hold nodes nearly alike (0.272 fF to its own and 0.214 fF to the
+other, in the extraction that `signoff extract signoff/phenda.toml phenda_sampler` writes), and
+the 2.12 x 2.12 um MIM dummies were tuned on the extracted pedestal.
 
 `signoff/phenda_sampler.toml` checks the drawn sampler on its own: the kit's DRC, LVS, the track
 bandwidth of the sampler alone from 2 x 170 ohm into a 50 fF next stage (`sampler` bench), and the
