@@ -4,9 +4,11 @@ COSIM := build/cosim/phenda_cal_cosim.so
 RTL := rtl/phenda_cal_cosim.v rtl/phenda_cal.sv
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+GATES := build/logic/gates/phenda_cal_gates.v
+CELL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim layout plot test signoff clean
+.PHONY: all cosim layout plot plots test logic-gates signoff clean requirements
 
 all: cosim layout
 
@@ -27,11 +29,38 @@ layout:
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
-test:
+# Draw the datasheet plots from the figures of a signoff run
+RUN ?= build/signoff/phenda
+plots: requirements
+	$(PYTHON) doc/plots.py $(RUN)
+
+# Install the pinned Python packages once per build folder
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
+# Map the calibration logic onto the kit's cells
+$(GATES): rtl/phenda_cal.sv
+	mkdir -p $(dir $@)
+	yosys -q -l $(dir $@)synth.log -p "read_verilog -sv rtl/phenda_cal.sv; synth -top phenda_cal -flatten; \
+		dfflibmap -liberty $(CELL_LIBERTY); abc -liberty $(CELL_LIBERTY); opt_clean -purge; \
+		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; stat -liberty $(CELL_LIBERTY); \
+		write_verilog -noattr -noexpr $@"
+	test -f $@
+
+# Run the logic benches on the gate netlist, without delays
+logic-gates: $(GATES)
+	$(PYTHON) benches/logic.py logic --gates $(GATES) --check
+	$(PYTHON) benches/logic.py reset --gates $(GATES) --check
+
 # Run the whole sign-off on every configuration
-signoff: all
+signoff: requirements all
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -6,14 +6,15 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model.spectrum import MeasurementError, spectrum_figures  # noqa: E402
+
 PERIOD = 5e-9
 BOLTZMANN = 1.380649e-23
 RELEASE = 12e-9  # reset release in the calibrate and system benches
 CALIBRATION_COLUMNS = ["v(done)", "v(vdd)"] + [f"v(code{bit})" for bit in range(6)]
-
-
-class MeasurementError(Exception):
-    pass
 
 
 def read_table(path, names, scale="time"):
@@ -106,22 +107,6 @@ def pedestal_spread(tracked, held):
         raise MeasurementError("pedestal needs matching tracked and held values at two inputs or more")
     pedestal = held - tracked
     return pedestal.max() - pedestal.min(), pedestal
-
-
-def spectrum_figures(samples, signal_bin):
-    """SFDR in dBc and amplitude of a coherent record, rectangular window."""
-    samples = np.asarray(samples, dtype=float)
-    count = samples.size
-    if count < 8 or not 0 < signal_bin < count // 2:
-        raise MeasurementError(f"signal bin {signal_bin} does not fit a record of {count}")
-    spectrum = np.fft.rfft(samples - samples.mean()) / count * 2
-    power = np.abs(spectrum) ** 2
-    fundamental = power[signal_bin]
-    spurs = np.delete(power[1:], signal_bin - 1)
-    if fundamental <= 0:
-        raise MeasurementError("no signal in the record")
-    largest = max(spurs.max(), fundamental * 1e-15)
-    return 10 * math.log10(fundamental / largest), math.sqrt(fundamental)
 
 
 def hold_instants(first_rising_edge, count, offset=4e-9, period=PERIOD):
@@ -260,12 +245,77 @@ def calibration_figures(time, columns, release):
     return done_time, cycles, code
 
 
+def crossing_times(time, signal, level):
+    """Times at which a signal crosses a level, each with True for a rising crossing."""
+    above = signal > level
+    indices = np.nonzero(above[1:] != above[:-1])[0]
+    crossings = []
+    for index in indices:
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        crossings.append((time[index] + fraction * (time[index + 1] - time[index]), bool(above[index + 1])))
+    return crossings
+
+
+def latest_arrival(edges, events):
+    """Largest delay from the last rising clock edge before each event to that event."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    delays = []
+    for event in events:
+        before = edges[edges < event]
+        if len(before) == 0:
+            raise MeasurementError(f"no rising clock edge before the event at {event:.4g} s")
+        delays.append(event - before[-1])
+    if not delays:
+        raise MeasurementError("no event to time")
+    return max(delays)
+
+
+def settling_error(time, tracked, code, hold_edges, start, stop, period=PERIOD):
+    """Largest difference between the held value at the first hold edge after a code change and
+    the held value one period later, for codes that stay unchanged through both edges before stop."""
+    hold_edges = np.sort(np.asarray(hold_edges, dtype=float))
+    changes = [time[index + 1] for index in np.nonzero(np.diff(code))[0] if start < time[index + 1] < stop]
+    errors = []
+    for change in changes:
+        later = hold_edges[hold_edges > change]
+        if len(later) == 0:
+            raise MeasurementError(f"no hold edge after the code change at {change:.4g} s")
+        first, repeat = later[0], later[0] + period
+        if repeat > time[-1]:
+            raise MeasurementError(f"the record ends before the hold edge at {repeat:.4g} s")
+        span = (time >= change) & (time <= repeat)
+        if repeat >= stop or np.any(code[span] != code[span][0]):
+            continue
+        errors.append(abs(np.interp(first, time, tracked) - np.interp(repeat, time, tracked)))
+    if not errors:
+        raise MeasurementError("no code is held for two hold edges")
+    return max(errors)
+
+
+def decision_timing(time, columns, done_time, hold_lead=20e-12):
+    """Latest cmp_out arrival after a rising clock edge, and the DAC settling error at the hold
+    edge that judges each trial code, during the search."""
+    threshold = logic_threshold(columns)
+    clock = crossing_times(time, columns["v(clk)"], threshold)
+    rising = [edge for edge, up in clock if up]
+    falling = [edge - hold_lead for edge, up in clock if not up]
+    decisions = [moment for moment, _ in crossing_times(time, columns["v(cmp_out)"], threshold)
+                 if RELEASE < moment < done_time]
+    code = sum((columns[f"v(code{bit})"] > threshold) * (1 << bit) for bit in range(6))
+    return (latest_arrival(rising, decisions),
+            settling_error(time, columns["v(outp,outn)"], code, falling, RELEASE, done_time))
+
+
 def measure_calibrate(folder):
-    names = ["v(outp,outn)", "v(inp,inn)", "v(short_en)"] + CALIBRATION_COLUMNS
+    names = ["v(outp,outn)", "v(inp,inn)", "v(short_en)", "v(clk)", "v(cmp_out)"] + CALIBRATION_COLUMNS
     time, columns = read_table(os.path.join(folder, "calibrate.dat"), names)
     done_time, cycles, code = calibration_figures(time, columns, RELEASE)
     report("cycles", cycles)
     report("code", code)
+
+    arrival, settling = decision_timing(time, columns, done_time)
+    report("cmp_arrival_ns", arrival * 1e9)
+    report("settle_error_mv", settling * 1e3)
 
     shorted = (columns["v(short_en)"] > logic_threshold(columns)) & (time > RELEASE + 2 * PERIOD)
     if not np.any(shorted):
@@ -281,7 +331,7 @@ def measure_calibrate(folder):
 
 
 def measure_system(folder):
-    first_edge = 201e-9
+    first_edge = 251e-9
     extra = ["i(vdd)"] + CALIBRATION_COLUMNS
     sfdr, gain, time, columns = measure_sine(folder, "system.dat", first_edge=first_edge, extra=extra)
     done_time, cycles, code = calibration_figures(time, columns, RELEASE)

@@ -8,8 +8,8 @@ Vss vss 0 0
 Ibias vdd ibias dc 100u
 
 * quiet during calibration, then a 0.4 Vppd sine at 98.44 MHz
-Vsp srcp 0 sin({cm} 0.1 {fin} 150n)
-Vsn srcn 0 sin({cm} -0.1 {fin} 150n)
+Vsp srcp 0 sin({cm} 0.1 {fin} 200n)
+Vsn srcn 0 sin({cm} -0.1 {fin} 200n)
 Rsp srcp inp 50
 Rsn srcn inn 50
 
@@ -17,13 +17,13 @@ Rsn srcn inn 50
 Vclk clk 0 pulse(0 {vdd} 0.985n 30p 30p 2.47n 5n)
 Vrst rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 
-* calibration logic
+* calibration logic, outputs 0.95 ns after clk, the budget that bounds the routed delay
 Ain [cmp_out rst_n clk] [cmp_digital rst_digital clk_digital] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 Acal [cmp_digital rst_digital clk_digital]
 + [done_digital enable_digital short_digital swap_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
 + null calibration
-.model calibration d_cosim simulation="$ROOT/build/cosim/phenda_cal_cosim.so" delay=50p
+.model calibration d_cosim simulation="$ROOT/build/cosim/phenda_cal_cosim.so" delay=0.95n
 Aout [done_digital enable_digital short_digital swap_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
 + [done cmp_en short_en swap code5 code4 code3 code2 code1 code0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
@@ -39,7 +39,7 @@ XCnextn outn vss cap_cmim w=5.72u l=5.72u
 set num_threads=1
 
 save v(outp) v(outn) v(done) v(vdd) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5p 842n
+tran 5p 892n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -14,7 +14,7 @@ from model import trim  # noqa: E402
 
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9  # first rising clock edge, the start of a track phase
-TIME_STEP = "20p"
+TIME_STEP = "50p"
 COMMON_MODE = 0.90
 GAIN_SOURCE = 0.128  # differential source step for the gain of the shorted input
 FINE_RANGE = 0.128  # half range of the source search around a search result
@@ -104,6 +104,8 @@ class Script:
 
     def search(self, crossed, result):
         # SAR from the MSB as in phenda_cal; search B keeps a bit on a low decision
+        # phenda_cal reads each trial on its first evaluation and holds the code for a second one,
+        # which repeats the same residue, so one cycle a trial leaves the comparator as the logic does.
         prefix = "crossed" if crossed else "straight"
         self.set(code=MID_CODE, source=0, swap=int(crossed))
         for _ in range(CROSSED_WARM_CYCLES if crossed else STRAIGHT_WARM_CYCLES):

@@ -234,3 +234,44 @@ Small pedestal spreads voided
 signoff voided the pedestal run at typical on the extracted sampler as not measured, because a
 spread of 0.045 to 0.059 mV looked to it like a figure that lacks its unit prefix. The pedestal
 bench now lists ``spread_mv`` under ``as_printed``, so the figure is taken as printed.
+
+Comparator decision too late for the search logic
+-------------------------------------------------
+
+In the calibrate bench at slow_cold, cmp_out reached the logic up to 4.49 ns after the rising clock
+edge (extracted sampler). The latest decisions are those on residues of about 0.2 mV, where the
+latch resolves slowest. With the last decision of each search fed straight into the bit under
+test, the routed logic had 0.62 ns from cmp_out to six code flops through an XNOR, an AND-OR tree
+and a multiplexer, and the setup slack at the slow corner was -0.45 ns. cmp_out now feeds one
+flop and nothing else, and the search reads that registered decision one edge later. Each trial
+code is therefore held for two cycles, and the comparator judges it a second time before the
+decision is used. That repeat sees the same residue, so the comparator enters each used
+decision in the same state as in the `trim_yield` bench, which runs one cycle a trial. Calibration
+takes 34 cycles instead of 20, and the setup slack at the slow corner became +0.05 ns, set by the
+code outputs.
+
+Logic outputs late against the DAC settling
+-------------------------------------------
+
+With the logic outputs 50 ps after the clock edge, the tracked output settled within 0.25 mV
+1.55 ns after the largest code step at slow_cold (calibrate bench with 50 ps bridges, extracted
+sampler, before the routed delay was carried). That leaves the code 0.95 ns after the rising edge
+before the hold edge at 2.5 ns, which is the output budget in the constraints. The routed logic
+reaches it in 0.90 ns at the slow corner. The co-simulation bridges now delay every logic output
+by the full 0.95 ns, and the calibrate bench bounds the settling error at the judging hold edge.
+
+Sine during the longer calibration
+----------------------------------
+
+The system bench started its sine at 150 ns, which would have fallen inside the 34-cycle
+calibration (found by reading the bench, not in a run). With the input short closed, the 0.4 Vppd source still drives about 4 % of its swing between the gates
+through the 2.8 to 4.1 ohm switch, which the search would trim as offset. The sine now starts at
+200 ns, after done rises at 181 ns, and the held record starts at 251 ns.
+
+Clock power of the calibration logic
+------------------------------------
+
+The routed logic draws 0.37 mW at typical after done, with every data input static, because its
+27 flops keep toggling on the 200 MHz clock. The kit's flops take about 32 fJ of internal energy
+on each clock cycle (Liberty at 1.2 V and 25 C), which is most of that figure. Gating the clock
+after done would remove it, but the logic stays well inside the power row as it is.

@@ -11,24 +11,37 @@ module phenda_cal (
 );
 
     localparam logic [5:0] MID_CODE = 6'd32;
-    localparam logic [4:0] SEARCH_A_START = 5'd4;
-    localparam logic [4:0] SEARCH_B_START = 5'd14;
+    localparam logic [5:0] SEARCH_A_FIRST = 6'd5;
+    localparam logic [5:0] SEARCH_A_LAST = 6'd15;
+    localparam logic [5:0] SEARCH_B_FIRST = 6'd22;
+    localparam logic [5:0] SEARCH_B_LAST = 6'd32;
 
-    logic [4:0] cycle;
+    logic [5:0] cycle;
     logic [5:0] trial;
     logic [5:0] code_a;
+    logic       decision;
     logic       keep;
-    logic [5:0] decided;
-    logic       searching;
+    logic       deciding;
     logic [6:0] mean_sum;
 
-    // Decide the bit under test
+    // Decide on the registered comparator output
+    // A trial code is set at one edge, judged in that cycle's hold phase and read two edges later.
     // The search B decisions are inverted, because the cross switch swaps the comparator inputs.
-    assign keep      = swap ? !cmp_out : cmp_out;
-    assign decided   = keep ? code : (code & ~trial);
-    assign searching = (cycle >= SEARCH_A_START && cycle < SEARCH_A_START + 5'd6) ||
-                       (cycle >= SEARCH_B_START && cycle < SEARCH_B_START + 5'd6);
-    assign mean_sum  = {1'b0, code_a} + {1'b0, decided} + 7'd1;
+    assign keep     = swap ? !decision : decision;
+    assign deciding = (cycle >= SEARCH_A_FIRST && cycle <= SEARCH_A_LAST && cycle[0]) ||
+                      (cycle >= SEARCH_B_FIRST && cycle <= SEARCH_B_LAST && !cycle[0]);
+    assign mean_sum = {1'b0, code_a} + {1'b0, code} + 7'd1;
+
+    // Capture cmp_out
+    // cmp_out arrives late in the cycle and slowest on the last, smallest residues, so it feeds
+    // this one flop and nothing else.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            decision <= 1'b0;
+        end else begin
+            decision <= cmp_out;
+        end
+    end
 
     // Sequence the two searches
     always_ff @(posedge clk or negedge rst_n) begin
@@ -42,23 +55,21 @@ module phenda_cal (
             cmp_en   <= 1'b1;
             done     <= 1'b0;
         end else if (!done) begin
-            cycle <= cycle + 5'd1;
-            if (searching) begin
-                if (!trial[0]) begin
-                    code  <= decided | (trial >> 1);
-                    trial <= trial >> 1;
-                end else if (!swap) begin
-                    code_a <= decided;
-                    code   <= MID_CODE;
-                    trial  <= 6'b100000;
-                    swap   <= 1'b1;
-                end else begin
-                    code     <= mean_sum[6:1];
-                    swap     <= 1'b0;
-                    short_en <= 1'b0;
-                    cmp_en   <= 1'b0;
-                    done     <= 1'b1;
-                end
+            cycle <= cycle + 6'd1;
+            if (deciding) begin
+                code  <= (code & ~trial) | (keep ? trial : 6'd0) | (trial >> 1);
+                trial <= trial >> 1;
+            end else if (cycle == SEARCH_A_LAST + 6'd1) begin
+                code_a <= code;
+                code   <= MID_CODE;
+                trial  <= 6'b100000;
+                swap   <= 1'b1;
+            end else if (cycle == SEARCH_B_LAST + 6'd1) begin
+                code     <= mean_sum[6:1];
+                swap     <= 1'b0;
+                short_en <= 1'b0;
+                cmp_en   <= 1'b0;
+                done     <= 1'b1;
             end
         end
     end

@@ -311,20 +311,32 @@ def test_unknown_measurement():
     assert measure.main(["nothing"]) == 2
 
 
+def clock_wave(time, vdd=1.2, first_edge=1e-9, period=5e-9):
+    phase = np.mod(time - first_edge, period)
+    return np.where(phase < period / 2, vdd, 0.0)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     vdd = 1.2
-    time = np.linspace(0, 180e-9, 18001)
+    time = np.linspace(0, 180e-9, 180001)
     done = np.where(time >= 111e-9, vdd, 0.0)
-    names = ["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)"] + [f"v(code{bit})" for bit in range(6)]
+    code = np.where(time >= 51.1e-9, 41, 32)
+    elapsed = np.clip(time - 51.1e-9, 0, None)
+    held = -0.7e-3 + np.where(time >= 51.1e-9, 5e-3 * np.exp(-elapsed / 0.8e-9), 5e-3)
+    decision = np.where((time >= 44.3e-9) & (time < 57.9e-9), vdd, 0.0)
+    names = (["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)", "v(clk)", "v(cmp_out)"]
+             + [f"v(code{bit})" for bit in range(6)])
     columns = [
         time,
-        np.full_like(time, -0.7e-3),
+        held,
         done,
         np.full_like(time, vdd),
         sign * (np.where(time < 111e-9, 0.3e-3, 0.0) - np.where((time > 50e-9) & (time < 50.1e-9), 0.7e-3, 0.0)),
         vdd - done,
-    ] + [np.full_like(time, vdd if 41 >> bit & 1 else 0.0) for bit in range(6)]
+        clock_wave(time, vdd),
+        decision,
+    ] + [np.where(code >> bit & 1, vdd, 0.0) for bit in range(6)]
     write_table(tmp_path / "calibrate.dat", names, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["calibrate"]) == 0
@@ -334,3 +346,75 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     assert int(float(figures["cycles"])) == 20
     assert float(figures["offset_mv"]) == pytest.approx(-0.7, abs=1e-6)
     assert float(figures["short_mv"]) == pytest.approx(0.4, abs=1e-6)
+    assert float(figures["cmp_arrival_ns"]) == pytest.approx(3.3, abs=0.01)
+    assert float(figures["settle_error_mv"]) == pytest.approx(expected_error(5, 0.8, 2.48 - 0.1, 7.48 - 0.1), rel=1e-2)
+
+
+def test_calibrate_command_without_comparator_column(tmp_path, monkeypatch):
+    time = np.linspace(0, 180e-9, 1801)
+    names = ["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)", "v(clk)"] + [f"v(code{bit})" for bit in range(6)]
+    write_table(tmp_path / "calibrate.dat", names, [time] + [np.zeros_like(time)] * len(names))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+
+
+# decision timing
+
+def test_crossing_times_of_a_triangle():
+    time = np.linspace(0, 4, 401)
+    signal = np.where(time < 2, time, 4 - time)
+    crossings = measure.crossing_times(time, signal, 0.5)
+    assert [up for _, up in crossings] == [True, False]
+    assert crossings[0][0] == pytest.approx(0.5, abs=1e-9)
+    assert crossings[1][0] == pytest.approx(3.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("events", [[4.3e-9, 12.1e-9], [12.1e-9, 4.3e-9]])
+def test_latest_arrival_takes_the_later_in_either_order(events):
+    edges = [1e-9, 6e-9, 11e-9]
+    assert measure.latest_arrival(edges, events) == pytest.approx(3.3e-9, abs=1e-15)
+
+
+def test_latest_arrival_counts_from_the_last_edge_before():
+    assert measure.latest_arrival([1e-9, 6e-9], [6.5e-9]) == pytest.approx(0.5e-9, abs=1e-15)
+
+
+def test_latest_arrival_before_any_edge_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.latest_arrival([5e-9], [4e-9])
+
+
+def exponential_codes(tau_first, tau_second, size_first, size_second):
+    """Code 32 to 41 at 1 ns and 41 to 20 at 11 ns, with the tracked output settling after each."""
+    time = np.linspace(0, 20e-9, 200001)
+    code = np.where(time < 1e-9, 32, np.where(time < 11e-9, 41, 20))
+    first = size_first * np.exp(-np.clip(time - 1e-9, 0, None) / tau_first)
+    second = size_second * np.exp(-np.clip(time - 11e-9, 0, None) / tau_second)
+    tracked = np.where(time < 11e-9, first, second)
+    return time, tracked, code
+
+
+def expected_error(size, tau, first, repeat):
+    return abs(size) * (math.exp(-first / tau) - math.exp(-repeat / tau))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_error_takes_the_worse_change_in_either_order(order):
+    taus = (0.4e-9, 0.2e-9)[::order]
+    time, tracked, code = exponential_codes(taus[0], taus[1], 8e-3, -6e-3)
+    error = measure.settling_error(time, tracked, code, [2.5e-9, 7.5e-9, 12.5e-9, 17.5e-9], 0.0, 20e-9)
+    expected = max(expected_error(8e-3, taus[0], 1.5e-9, 6.5e-9), expected_error(6e-3, taus[1], 1.5e-9, 6.5e-9))
+    assert error == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_error_skips_a_code_held_for_one_edge():
+    time, tracked, code = exponential_codes(0.4e-9, 0.2e-9, 8e-3, -6e-3)
+    code = np.where((time >= 5e-9) & (time < 11e-9), 33, code)
+    error = measure.settling_error(time, tracked, code, [2.5e-9, 7.5e-9, 12.5e-9, 17.5e-9], 0.0, 20e-9)
+    assert error == pytest.approx(expected_error(6e-3, 0.2e-9, 1.5e-9, 6.5e-9), rel=1e-3)
+
+
+def test_settling_error_without_a_held_code_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_error(time, np.zeros_like(time), np.full(time.size, 32), [5e-9], 0.0, 10e-9)

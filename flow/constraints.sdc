@@ -1,0 +1,38 @@
+# Phenda calibration logic constraints
+
+# Set the budgets in ns
+# ORFS reads clk_period from this line for ABC, so it stays first and keeps its name.
+set clk_period 5.0
+# cmp_out arrives up to 4.49 ns after the rising edge (calibrate bench at slow_cold, cmp_arrival_ns)
+set cmp_out_arrival 4.5
+# The DAC takes 1.55 ns to settle within 0.25 mV (calibrate bench at slow_cold, dac_settle_ns),
+# so code and swap must be out 0.95 ns after the rising edge, ahead of the hold edge at 2.5 ns.
+set dac_output_delay 4.05
+# rst_n is released between edges (1.07 ns after a rising edge in the bench), so it is timed from 1.0 ns to half a period
+set reset_early 1.0
+set reset_late 2.5
+# done only leaves the IP, so it gets half a period
+set done_output_delay 2.5
+# Each output drives a kit sg13g2_buf_1 (2.3 fF) in phenda_top and up to 8 fF of wire
+set output_load 0.010
+
+# Create the clock
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# Drive the inputs and load the outputs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {cmp_out rst_n}]
+set_load $output_load [all_outputs]
+
+# Delay the inputs
+set_input_delay $cmp_out_arrival -clock clk [get_ports cmp_out]
+set_input_delay -max $reset_late -clock clk [get_ports rst_n]
+set_input_delay -min $reset_early -clock clk [get_ports rst_n]
+
+# Delay the outputs
+set_output_delay $dac_output_delay -clock clk [get_ports {code[*] swap short_en cmp_en}]
+set_output_delay $done_output_delay -clock clk [get_ports done]
+
+# Derate cells and nets by 5 percent
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

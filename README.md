@@ -150,15 +150,26 @@ Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 ## Calibration
 
 The logic updates on the rising clock edge, which starts the track phase. The DAC settles during
-track, the sampler holds on the falling edge, and the comparator fires in the hold phase.
+track, the sampler holds on the falling edge, and the comparator fires in the hold phase. Its SR
+latch holds cmp_out until the next evaluation. cmp_out goes into one flop at the next rising edge,
+and the search uses that registered decision one edge later, so each trial code stays on the DAC
+for two cycles and the comparator judges it twice. The second judgement repeats the first on the
+same residue and is not used.
 
-| Cycles after reset | Action |
+| Counter at the rising edge | Action |
 |---|---|
-| 0 to 3 | short_en and cmp_en high, code 32, swap low |
-| 4 to 9 | search A, one bit a cycle from the MSB, a bit is kept when cmp_out is high |
-| 10 to 13 | swap high, code 32 |
-| 14 to 19 | search B, a bit is kept when cmp_out is low |
-| 20 | code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high |
+| 0 to 4 | short_en and cmp_en high, code 32, swap low |
+| 5, 7, 9, 11, 13, 15 | search A, one bit at a time from the MSB, a bit is kept when cmp_out was high |
+| 16 | code_a is taken from the registered code, code 32, swap high |
+| 22, 24, 26, 28, 30, 32 | search B, a bit is kept when cmp_out was low |
+| 33 | code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high |
+
+done rises on the 34th rising edge after reset release, 170 ns at 200 MHz. The `calibrate` bench
+counts 35 clock periods from the release to done, because the logic outputs follow the edge by
+0.95 ns there. The last decision of a search tests a residue within one LSB of the trip point,
+where the comparator is slowest (up to 4.49 ns after the rising edge in the `calibrate` bench at
+slow_cold). A late decision can therefore reach only the decision flop, and a wrong decision on
+an input that small moves a search result by one LSB at most.
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
 on-resistance of the input-short switch (2.8 to 4.1 ohm over the corners, from the settled
