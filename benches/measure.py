@@ -256,17 +256,31 @@ def crossing_times(time, signal, level):
     return crossings
 
 
-def latest_arrival(edges, events):
-    """Largest delay from the last rising clock edge before each event to that event."""
-    edges = np.sort(np.asarray(edges, dtype=float))
-    delays = []
+def decision_arrivals(rising_edges, hold_edges, events):
+    """Delay of each comparator transition from the rising edge that starts its cycle.
+
+    A transition is timed from the hold edge before it, because the comparator fires only in the
+    hold phase, so a decision that lands after the next rising edge still counts in full.
+    """
+    rising_edges = np.sort(np.asarray(rising_edges, dtype=float))
+    hold_edges = np.sort(np.asarray(hold_edges, dtype=float))
+    arrivals = []
     for event in events:
-        before = edges[edges < event]
-        if len(before) == 0:
-            raise MeasurementError(f"no rising clock edge before the event at {event:.4g} s")
-        delays.append(event - before[-1])
+        holds = hold_edges[hold_edges < event]
+        if len(holds) == 0:
+            raise MeasurementError(f"no hold edge before the comparator transition at {event:.4g} s")
+        starts = rising_edges[rising_edges < holds[-1]]
+        if len(starts) == 0:
+            raise MeasurementError(f"no rising clock edge before the hold edge at {holds[-1]:.4g} s")
+        arrivals.append((holds[-1], event - starts[-1]))
+    return arrivals
+
+
+def latest_arrival(arrivals, held_at, smallest_residue):
+    """Latest arrival among decisions on a held residue of at least smallest_residue."""
+    delays = [delay for hold, delay in arrivals if abs(held_at(hold)) >= smallest_residue]
     if not delays:
-        raise MeasurementError("no event to time")
+        raise MeasurementError(f"no decision on a residue of {smallest_residue * 1e3:.3g} mV or more")
     return max(delays)
 
 
@@ -292,18 +306,25 @@ def settling_error(time, tracked, code, hold_edges, start, stop, period=PERIOD):
     return max(errors)
 
 
-def decision_timing(time, columns, done_time, hold_lead=20e-12):
-    """Latest cmp_out arrival after a rising clock edge, and the DAC settling error at the hold
-    edge that judges each trial code, during the search."""
+def decision_timing(time, columns, done_time, hold_lead=20e-12, held_delay=0.5e-9, smallest_residue=1e-3):
+    """Latest cmp_out arrival after the rising edge, for decisions on at least 1 mV and for all,
+    and the DAC settling error at the hold edge that judges each trial code, during the search.
+
+    The input short is on, so the held output is the residue that the comparator judges.
+    """
     threshold = logic_threshold(columns)
     clock = crossing_times(time, columns["v(clk)"], threshold)
     rising = [edge for edge, up in clock if up]
-    falling = [edge - hold_lead for edge, up in clock if not up]
-    decisions = [moment for moment, _ in crossing_times(time, columns["v(cmp_out)"], threshold)
-                 if RELEASE < moment < done_time]
+    falling = [edge for edge, up in clock if not up]
+    transitions = [moment for moment, _ in crossing_times(time, columns["v(cmp_out)"], threshold)
+                   if RELEASE < moment < done_time]
+    arrivals = decision_arrivals(rising, falling, transitions)
+    held_at = lambda hold: np.interp(hold + held_delay, time, columns["v(outp,outn)"])
     code = sum((columns[f"v(code{bit})"] > threshold) * (1 << bit) for bit in range(6))
-    return (latest_arrival(rising, decisions),
-            settling_error(time, columns["v(outp,outn)"], code, falling, RELEASE, done_time))
+    hold_edges = [edge - hold_lead for edge in falling]
+    return (latest_arrival(arrivals, held_at, smallest_residue),
+            latest_arrival(arrivals, held_at, 0.0),
+            settling_error(time, columns["v(outp,outn)"], code, hold_edges, RELEASE, done_time))
 
 
 def measure_calibrate(folder):
@@ -313,8 +334,9 @@ def measure_calibrate(folder):
     report("cycles", cycles)
     report("code", code)
 
-    arrival, settling = decision_timing(time, columns, done_time)
+    arrival, latest, settling = decision_timing(time, columns, done_time)
     report("cmp_arrival_ns", arrival * 1e9)
+    report("cmp_arrival_any_ns", latest * 1e9)
     report("settle_error_mv", settling * 1e3)
 
     shorted = (columns["v(short_en)"] > logic_threshold(columns)) & (time > RELEASE + 2 * PERIOD)

@@ -248,7 +248,8 @@ code is therefore held for two cycles, and the comparator judges it a second tim
 decision is used. That repeat sees the same residue, so the comparator enters each used
 decision in the same state as in the `trim_yield` bench, which runs one cycle a trial. Calibration
 takes 34 cycles instead of 20, and the setup slack at the slow corner became +0.05 ns, set by the
-code outputs.
+code outputs. A decision on a residue of 0.2 mV can still arrive too late for that flop, so the
+input delay of cmp_out is the latest arrival on residues of 1 mV or more, 4.25 ns in the same run.
 
 Logic outputs late against the DAC settling
 -------------------------------------------

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the requirements,
 kit's model files and working concrete cases through them. A second reading of the plan added the
 cases R12 to R14. A second round, R15 to R22, read the built first cut and the plan for mismatch,
 layout, model and logic, together with a mismatch run of the calibrate bench at slow_cold and a
-step run at slow process, -40 C and 1.32 V. Each finding below is kept with the run or test that exercises it, and a finding
+step run at slow process, -40 C and 1.32 V. R23 came from the first run of the flow, and changed
+the calibration sequence. R24 and the 1 mV bound of R12 came from a review of that change, which
+read the logic, the benches and the constraints and traced a recorded ``calibrate`` run. Each finding below is kept with the run or test that exercises it, and a finding
 is closed only where that run meets its limit. Rows that still miss are listed in
 ``signoff/pending``.
 
@@ -96,10 +98,15 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        in the cycle, and the co-simulation runs the RTL behind 50 ps bridges, so a slow routed
        path would still pass.
      - serious
-     - The flow must constrain cmp_out with its worst simulated arrival after clk, and code and
-       swap with the latest arrival that lets the DAC settle before hold. The co-simulation bridges
-       must then carry the routed delays.
-     - flow and routed-delay co-simulation (not built yet, listed as pending)
+     - The flow constrains cmp_out with its latest arrival on residues of 1 mV or more in the
+       ``calibrate`` bench at slow_cold (4.25 ns after the rising edge, input delay 4.3 ns). Smaller
+       residues resolve later (4.49 ns at 0.2 mV) and reach only the decision flop of R23. Code
+       and swap get an output delay
+       of 4.05 ns, which leaves the DAC the 1.55 ns that it took to settle within 0.25 mV before
+       the hold edge. The co-simulation bridges delay every logic output by that 0.95 ns budget,
+       which bounds the routed 0.90 ns.
+     - ``flow`` bench (slack and route rows), own rows ``comparator_arrival``, ``dac_settling``
+       and ``logic_clock_to_output``
    * - R13
      - At fast process, 85 C and 1.08 V the input device of the buffer reaches triode at the
        positive peak, and clips with rppd wcs. All four corners can pass while SFDR fails there.
@@ -132,15 +139,17 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - The last decision of each search reaches all six code flops through the adder in the same
        cycle. A cmp_out inside the setup window can leave parts of 31 and 32 in the flops.
      - serious
-     - Capture cmp_out in one flop and form the codes from the registered bit a cycle later.
-     - logic bench and flow slack rows (not built yet, listed as pending)
+     - cmp_out feeds one flop, and the search reads that registered decision one edge later (R23).
+     - ``logic`` bench with late decisions at the capturing edge, ``flow`` slack rows
    * - R17
      - A model with seeded noise against a noiseless transistor record passes or fails the
        agreement row on the seed, and a DC pedestal misses the slope-dependent hold-edge error.
      - serious
      - Agreement with the model's noise off, pedestal from held minus tracked samples of one sine
-       with an odd cubic term.
-     - model bench (not built yet, listed as pending)
+       with an odd cubic term. The held records also need an input-slope term, because the held
+       sample is taken about 0.3 ns after the tracked one. The held and track-mode HD3 differ by
+       0.02 dB at typical, so the hold edge adds no cubic term of its own.
+     - ``model`` bench (``model_agreement``, ``sfdr_model``), ``tests/test_model.py``
    * - R18
      - One n-well for every PMOS of a side would short topp to vdd or forward-bias the topp
        diffusions.
@@ -176,4 +185,22 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        samples.
      - minor
      - 2017 cycles (98.49 MHz) for the 4096-point record.
-     - model bench (not built yet, listed as pending)
+     - ``model`` bench (``sfdr_model``)
+   * - R23
+     - With the last decision of a search fed into the bit under test, the routed logic had 0.62 ns
+       from cmp_out (4.49 ns after the edge at slow_cold) to six code flops through five gates,
+       and the setup slack at the slow corner was -0.45 ns (``flow`` bench).
+     - serious
+     - A decision flop on cmp_out alone. Each trial code stays on the DAC for two cycles, and the
+       search reads the decision of the first. Calibration takes 34 edges. The system bench starts
+       its sine after done.
+     - ``flow`` slack rows, ``logic`` bench, ``calibration_cycles`` row, ``system`` bench
+   * - R24
+     - The ``trim_yield`` bench applies each trial code at the rising edge, while the logic's
+       outputs arrive about 1 ns later, so a trial there gets about 1 ns more DAC settling than in
+       the logic. In the ``calibrate`` run at slow_cold the two judgements of one code differ by
+       up to 0.07 mV.
+     - minor
+     - None. The trip points of ``trim_yield`` come from the fine search on a code held fixed, so
+       the DAC timing does not move them, and the chain replay only chooses that code.
+     - ``dac_settling`` row on the ``calibrate`` bench

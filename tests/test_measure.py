@@ -324,7 +324,7 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     code = np.where(time >= 51.1e-9, 41, 32)
     elapsed = np.clip(time - 51.1e-9, 0, None)
     held = -0.7e-3 + np.where(time >= 51.1e-9, 5e-3 * np.exp(-elapsed / 0.8e-9), 5e-3)
-    decision = np.where((time >= 44.3e-9) & (time < 57.9e-9), vdd, 0.0)
+    decision = np.where((time >= 44.3e-9) & (time < 60.3e-9), vdd, 0.0)
     names = (["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)", "v(clk)", "v(cmp_out)"]
              + [f"v(code{bit})" for bit in range(6)])
     columns = [
@@ -347,6 +347,7 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     assert float(figures["offset_mv"]) == pytest.approx(-0.7, abs=1e-6)
     assert float(figures["short_mv"]) == pytest.approx(0.4, abs=1e-6)
     assert float(figures["cmp_arrival_ns"]) == pytest.approx(3.3, abs=0.01)
+    assert float(figures["cmp_arrival_any_ns"]) == pytest.approx(4.3, abs=0.01)
     assert float(figures["settle_error_mv"]) == pytest.approx(expected_error(5, 0.8, 2.48 - 0.1, 7.48 - 0.1), rel=1e-2)
 
 
@@ -369,19 +370,44 @@ def test_crossing_times_of_a_triangle():
     assert crossings[1][0] == pytest.approx(3.5, abs=1e-9)
 
 
-@pytest.mark.parametrize("events", [[4.3e-9, 12.1e-9], [12.1e-9, 4.3e-9]])
+RISING = [1e-9, 6e-9, 11e-9, 16e-9]
+HOLDS = [3.5e-9, 8.5e-9, 13.5e-9]
+
+
+def test_decision_arrival_counts_from_the_cycle_start():
+    arrivals = measure.decision_arrivals(RISING, HOLDS, [5.3e-9, 14.1e-9])
+    assert [delay for _, delay in arrivals] == pytest.approx([4.3e-9, 3.1e-9], abs=1e-15)
+
+
+def test_decision_after_the_next_edge_counts_in_full():
+    arrivals = measure.decision_arrivals(RISING, HOLDS, [6.1e-9])
+    assert arrivals[0][1] == pytest.approx(5.1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("events", [[5.3e-9, 14.9e-9], [14.9e-9, 5.3e-9]])
 def test_latest_arrival_takes_the_later_in_either_order(events):
-    edges = [1e-9, 6e-9, 11e-9]
-    assert measure.latest_arrival(edges, events) == pytest.approx(3.3e-9, abs=1e-15)
+    arrivals = measure.decision_arrivals(RISING, HOLDS, events)
+    assert measure.latest_arrival(arrivals, lambda hold: 2e-3, 1e-3) == pytest.approx(4.3e-9, abs=1e-15)
 
 
-def test_latest_arrival_counts_from_the_last_edge_before():
-    assert measure.latest_arrival([1e-9, 6e-9], [6.5e-9]) == pytest.approx(0.5e-9, abs=1e-15)
+def test_latest_arrival_leaves_out_small_residues():
+    arrivals = measure.decision_arrivals(RISING, HOLDS, [5.3e-9, 10.9e-9])
+    held = {3.5e-9: 0.2e-3, 8.5e-9: -1.5e-3}
+    assert measure.latest_arrival(arrivals, held.get, 1e-3) == pytest.approx(4.9e-9, abs=1e-15)
+    assert measure.latest_arrival(arrivals, held.get, 0.0) == pytest.approx(4.9e-9, abs=1e-15)
+    held = {3.5e-9: -1.5e-3, 8.5e-9: 0.2e-3}
+    assert measure.latest_arrival(arrivals, held.get, 1e-3) == pytest.approx(4.3e-9, abs=1e-15)
 
 
-def test_latest_arrival_before_any_edge_fails():
+def test_latest_arrival_without_a_large_residue_fails():
+    arrivals = measure.decision_arrivals(RISING, HOLDS, [5.3e-9])
     with pytest.raises(measure.MeasurementError):
-        measure.latest_arrival([5e-9], [4e-9])
+        measure.latest_arrival(arrivals, lambda hold: 0.5e-3, 1e-3)
+
+
+def test_decision_before_any_hold_edge_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_arrivals(RISING, HOLDS, [2e-9])
 
 
 def exponential_codes(tau_first, tau_second, size_first, size_second):

@@ -9,6 +9,9 @@ twice, the second time with the comparator inputs crossed and its decisions inve
 rounded mean of the two codes is kept, so the offset of the comparator cancels. The sampler is
 drawn, and every whole-circuit bench simulates its extracted layout.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes how you use the IP and gives its
+characteristics over the corners.
+
 ## Block diagram
 
 ```
@@ -78,9 +81,9 @@ XSPICE co-simulation and is not counted.
 ## Getting started
 
 You need the tools of the build machine: `signoff` (the project's sign-off, which judges every
-figure against the specification), ngspice 45 with XSPICE `d_cosim`, Verilator, KLayout, Magic,
-Netgen, GNU make, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module. The
-IHP SG13G2 PDK must be installed under `$PDK_ROOT`.
+figure against the specification, and whose last line decides), ngspice 45 with XSPICE `d_cosim`,
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout,
+Magic, Netgen, GNU make and Python 3. The IHP SG13G2 PDK must be installed under `$PDK_ROOT`.
 
 Build everything and run the whole sign-off:
 
@@ -88,11 +91,14 @@ Build everything and run the whole sign-off:
 make signoff
 ```
 
-Run the tests of the measurement scripts:
+Run the tests of the measurement scripts, the model, the logic benches and the flow scripts:
 
 ```
 make test
 ```
+
+Both commands first install the pinned Python packages of `requirements.txt` (numpy, matplotlib,
+pytest and the klayout module) with pip, once for each build folder.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. `SIGNOFF
 OPEN` means that every failure is on the pending list, so the design is not finished.
@@ -156,20 +162,21 @@ and the search uses that registered decision one edge later, so each trial code 
 for two cycles and the comparator judges it twice. The second judgement repeats the first on the
 same residue and is not used.
 
-| Counter at the rising edge | Action |
+| Rising edge after reset release | Action |
 |---|---|
-| 0 to 4 | short_en and cmp_en high, code 32, swap low |
-| 5, 7, 9, 11, 13, 15 | search A, one bit at a time from the MSB, a bit is kept when cmp_out was high |
-| 16 | code_a is taken from the registered code, code 32, swap high |
-| 22, 24, 26, 28, 30, 32 | search B, a bit is kept when cmp_out was low |
-| 33 | code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high |
+| 1 to 5 | short_en and cmp_en high, code 32, swap low |
+| 6, 8, 10, 12, 14, 16 | search A, one bit at a time from the MSB, a bit is kept when cmp_out was high |
+| 17 | code_a is taken from the registered code, code 32, swap high |
+| 23, 25, 27, 29, 31, 33 | search B, a bit is kept when cmp_out was low |
+| 34 | code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high |
 
 done rises on the 34th rising edge after reset release, 170 ns at 200 MHz. The `calibrate` bench
 counts 35 clock periods from the release to done, because the logic outputs follow the edge by
 0.95 ns there. The last decision of a search tests a residue within one LSB of the trip point,
-where the comparator is slowest (up to 4.49 ns after the rising edge in the `calibrate` bench at
-slow_cold). A late decision can therefore reach only the decision flop, and a wrong decision on
-an input that small moves a search result by one LSB at most.
+where the comparator is slowest (up to 4.49 ns after the rising edge on a 0.2 mV residue in the
+`calibrate` bench at slow_cold). A late decision can therefore reach only the decision flop, and a
+wrong decision on an input that small moves a search result by one LSB at most. The constraints of
+the logic take the latest arrival on residues of 1 mV or more (4.25 ns, input delay 4.3 ns).
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
 on-resistance of the input-short switch (2.8 to 4.1 ohm over the corners, from the settled
@@ -179,6 +186,73 @@ The comparator has a resistor-loaded preamplifier in front of the StrongARM latc
 40 uA tail from ibias only while cmp_en is high, so it costs no power after calibration. It keeps
 the latch's kickback off the cross switch, whose two switch pairs do not match, so the chopped
 search cancels the offset of both stages.
+
+## Logic benches
+
+The `logic` and `reset` benches run `rtl/phenda_cal.sv` in Icarus Verilog without the analog
+circuit. `benches/logic.py` compiles a testbench with the RTL, runs it and reads its figures, and
+exits non-zero when the compile or the run fails or a figure line is missing or garbled.
+
+`benches/phenda_cal_tb.sv` is self-checking. Its model of the loop holds a differential offset at
+code 32 and moves it with six negative bit weights of about 2^k x 1.2 mV, each drawn within
++-3 % divided by the square root of 2^k. The comparator has its own offset of up to 3 LSB, so it
+flips at +offset straight and at -offset crossed, plus a common part of up to 0.2 LSB. The bench
+computes the two searches and the rounded mean from that model, as `model/trim.py` does (a pytest
+compares the two case by case), and checks 1005 seeded cases.
+
+| Cases | Count | Offset at code 32 |
+|---|---|---|
+| chosen | 45 | ideal weights, comparator at 0 and +-2.5 LSB, offsets from 0 to 60 LSB on both sides |
+| inside | 400 | inside the trim range by more than the trip point and 1 LSB |
+| beyond | 100 | beyond the trim range on both sides |
+| edge | 60 | near the ends of the trim range, where one search can reach a rail |
+| late | 400 | inside the trim range, with late decisions |
+
+| Check | Bound |
+|---|---|
+| search A, search B and the final code | equal to the model, or within one code in a late case |
+| residual held offset, inside the trim range | -0.5 to +1 LSB, widened by the largest step error of the DAC and the common part of the trip points |
+| final code, beyond the trim range | 0 or 63 |
+| rising edges from reset release to done | 34 |
+| outputs | code 32 until search A, swap high only between the searches, short_en and cmp_en high until done, done last, nothing changes for 8 cycles after done |
+
+In a late case, a decision whose overdrive is below the smallest DAC step settles 1 to 4 ps before
+or after the capturing edge to a seeded random value, so the decision flop takes either that value
+or the one before it. Every seventh case first resets the logic in the middle of a calibration.
+The RTL hands every flop the same cmp_out, so only a timed gate-level run could show a torn code.
+
+`benches/phenda_cal_reset_tb.sv` holds reset for three cycles with cmp_out unknown, releases it in
+the hold phase, resets again in the middle of the calibration and runs to done. It counts every
+output bit that is X or Z after each clock edge and prints `unknown_outputs`. `make logic-gates`
+runs both testbenches on a Yosys netlist of the kit's cells, without delays, outside the sign-off.
+
+## Logic flow
+
+`flow/run.sh` takes `phenda_cal` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform ihp-sg13g2) with the slow and fast Liberty of sg13g2_stdcell and then times
+the routed design at each corner in its own OpenROAD session, with the routed parasitics and a 5 %
+derate. `flow/constraints.sdc` takes its budgets from the circuit. cmp_out gets an input delay of
+4.3 ns, the latest arrival after the rising edge on residues of 1 mV or more in the `calibrate`
+bench at slow_cold. The code outputs and swap must arrive 0.95 ns after the rising edge, because
+the DAC took 1.55 ns to settle within 0.25 mV before the hold edge at 2.5 ns. The `calibrate` and
+`system` benches delay every logic output by those 0.95 ns, and the own row `logic_clock_to_output`
+bounds the routed delay by the same figure. The script prints the slack at both corners, the
+detailed router's violations, the clock-to-output delays and the logic's power at 200 MHz.
+
+## Model
+
+`model/phenda.py` is the model of the track-and-hold, and `model/spectrum.py` holds the spectrum
+function that the benches and the model share. For an input u(t) the tracked output is
+v(t) = G (u + a3 u^3) through one pole at f_p. The held sample is v(t_k) + p(v) + V_res + n_k,
+with the pedestal p(v) = p0 + p1 v + p3 v^3 + t_a dv/dt, the offset V_res and the noise n_k, which
+is the kT/C noise of both hold capacitors plus the buffer noise from `.noise`. The `model` bench
+(`benches/model_bench.py`) runs two simulations of the whole circuit at each corner: a track-mode
+sine with the clock held high, which gives G, a3 and f_p at the signal frequency, and the 128-sample
+held record of the `sfdr` bench, whose held minus tracked samples give the pedestal. It prints each
+parameter, the held and track-mode HD3, `agreement_db` (the model against the transistors on the
+same 128 instants, with the model's noise off) and `sfdr_dbc` on a 4096-point record of 2017 cycles
+with the noise on. The model needs numpy only. The specification names scipy too, but no part of
+the model needs it, so it is not installed.
 
 ## Trim yield
 
@@ -196,9 +270,10 @@ offset left at that code. The bench trims the mismatch alone, without the 15 mV 
 |---|---|
 | `ip/` | one subcircuit a file |
 | `rtl/` | calibration logic and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield` command and the crossing corners |
+| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield` and `model` commands, the logic testbenches with `logic.py`, and the crossing corners |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, test cases and planted faults |
 | `layout/` | sampler layout script, layout picture script and own rule checks |
-| `model/` | trim search |
-| `doc/` | design review, design notes, crossings and the layout picture |
+| `model/` | the model of the track-and-hold, the shared spectrum function and the trim search |
+| `flow/` | OpenROAD flow script, its settings and constraints |
+| `doc/` | datasheet and its plot script, design review, design notes, crossings and the plots |
