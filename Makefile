@@ -6,7 +6,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 GATES := build/logic/gates/phenda_cal_gates.v
 CELL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes preprocessed modules under TMPDIR by fixed names, so each tree
+# keeps its own, or two layout builds at once remove each other's files.
+KLAYOUT_TMP := $(CURDIR)/build/tmp/klayout
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all cosim layout plot plots test logic-gates signoff clean requirements
 

@@ -133,14 +133,14 @@ Results
      - -0.05
      - 0.77
      - -0.18
-   * - Calibration cycles
+   * - Clock periods from reset release to done
      - at most 64
-     - 20
-     - 20
-     - 20
-     - 20
-     - 20
-     - 20
+     - 35
+     - 35
+     - 35
+     - 35
+     - 35
+     - 35
    * - Final trim code
      - 1 to 62
      - 19
@@ -151,12 +151,33 @@ Results
      - 22
    * - Gate-to-gate voltage with the short on (mV)
      - at most 0.5
-     - 0.47
-     - 0.28
+     - 0.46
+     - 0.27
      - 0.42
+     - 0.30
      - 0.32
-     - 0.32
-     - 0.42
+     - 0.40
+   * - Latest cmp_out arrival, residues of 1 mV or more (ns)
+     - at most 4.3 (own)
+     - 3.36
+     - 3.63
+     - 3.97
+     - 3.20
+     - 3.51
+     - 3.49
+   * - DAC settling error at the judging hold edge (mV)
+     - at most 0.2 (own)
+     - 0.003
+     - 0.014
+     - 0.041
+     - 0.006
+     - 0.007
+     - 0.007
+
+The ``calibrate`` rows were run again after the logic gained its decision flop and its outputs the
+routed 0.95 ns delay, with the commit that records them here (run folder ``build/runs/xcal``, same
+command with ``-j 6``). The offsets and codes are those of the earlier logic, because both searches
+judge the same codes.
 
 Every block works at every crossing, and every binding row is met there. The track noise
 estimate misses its stretch limit at fast_hot_low, fast_wcs and fs, as it does at the signed
@@ -164,7 +185,7 @@ corners, and gates nothing.
 
 Two crossings keep little margin. At fast_hot_low the input device of the buffer is 22 mV from
 triode at the input peaks, which is why ``sfdr_fast_low_supply`` is a row of its own. The input
-short leaves 0.47 mV between the gates at slow_cold_high, against 0.5 mV.
+short leaves 0.46 mV between the gates at slow_cold_high, against 0.5 mV.
 
 Device stress
 -------------

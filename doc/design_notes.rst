@@ -276,3 +276,12 @@ The routed logic draws 0.37 mW at typical after done, with every data input stat
 27 flops keep toggling on the 200 MHz clock. The kit's flops take about 32 fJ of internal energy
 on each clock cycle (Liberty at 1.2 V and 25 C), which is most of that figure. Gating the clock
 after done would remove it, but the logic stays well inside the power row as it is.
+
+Layout builds that remove each other's files
+--------------------------------------------
+
+In a CI run, two planted faults rebuilt the sampler layout at the same time, and one build failed
+because the kit's PCell library had removed a preprocessed module that the other had just written
+(``ntap1_code_pre.py``). The library writes these modules under TMPDIR by fixed names. The
+Makefile now gives KLayout a TMPDIR inside each tree's build folder, and two layout builds in two
+copies of the tree then both finished.

@@ -1,0 +1,486 @@
+Phenda track-and-hold
+=====================
+
+Phenda is a differential track-and-hold for the sampling IF path of a 2.4 GHz receiver on IHP
+SG13G2. It samples at 200 MS/s from one supply of 1.08 to 1.32 V, on sg13_lv devices, from -40 to
+85 C, and holds at least 48 dBc SFDR near Nyquist with its sampler extracted from the layout. A
+degenerated common-source buffer drives two bootstrapped NMOS switches onto MIM hold capacitors.
+After reset, a successive-approximation search trims the offset of the buffer with a 6-bit current
+DAC while a comparator reads the held output. The search runs twice, the second time with the
+comparator inputs crossed, and the rounded mean of the two codes is kept, so the offset of the
+comparator cancels.
+
+Every figure in this datasheet comes from the spec phase of one CI run, the whole ``signoff run``
+of commit 4d325e0 on 2026-12-25 from a clean clone, unless its row names another run. The plots
+are drawn from the same run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture
+by ``layout/plot.py``. A figure marked *extracted* comes from the whole circuit with the sampler extracted from its drawn
+layout (capacitance only) and the other blocks as schematics with estimated wire loads. A figure
+marked *model* comes from the Python model, whose parameters come from block simulations at the
+same corner. *Flow* figures come from the routed calibration logic.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 ibias                 short_en            track, track_b
+                   |                      |                      |
+   inp --50R--+--[ phenda_buffer ]--bufp--+--[ phenda_sampler ]--+-- outp --+--[ phenda_cross ]--[ phenda_comparator ]-- cmp_out
+              |  [ CS pair, rppd  ]       |  [ 2 bootstrapped ]  |  C_H     |  straight/crossed/open  [ preamp, StrongARM ]
+           [short][ split tails,   ]--bufn-+--[ switches, C_H, ]--+-- outn --+                          cmp_clk, cmp_en
+   inn --50R--+  [ R_deg, mirrors ]   ^      [ C_B, dummies    ]
+                                      |
+                             [ phenda_trimdac ] <-- code[5:0]
+   clk --> [ phenda_clockgen ] --> track, track_b, cmp_clk
+   [ phenda_cal ]  clk, rst_n, cmp_out  -->  code[5:0], swap, short_en, cmp_en, done
+
+The analog blocks are SPICE subcircuits in ``ip/``, wired by ``phenda_top``. The calibration
+logic ``phenda_cal`` is SystemVerilog in ``rtl/``, and its outputs enter ``phenda_top`` through
+kit buffers (sg13g2_buf_1).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inp, inn
+     - analog input
+     - 0.4 Vppd full scale, common mode 0.90 V, from a 2 x 50 ohm source
+   * - outp, outn
+     - analog output
+     - held differential output on the hold capacitors
+   * - clk
+     - digital input
+     - 200 MHz, 50 % duty, high is track
+   * - ibias
+     - analog input
+     - 100 uA pushed into the IP
+   * - code0 to code5, swap, short_en, cmp_en
+     - digital input
+     - from phenda_cal
+   * - cmp_out
+     - digital output
+     - comparator decision, held until the next evaluation
+   * - rst_n
+     - digital input
+     - phenda_cal only, low resets the logic and starts a calibration when released
+   * - done
+     - digital output
+     - phenda_cal only, high once the trim code is final
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd (V)
+     - 1.08
+     - 1.20
+     - 1.32
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - Clock (MHz)
+     -
+     - 200
+     -
+   * - Input common mode (V)
+     -
+     - 0.90
+     -
+   * - Input, differential (Vppd)
+     -
+     -
+     - 0.4
+   * - Bias current into ibias (uA)
+     -
+     - 100
+     -
+   * - Load on outp and outn, each (fF)
+     -
+     - 33
+     -
+
+The load is the next stage as the benches model it, a 5.72 x 5.72 um MIM capacitor on each
+output. The figures hold at the four corners of the table below. typical is tt at 1.2 V and 27 C,
+slow_cold is ss at 1.08 V and -40 C, slow_hot is ss at 1.08 V and 85 C, and fast_hot is ff at
+1.32 V and 85 C, with the passives at their worst (wcs) in both slow corners and at their best
+(bcs) in fast_hot.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the four corners, and typical is the typical corner. Limits
+marked own are the project's. The ``sfdr``, ``track``, ``step``, ``pedestal``, ``calibrate`` and
+``system`` benches simulate the whole circuit, with the calibration logic in the co-simulation
+where it acts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 17 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples
+     - 57.7
+     - 61.8
+     - 61.8
+     - dBc
+     - at least 48
+     - extracted
+   * - SFDR at fast process, 85 C and 1.08 V (own)
+     - 58.6
+     -
+     - 58.6
+     - dBc
+     - at least 48
+     - extracted
+   * - Held-sample gain at 98.44 MHz
+     - -2.73
+     - -2.35
+     - -1.83
+     - dB
+     - -4 to 1
+     - extracted
+   * - Track bandwidth, buffer and switch
+     - 834
+     - 1110
+     - 1339
+     - MHz
+     - at least 700
+     - extracted
+   * - Settling of a 0.4 V step to 1 mV
+     - 0.77
+     - 1.07
+     - 1.72
+     - ns
+     - at most 2.0
+     - extracted
+   * - Pedestal spread over -0.2 to +0.2 V
+     - 0.059
+     - 0.059
+     - 0.62
+     - mV
+     - at most 2
+     - extracted
+   * - Largest sampler device voltage, 1.3 x over-range input (own)
+     - 1.28
+     - 1.40
+     - 1.49
+     - V
+     - at most 1.65
+     - extracted
+   * - Same, slow_cold at 1.32 V (own)
+     -
+     -
+     - 1.55
+     - V
+     - at most 1.65
+     - extracted
+   * - Offset after calibration, 15 mV injected
+     - -0.10
+     - 0.38
+     - 0.38
+     - mV
+     - -2 to 2
+     - extracted
+   * - Same, 8 mismatch samples at slow_cold (own)
+     - -0.74
+     -
+     - 0.03
+     - mV
+     - -2 to 2
+     - extracted
+   * - Final trim code, 15 mV injected
+     - 18
+     - 21
+     - 23
+     - code
+     - 1 to 62
+     - extracted
+   * - Clock periods from reset release to done
+     - 35
+     - 35
+     - 35
+     - cycles
+     - at most 64
+     - extracted
+   * - Gate-to-gate voltage with the short on, 10 mV source DC (own)
+     - 0.30
+     - 0.35
+     - 0.42
+     - mV
+     - at most 0.5
+     - extracted
+   * - Gain after reset, calibration and a sine record
+     -
+     - -2.35
+     -
+     - dB
+     - -4 to 1
+     - extracted
+   * - Track noise, integrated, estimate (stretch)
+     - 213
+     - 248
+     - 273
+     - uVrms
+     - at most 250
+     - extracted
+   * - SFDR of the model, 4096 points, 98.49 MHz (stretch)
+     - 57.4
+     - 61.9
+     - 61.9
+     - dBc
+     - at least 55
+     - model
+   * - Model against transistors, SFDR on the 128 samples
+     -
+     - 0.13
+     -
+     - dB
+     - at most 3
+     - model, extracted
+   * - Residual offset after trim, 40 mismatch samples at slow_cold
+     - -0.76
+     -
+     - 1.22
+     - mV
+     - 38 of 40 within 2 mV
+     - model from extracted
+
+The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the output
+noise density of the buffer from ``.noise`` at 100 MHz, integrates it over the noise bandwidth of
+the measured track pole, and adds the kT/C noise of two 300 fF hold capacitors.
+
+.. image:: phenda_spectrum_128.png
+
+.. image:: phenda_step.png
+
+.. image:: phenda_pedestal.png
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Part
+     - Typical (mW)
+     - Source
+   * - Analog blocks and kit buffers, 200 MS/s after calibration
+     - 3.86
+     - extracted, ``system`` bench
+   * - Calibration logic after done, clock only
+     - 0.37
+     - flow, typical Liberty
+   * - Calibration logic during the search
+     - 0.64
+     - flow, typical Liberty
+   * - Total after calibration
+     - 4.23
+     - limit at most 8
+
+The analog power is the average supply power while a full-scale sine is sampled after calibration.
+The comparator's preamplifier draws its tail only while cmp_en is high, so it costs nothing after
+calibration. The logic keeps its 27 flops clocked after done, and the kit's flops take about
+32 fJ of internal energy on each clock cycle, which is most of the 0.37 mW. The logic figures come
+from OpenSTA's power report of the routed logic at 1.2 V and 25 C, with every data input static
+after done and cmp_out toggling at half the clock rate during the search.
+
+Calibration
+-----------
+
+You start a calibration by releasing rst_n. The input must be quiet until done rises, because a
+differential DC from the driver leaks through the input-short switch (2.8 to 4.1 ohm) into the
+trimmed offset. The trim code stays fixed after done until the next reset.
+
+The logic updates on the rising clock edge, which starts the track phase. The DAC settles during
+track, the sampler holds on the falling edge, and the comparator fires in the hold phase. cmp_out
+is captured in one flop at the next rising edge, and the search uses it one edge later, so each
+trial code stays on the DAC for two cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Rising edge after reset release
+     - Action
+   * - 1 to 5
+     - short_en and cmp_en high, code 32, swap low
+   * - 6, 8, 10, 12, 14, 16
+     - search A, one bit at a time from the MSB, a bit is kept when cmp_out was high
+   * - 17
+     - code A is kept, code 32, swap high
+   * - 23, 25, 27, 29, 31, 33
+     - search B, a bit is kept when cmp_out was low
+   * - 34
+     - code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high
+
+Calibration ends at most 170 ns after reset release at 200 MHz. Raising the code lowers outp - outn by one
+LSB a step, about 1.2 mV at typical and 0.85 mV at slow_cold, so the code range covers about
++-38 mV at typical. The search leaves a residual of -0.5 to +1 LSB, inside the limit of
++-2 mV.
+
+With 15 mV of input offset injected, the calibrated offset lies within -0.10 to +0.38 mV at the
+four corners, at codes 18 to 23. In 8 fixed-seed mismatch samples at slow_cold it lies within
+-0.74 to +0.03 mV. With the input short on and 10 mV of differential DC from the source, the
+largest voltage between the buffer gates is 0.42 mV.
+
+The comparator's decision reaches the logic up to 4.25 ns after the rising edge when the residue
+is 1 mV or more, and up to 4.49 ns on a residue of 0.2 mV (``calibrate`` bench at slow_cold). The
+logic captures cmp_out in one flop, so a late decision on a small residue moves a search by one
+LSB at most. At the hold edge that judges each trial code, the held residue lies within 0.07 mV
+of its settled value with the logic outputs 0.95 ns after the clock edge.
+
+Trim yield
+----------
+
+Offsets before trim come from 40 fixed-seed mismatch samples at slow_cold, one simulation of the
+whole circuit each (``trim_yield`` bench), and spread from -5.9 to +3.7 mV. In each sample the
+bench measures the held offset at code 32, the weight of every DAC bit and the trip points of the
+clocked comparator chain, straight and crossed, and the trim search of ``model/trim.py`` finds
+the code and the offset left there. All 40 samples end within 2 mV, from -0.76 to +1.22 mV. The
+bench trims the mismatch alone, without the 15 mV injected in the ``calibrate`` bench.
+
+.. image:: phenda_trim.png
+
+Model
+-----
+
+``model/phenda.py`` holds the model of the track-and-hold. For an input u(t) the tracked output is
+v(t) = G (u + a3 u^3) through one pole at f_p. The held sample is v(t_k) + p(v) + V_res + n_k,
+where p(v) = p0 + p1 v + p3 v^3 + t_a dv/dt is the pedestal, V_res the offset and n_k the kT/C
+noise of both hold capacitors plus the buffer noise. The ``model`` bench runs a track-mode sine for
+G, a3 and f_p, and a held record of the same sine for the pedestal, at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - G
+     - 0.771
+     - 0.821
+     - 0.768
+     - 0.739
+   * - a3 (1/V^2)
+     - -0.084
+     - -0.138
+     - -0.087
+     - -0.088
+   * - f_p (MHz)
+     - 902
+     - 699
+     - 726
+     - 1060
+   * - t_a (ps)
+     - 294
+     - 411
+     - 419
+     - 233
+   * - noise (uVrms)
+     - 235
+     - 204
+     - 246
+     - 257
+   * - SFDR, 4096 points with noise (dBc)
+     - 61.9
+     - 57.4
+     - 61.3
+     - 61.6
+
+The pole comes from the lag of the fundamental in the track-mode run, so it also carries delay
+beyond one pole and lies below the -3 dB bandwidth of the ``track`` bench. The slope term t_a
+says that the held sample is taken about 0.3 ns after the tracked one, which is the delay of the
+hold edge through the clock generator and the boosted gate. The held and track-mode HD3 differ by
+0.01 to 0.16 dB over the corners, so the hold edge adds no distortion of its own. On the 128
+instants of the ``sfdr`` record, with its noise off, the model gives 61.69 dBc against 61.82 dBc on
+transistors at typical. The agreement is 0.09 to 0.42 dB at the other corners, where the
+specification sets no limit.
+
+.. image:: phenda_spectrum_4096.png
+
+Layout
+------
+
+Only the sampler is drawn. ``layout/phenda_sampler.py`` places the kit's PCells and draws the
+wiring, and the cell is 4240 um2. The eight 7 x 7 um hold capacitor units form a 2 x 4
+common-centroid array in the centre, in rows P N N P and N P P N, with the switches beside it and
+the bootstrap capacitors and their drive outside. The drawn sampler passes the kit's DRC and
+matches its schematic in LVS, and every whole-circuit bench simulates its extracted netlist. The
+sampler alone tracks at 954 to 1558 MHz over the corners (extracted, driven from 2 x 170 ohm into
+50 fF).
+
+.. image:: phenda_sampler_layout.png
+
+Calibration logic
+-----------------
+
+``phenda_cal`` goes through the stock OpenROAD flow of the kit with the sg13g2_stdcell library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack, slow corner, 5 % derate (ns)
+     - 0.052
+     - at least 0
+   * - Hold slack, slow corner (ns)
+     - 0.44
+     - at least 0
+   * - Setup slack, fast corner (ns)
+     - 0.58
+     - at least 0
+   * - Hold slack, fast corner (ns)
+     - 0.19
+     - at least 0
+   * - Detailed route violations
+     - 0
+     - 0
+   * - Latest code and swap after the clock edge, slow corner (ns)
+     - 0.90
+     - at most 0.95 (own)
+   * - Standard cells
+     - 198
+     -
+   * - Core area (um2)
+     - 7804
+     -
+
+The self-checking testbench passes 1005 of 1005 cases, and the Icarus reset test finds no output
+that is X or Z after reset.
+
+Limits not met
+--------------
+
+The track noise is a stretch row and is missed at slow_hot (257 uVrms) and fast_hot (273 uVrms)
+against 250 uVrms. The split tails and rppd loads of the buffer add their noise to the kT/C noise
+of the 300 fF hold capacitors. Every binding limit of the specification is met.

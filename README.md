@@ -33,13 +33,15 @@ and passes every logic input through a kit standard cell (sg13g2_buf_1). The cal
 
 ## Results
 
-The figures below come from CI's `signoff run` of commit 67443a3 on 2026-12-25, from a clean
-clone. In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
+The figures below come from the spec phase of CI's `signoff run` of commit 4d325e0 on
+2026-12-25, from a clean clone, where all 27 rows passed. The fault phase of that run stopped when
+two layout builds removed each other's temporary files (see the design notes), and the fault
+figures below come from the CI run of the commit that mended it. In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
-Source says "extracted sampler" for those figures. The `sampler` and `rules` rows come from
+Source says "extracted sampler" for those figures, "model" for figures of the Python model, and
+"flow" for the routed calibration logic. The `sampler` and `rules` rows come from
 `signoff/phenda_sampler.toml` in the same CI run. Limits are those of the specification, except
-the rows marked own, which are the project's. A row that is not met, or has no bench yet, is
-listed in `signoff/pending`.
+the rows marked own, which are the project's. A row that is not met is listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -53,30 +55,41 @@ listed in `signoff/pending`.
 | Pedestal spread over +-0.2 V | at most 2 mV | 0.059 | 0.60 | 0.35 | 0.62 | extracted sampler | pedestal |
 | Offset after calibration, 15 mV injected | within +-2 mV | 0.38 | -0.10 | 0.13 | -0.05 | extracted sampler and logic | calibrate |
 | Same, 8 mismatch samples (own) | within +-2 mV | | -0.74 to 0.03 | | | extracted sampler and logic | calibrate |
-| Calibration cycles after reset | at most 64 | 20 | 20 | 20 | 20 | extracted sampler and logic | calibrate |
+| Clock periods from reset release to done | at most 64 | 35 | 35 | 35 | 35 | extracted sampler and logic | calibrate |
 | Final trim code, 15 mV injected | 1 to 62 | 21 | 18 | 21 | 23 | extracted sampler and logic | calibrate |
-| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.37 | 0.42 | 0.44 | 0.32 | extracted sampler and logic | calibrate |
+| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.35 | 0.41 | 0.42 | 0.30 | extracted sampler and logic | calibrate |
+| Latest cmp_out arrival, residues of 1 mV or more (own) | at most 4.3 ns | 3.48 | 4.25 | 4.19 | 3.20 | extracted sampler and logic | calibrate |
+| DAC settling error at the judging hold edge (own) | at most 0.2 mV | 0.007 | 0.071 | 0.049 | 0.002 | extracted sampler and logic | calibrate |
 | Gain after reset and calibration (whole system) | -4 to 1 dB | -2.35 | | | | extracted sampler and logic | system |
 | Power after calibration | at most 8 mW | 3.86 | | | | extracted sampler | system |
 | Residual within 2 mV after trim, share of 40 mismatch samples | at least 0.95 | | 1.00 | | | extracted sampler, trim search | trim_yield |
+| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.13 | | | | model, extracted sampler | model |
+| SFDR of the model, 4096 points, 98.49 MHz (stretch) | at least 55 dBc | 61.9 | 57.4 | 61.3 | 61.6 | model | model |
+| Failed checks of the logic testbench | 0 | 0 | | | | RTL in Icarus | logic |
+| Unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | reset |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.052, 0.44 | | | | flow | flow |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.58, 0.19 | | | | flow | flow |
+| Detailed route violations | 0 | 0 | | | | flow | flow |
+| Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.90 | | | | flow | flow |
 | Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
 | LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
 | Track noise, estimate (stretch) | at most 250 uVrms | 248 | 213 | 257 | 273 | extracted sampler | track |
 
 The drawn sampler passes the kit's DRC and matches its schematic in LVS. Of the planted faults,
 the DAC MSB on bufn brings the trim yield down to 0.55, the bootstrap bottom plate on vss brings
-the track bandwidth down to 74 MHz at slow_cold, and the via dropped from a bootstrap top plate
-fails LVS. The same bootstrap fault is listed as a miss of the pedestal bench. The rows for the model,
-the logic bench, the reset test and the flow have no bench yet. `doc/crossings.rst` gives the
-figures of the shortest benches at the crossings of process, supply, temperature and passives
-that the corners leave out.
+the track bandwidth down to 74 MHz at slow_cold, the via dropped from a bootstrap top plate fails
+LVS, and search B keeping a bit on a high decision gives 2950 failed checks in the logic
+testbench. The same bootstrap fault is listed as a miss of the pedestal bench. The logic draws
+0.37 mW after done and 0.64 mW during the search (flow, typical Liberty), on top of the 3.86 mW
+of the analog blocks. `doc/crossings.rst` gives the figures of the shortest benches at the
+crossings of process, supply, temperature and passives that the corners leave out.
 
 The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the
 output noise density of the buffer from `.noise` at 100 MHz, above its flicker corner, integrates
 it over the noise bandwidth of the measured track pole, and adds that to the kT/C noise of two
 300 fF hold capacitors. The power is the average supply power of the analog blocks and the kit
 buffers while a full-scale sine is sampled after calibration. The calibration logic runs in the
-XSPICE co-simulation and is not counted.
+XSPICE co-simulation and is not counted in that figure.
 
 ## Getting started
 
