@@ -434,7 +434,7 @@ common-centroid array in the centre, in rows P N N P and N P P N, with the switc
 the bootstrap capacitors and their drive outside. The drawn sampler passes the kit's DRC and
 matches its schematic in LVS, and every whole-circuit bench simulates its extracted netlist. The
 sampler alone tracks at 954 to 1558 MHz over the corners (extracted, driven from 2 x 170 ohm into
-50 fF).
+50 fF, ``sampler`` bench of ``signoff/phenda_sampler.toml`` in CI's run of commit 1ef41c6).
 
 .. image:: phenda_sampler_layout.png
 

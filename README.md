@@ -35,12 +35,15 @@ and passes every logic input through a kit standard cell (sg13g2_buf_1). The cal
 
 The figures below come from the spec phase of CI's `signoff run` of commit 4d325e0 on
 2026-12-25, from a clean clone, where all 27 rows passed. The fault phase of that run stopped when
-two layout builds removed each other's temporary files (see the design notes), and the fault
-figures below come from the CI run of the commit that mended it. In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
+two layout builds removed each other's temporary files (see the design notes). The fault figures
+below, and the `sampler` and `rules` rows, come from CI's run of commit 1ef41c6, which mended it,
+ended with exit 0 in 43 min 52 s, and gave the same spec figures (values.csv compared).
+
+In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
 Source says "extracted sampler" for those figures, "model" for figures of the Python model, and
 "flow" for the routed calibration logic. The `sampler` and `rules` rows come from
-`signoff/phenda_sampler.toml` in the same CI run. Limits are those of the specification, except
+`signoff/phenda_sampler.toml`. Limits are those of the specification, except
 the rows marked own, which are the project's. A row that is not met is listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Bench |
