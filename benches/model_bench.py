@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -16,7 +15,8 @@ sys.path.insert(0, ROOT)
 from model import phenda, spectrum  # noqa: E402
 from model.spectrum import MeasurementError  # noqa: E402
 import measure  # noqa: E402
-from trim_yield import FAILURE_PATTERNS, BenchError, kit_folder, spiceinit  # noqa: E402
+from measure import report  # noqa: E402
+from trim_yield import BenchError, check_failures, prepare_run  # noqa: E402
 
 PERIOD = 5e-9
 SAMPLE_RATE = 1 / PERIOD
@@ -185,18 +185,12 @@ def run_together(folder, decks, limit=WALL_LIMIT_SECONDS):
             log.close()
 
 
-def check_log(text, name):
-    for line in text.splitlines():
-        if any(re.search(pattern, line, re.IGNORECASE) for pattern in FAILURE_PATTERNS):
-            raise BenchError(f"ngspice, {name} run: {line.strip()}")
-
-
 def read_log(folder, name):
     path = os.path.join(folder, f"{name}.log")
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no such file")
     with open(path) as handle:
-        check_log(handle.read(), name)
+        check_failures(handle.read(), f"ngspice, {name} run")
 
 
 def check_end(time_points, stop, name):
@@ -274,10 +268,6 @@ def read_records(folder):
 
 # Figures
 
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def fit_parameters(held, track, density, temperature):
     gain, a3, pole_hz = phenda.fit_track(track.source, track.first, track.third, FREQUENCY)
     p0, p1, p3, aperture, residual = phenda.fit_pedestal(held.tracked - track.offset, held.slope,
@@ -333,23 +323,11 @@ def long_record(parameters):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        if not folder or not header or not netlist:
-            raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         if "SIGNOFF_TEMP" not in os.environ:
             raise BenchError("SIGNOFF_TEMP must be set")
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise BenchError(f"{path}: no such file")
-        with open(header) as handle:
-            kit = kit_folder(handle.read())
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(spiceinit(kit))
-
+        folder, header, netlist, kit = prepare_run()
         decks = write_decks(folder, header, netlist, kit)
         run_together(folder, decks)
         for name in decks:

@@ -245,11 +245,15 @@ FAILURE_PATTERNS = [r"\berror\b", r"timestep too small", r"\bfailed\b", r"singul
                     r"no such vector", r"can't find", r"aborted"]
 
 
-def parse_log(text, cycles):
-    """Cycle rows of the ngspice log, checked against the planned count and clock."""
+def check_failures(text, name="ngspice"):
     for line in text.splitlines():
         if any(re.search(pattern, line, re.IGNORECASE) for pattern in FAILURE_PATTERNS):
-            raise BenchError(f"ngspice: {line.strip()}")
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def parse_log(text, cycles):
+    """Cycle rows of the ngspice log, checked against the planned count and clock."""
+    check_failures(text)
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.startswith("trim_cycle"):
@@ -399,21 +403,26 @@ def figures(rows):
     report("within", result.within)
 
 
-def main():
+def prepare_run():
+    """Run folder, header, netlist and kit from signoff, with the run's .spiceinit written."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    try:
-        if not folder or not header or not netlist:
-            raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise BenchError(f"{path}: no such file")
-        with open(header) as handle:
-            kit = kit_folder(handle.read())
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(spiceinit(kit))
+    if not folder or not header or not netlist:
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: no such file")
+    with open(header) as handle:
+        kit = kit_folder(handle.read())
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit(kit))
+    return folder, header, netlist, kit
 
+
+def main():
+    try:
+        folder, header, netlist, kit = prepare_run()
         deck = os.path.join(folder, "trim_yield.sp")
         log = os.path.join(folder, "trim_yield.log")
         cycles = write_deck(deck, header, netlist, kit)

@@ -17,7 +17,7 @@ sys.path.insert(0, ROOT)
 
 import measure  # noqa: E402
 import model_bench  # noqa: E402
-from model import phenda  # noqa: E402
+from model import phenda, spectrum  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
 PEDESTAL_INPUTS = np.linspace(-0.2, 0.2, 5)
@@ -59,9 +59,8 @@ def figure_of(path, name):
 
 def spectrum_db(samples):
     samples = np.asarray(samples, dtype=float)
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) / samples.size * 2
-    spectrum = np.maximum(spectrum, 1e-12)
-    return np.arange(spectrum.size) / samples.size * 200.0, 20 * np.log10(spectrum / spectrum.max())
+    power = np.maximum(spectrum.power_spectrum(samples), 1e-24)
+    return np.arange(power.size) / samples.size * 200.0, 10 * np.log10(power / power.max())
 
 
 def save(figure, path):
