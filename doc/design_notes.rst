@@ -272,7 +272,7 @@ through the 2.8 to 4.1 ohm switch, which the search would trim as offset. The si
 Clock power of the calibration logic
 ------------------------------------
 
-The routed logic draws 0.37 mW at typical after done, with every data input static, because its
+The routed logic draws 0.37 mW at typical after done (``flow`` bench), with every data input static, because its
 27 flops keep toggling on the 200 MHz clock. The kit's flops take about 32 fJ of internal energy
 on each clock cycle (Liberty at 1.2 V and 25 C), which is most of that figure. Gating the clock
 after done would remove it, but the logic stays well inside the power row as it is.
