@@ -16,19 +16,23 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9  # first rising clock edge, the start of a track phase
 TIME_STEP = "50p"
 COMMON_MODE = 0.90
-GAIN_SOURCE = 0.128  # differential source step for the gain of the shorted input
-FINE_RANGE = 0.128  # half range of the source search around a search result
-FINE_STEPS = 7
-NORMAL_WARM_CYCLES = 2
-STRAIGHT_WARM_CYCLES = 3  # phenda_cal decides on the fourth cycle of code 32 after reset
-CROSSED_WARM_CYCLES = 4  # and on the fifth after swap rises
+SHORTED_SOURCE = 0.128  # differential source for the gain of the shorted input
+OPEN_SOURCE = 0.01  # differential source for the buffer gain in normal mode
+INJECTED_OFFSET_MV = 15.0  # the input offset of the calibration case, either sign
+FINE_MARGIN_LSB = (0.5, 0.5)  # fine window beyond the step below a search result, and above it
+FINE_STEPS = 4
+NORMAL_WARM_CYCLES = 1
+SEARCH_WARM_CYCLES = 1  # one evaluation at code 32 leaves the comparator as the logic's repeats do
+CHECK_CYCLES = 1
 SEARCH_BITS = trim.BITS
 MID_CODE = trim.MID_CODE
 TIMEOUT_SECONDS = 900
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-ROW_FIELDS = 11
-LABELS = ["warm", "offset", "weight", "gain", "straight_warm", "straight_search", "straight_fine",
+CYCLE_FIELDS = 11
+OPERATING_FIELDS = 7
+LABELS = ["warm", "offset", "straight_warm", "straight_search", "straight_fine",
           "crossed_warm", "crossed_search", "crossed_fine", "check"]
+LOGIC_INPUTS = [f"code{bit}" for bit in range(SEARCH_BITS)] + ["short_en", "cmp_en", "swap"]
 
 
 class BenchError(Exception):
@@ -47,6 +51,25 @@ class Cycle:
     swap: int
     held: float
     cmp_out: int
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    label: str
+    index: int
+    code: int
+    short: int
+    source: float
+    output: float
+
+
+def operating_points():
+    """Label, code, short and source of each operating point, in the order the deck runs them."""
+    points = [("mid", MID_CODE, 0, 0.0)]
+    points += [("weight", code, 0, 0.0) for code in weight_codes()]
+    points += [("shorted", MID_CODE, 1, source) for source in (SHORTED_SOURCE, -SHORTED_SOURCE)]
+    points += [("open", MID_CODE, 0, source) for source in (OPEN_SOURCE, -OPEN_SOURCE)]
+    return points
 
 
 # Deck
@@ -70,25 +93,43 @@ def spiceinit(kit):
 
 
 class Script:
-    """The control lines that step the circuit one clock cycle at a time."""
+    """The control lines that set the circuit's operating points and step it one clock cycle at a time."""
 
     def __init__(self):
         self.lines = []
         self.cycles = 0
+        self.points = 0
 
     def add(self, *lines):
         self.lines.extend(lines)
 
+    def set(self, **values):
+        for name, value in values.items():
+            self.add(f"let {name} = {value}")
+
+    def apply_inputs(self):
+        # Each logic input is driven through a kit inverter, so its source carries the inverse level
+        for bit in range(SEARCH_BITS):
+            self.add(f"let level = vhigh * (1 - floor(code / {1 << bit}) + 2 * floor(code / {2 << bit}))",
+                     f"alter vcode{bit} dc = $&level")
+        for name in ("short", "enable", "swap"):
+            self.add(f"let level = vhigh * (1 - {name})", f"alter v{name} dc = $&level")
+        self.add(f"let level = {COMMON_MODE} + source / 2", "alter vsp dc = $&level",
+                 f"let level = {COMMON_MODE} - source / 2", "alter vsn dc = $&level")
+
+    def operating_point(self, label, code, short, source):
+        self.set(code=code, short=short, source=source, enable=0, swap=0)
+        self.apply_inputs()
+        self.add("op",
+                 "let output = v(xdut.bufp) - v(xdut.bufn)",
+                 f'echo "trim_op {label} {self.points} $&code $&short $&source $&output"',
+                 f'set point{self.points} = "$&output"')
+        self.points += 1
+
     def run_cycle(self, label):
         # Apply this cycle's inputs at its rising edge, run to the next edge, then read the
         # held output and the decision that the logic would latch there.
-        for bit in range(SEARCH_BITS):
-            self.add(f"let level = vhigh * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))",
-                     f"alter vcode{bit} dc = $&level")
-        for name in ("short", "enable", "swap"):
-            self.add(f"let level = vhigh * {name}", f"alter v{name} dc = $&level")
-        self.add(f"let level = {COMMON_MODE} + source / 2", "alter vsp dc = $&level",
-                 f"let level = {COMMON_MODE} - source / 2", "alter vsn dc = $&level")
+        self.apply_inputs()
         self.add(f"tran {TIME_STEP} $&stop_time" if self.cycles == 0 else "resume")
         self.add("let last = length(time) - 1",
                  "let now = time[last]",
@@ -98,9 +139,30 @@ class Script:
                  f'$&swap $&held $&decision"')
         self.cycles += 1
 
-    def set(self, **values):
-        for name, value in values.items():
-            self.add(f"let {name} = {value}")
+    def dac_figures(self):
+        # Keep the bit weights, the LSB and the shorted gain as vectors for the fine windows
+        point = [f"($point{index})" for index in range(self.points)]
+        self.add("setplot const")
+        for bit in range(SEARCH_BITS):
+            change = f"{point[bit + 1]} - {point[0]}"
+            self.add(f"let weight{bit} = -({change})" if (MID_CODE >> bit) & 1 else f"let weight{bit} = {change}")
+        total = " + ".join(f"weight{bit}" for bit in range(SEARCH_BITS))
+        self.add(f"let lsb = -({total}) / {(1 << SEARCH_BITS) - 1}",
+                 f"let shorted = ({point[SEARCH_BITS + 1]} - {point[SEARCH_BITS + 2]}) / {2 * SHORTED_SOURCE}")
+
+    def fine_window(self, prefix):
+        # Span the step below the search result, at least one LSB, with half an LSB either side,
+        # so a wide step at a carry still brackets the trip point.
+        next_bits = [f"(floor((code + 1) / {1 << bit}) - 2 * floor((code + 1) / {2 << bit}))" for bit in range(SEARCH_BITS)]
+        bits = [f"(floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))" for bit in range(SEARCH_BITS)]
+        drop = " + ".join(f"weight{bit} * ({bits[bit]} - {next_bits[bit]})" for bit in range(SEARCH_BITS))
+        below, above = FINE_MARGIN_LSB
+        self.add(f"let drop = {drop}",
+                 "if drop lt lsb", "let drop = lsb", "end",
+                 f"if code eq {(1 << SEARCH_BITS) - 1}", "let drop = lsb", "end",
+                 f"let lower = -(drop + {below} * lsb) / shorted",
+                 f"let upper = {above} * lsb / shorted",
+                 f'echo "trim_window {prefix} $&lower $&upper"')
 
     def search(self, crossed, result):
         # SAR from the MSB as in phenda_cal; search B keeps a bit on a low decision
@@ -108,7 +170,7 @@ class Script:
         # which repeats the same residue, so one cycle a trial leaves the comparator as the logic does.
         prefix = "crossed" if crossed else "straight"
         self.set(code=MID_CODE, source=0, swap=int(crossed))
-        for _ in range(CROSSED_WARM_CYCLES if crossed else STRAIGHT_WARM_CYCLES):
+        for _ in range(SEARCH_WARM_CYCLES):
             self.run_cycle(f"{prefix}_warm")
         trial = MID_CODE
         while trial:
@@ -121,7 +183,7 @@ class Script:
         self.add(f"let {result} = code")
 
         # Bisect a differential source step at the search result for the fraction of an LSB
-        self.set(lower=-FINE_RANGE, upper=FINE_RANGE)
+        self.fine_window(prefix)
         for _ in range(FINE_STEPS):
             self.add("let source = (lower + upper) / 2")
             self.run_cycle(f"{prefix}_fine")
@@ -132,38 +194,41 @@ class Script:
 def control_script():
     script = Script()
 
-    # normal mode, code 32, then each bit's code
+    # Weigh the bits at the buffer output from operating points, clock low. The held weights of a
+    # clocked run at slow_cold followed them within 0.3 %, because the sampler's pedestal is common
+    # to every code, and an operating point costs a fifth of a clock cycle.
+    for label, code, short, source in operating_points():
+        script.operating_point(label, code, short, source)
+    script.dac_figures()
+    points_end = len(script.lines)
+
+    # normal mode at code 32 for the held offset
     script.set(code=MID_CODE, source=0, short=0, enable=0, swap=0)
     for _ in range(NORMAL_WARM_CYCLES):
         script.run_cycle("warm")
     script.run_cycle("offset")
-    for code in weight_codes():
-        script.set(code=code)
-        script.run_cycle("weight")
-
-    # shorted input, gain from the source
-    script.set(code=MID_CODE, short=1)
-    for source in (0, GAIN_SOURCE, -GAIN_SOURCE):
-        script.set(source=source)
-        script.run_cycle("gain")
 
     # clocked chain, straight then crossed
-    script.set(enable=1)
+    script.set(short=1, enable=1)
     script.search(crossed=False, result="search_a")
     script.search(crossed=True, result="search_b")
 
     # normal mode at the rounded mean of the chain's own searches
     script.set(code="floor((search_a + search_b + 1) / 2)", source=0, short=0, enable=0, swap=0)
-    for _ in range(NORMAL_WARM_CYCLES):
+    for _ in range(CHECK_CYCLES):
         script.run_cycle("check")
 
     stop_times = [FIRST_EDGE + PERIOD * (cycle + 1) for cycle in range(script.cycles)]
     head = ["set num_threads=1",
-            "save v(outp) v(outn) v(cmp_out)",
-            "let vhigh = @vsupply[dc]",
-            f"let stop_time = {stop_times[-1] + PERIOD / 10:.6g}"]
-    head += [f"stop when time = {time:.6g}" for time in stop_times]
-    return head + script.lines, script.cycles
+            "set numdgt=10",
+            "save v(outp) v(outn) v(cmp_out) v(xdut.bufp) v(xdut.bufn)",
+            "let vhigh = @vsupply[dc]"]
+
+    # Set the stops after the operating points, which would otherwise test them for a time
+    stops = [f"let stop_time = {stop_times[-1] + PERIOD / 10:.6g}"]
+    stops += [f"stop when time = {time:.6g}" for time in stop_times]
+    lines = head + script.lines[:points_end] + stops + script.lines[points_end:]
+    return lines, script.cycles
 
 
 def weight_codes():
@@ -172,8 +237,7 @@ def weight_codes():
 
 
 def logic_input(node, source):
-    # Step each level through 1 kohm and 25 fF, close to the 50 ps edges of the co-simulation bridges
-    return f"{source} {node}_level 0 dc 0\nR{node} {node}_level {node} 1k\nC{node} {node} 0 25f"
+    return f"{source} {node}_level 0 dc {{vdd}}\nXdrive_{node} {node} {node}_level vdd vss sg13g2_inv_1"
 
 
 def write_deck(path, header_path, netlist_path, kit):
@@ -181,6 +245,7 @@ def write_deck(path, header_path, netlist_path, kit):
     standard_cells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     if not os.path.isfile(standard_cells):
         raise BenchError(f"{standard_cells}: no such file")
+    sources = [f"vcode{bit}" for bit in range(SEARCH_BITS)] + ["vshort", "venable", "vswap"]
     deck = f"""* Phenda trim yield sample
 .include {header_path}
 .include {standard_cells}
@@ -202,20 +267,24 @@ Rsn srcn inn 50
 * 200 MHz clock, high is track
 Vclk clk 0 pulse(0 {{vdd}} 0.985n 30p 30p 2.47n 5n)
 
-* logic inputs, set at each rising edge by the control lines
-{chr(10).join(logic_input(f"code{bit}", f"vcode{bit}") for bit in range(SEARCH_BITS))}
-{logic_input("short_en", "vshort")}
-{logic_input("cmp_en", "venable")}
-{logic_input("swap", "vswap")}
+* logic inputs through kit inverters, set at each rising edge by the control lines
+{chr(10).join(logic_input(node, source) for node, source in zip(LOGIC_INPUTS, sources))}
 
 Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_en cmp_en cmp_out vdd vss phenda_top
 
-* next stage and the flop on cmp_out
+* next stage
 XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
-Cout cmp_out 0 2f
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* decision flop and its route
+* The flop's clock is held low, which leaves its master transparent as it is while a decision arrives.
+Xflop decision decision_b vss cmp_out vdd vdd vss sg13g2_dfrbp_1
+XCroute cmp_out vss cparasitic c=10f
+
+* A looser reltol and trtol than the other benches take 40 % fewer iterations a sample and move
+* the held figures by under 5 uV. noopiter sends each operating point straight to gmin stepping,
+* which the latches need anyway.
+.options method=gear reltol=3e-4 trtol=14 rshunt=1e12 noopiter
 .control
 {chr(10).join(lines)}
 .endc
@@ -251,39 +320,77 @@ def check_failures(text, name="ngspice"):
             raise BenchError(f"{name}: {line.strip()}")
 
 
+@dataclass(frozen=True)
+class Log:
+    points: list
+    windows: dict
+    cycles: list
+
+
+def number_fields(fields, number, line):
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"log line {number}: not a number: {line.strip()}")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"log line {number}: values that are not finite")
+    return values
+
+
+def parse_point(fields, number, line, index):
+    if len(fields) != OPERATING_FIELDS:
+        raise BenchError(f"log line {number}: {len(fields)} fields, expected {OPERATING_FIELDS}")
+    planned = operating_points()
+    if index >= len(planned):
+        raise BenchError(f"log line {number}: more operating points than the {len(planned)} planned")
+    label, code, short, source = planned[index]
+    logged_index, logged_code, logged_short, logged_source, output = number_fields(fields[2:], number, line)
+    if (fields[1], logged_index, logged_code, logged_short) != (label, index, code, short) \
+            or abs(logged_source - source) > 1e-9:
+        raise BenchError(f"log line {number}: operating point {line.strip()} is not the planned "
+                         f"{label} {index} at code {code}, short {short}, source {source:g}")
+    return OperatingPoint(label, index, code, short, source, output)
+
+
+def parse_cycle(fields, number, line, index):
+    if len(fields) != CYCLE_FIELDS:
+        raise BenchError(f"log line {number}: {len(fields)} fields, expected {CYCLE_FIELDS}")
+    label = fields[1]
+    if label not in LABELS:
+        raise BenchError(f"log line {number}: unknown cycle label {label}")
+    logged_index, time, code, source, short, enable, swap, held, decision = number_fields(fields[2:], number, line)
+    if logged_index != index:
+        raise BenchError(f"log line {number}: cycle {logged_index:g} follows cycle {index - 1}")
+    expected = FIRST_EDGE + PERIOD * (index + 1)
+    if abs(time - expected) > 1e-12:
+        raise BenchError(f"log line {number}: cycle {index} ends at {time:.4g} s, not at {expected:.4g} s")
+    flags = [short, enable, swap, decision]
+    if code != int(code) or not 0 <= code < 1 << SEARCH_BITS or any(flag not in (0, 1) for flag in flags):
+        raise BenchError(f"log line {number}: garbled code or logic level: {line.strip()}")
+    return Cycle(label, index, time, int(code), source, int(short), int(enable), int(swap), held, int(decision))
+
+
 def parse_log(text, cycles):
-    """Cycle rows of the ngspice log, checked against the planned count and clock."""
+    """Operating points, fine window and cycle rows of the ngspice log, checked against the plan."""
     check_failures(text)
-    rows = []
+    points, windows, rows = [], {}, []
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line.startswith("trim_cycle"):
-            continue
         fields = line.split()
-        if len(fields) != ROW_FIELDS:
-            raise BenchError(f"log line {number}: {len(fields)} fields, expected {ROW_FIELDS}")
-        label = fields[1]
-        if label not in LABELS:
-            raise BenchError(f"log line {number}: unknown cycle label {label}")
-        try:
-            index = int(fields[2])
-            time, code, source, short, enable, swap, held, decision = map(float, fields[3:])
-        except ValueError:
-            raise BenchError(f"log line {number}: not a number: {line.strip()}")
-        if not all(math.isfinite(value) for value in (time, code, source, held)):
-            raise BenchError(f"log line {number}: values that are not finite")
-        if index != len(rows):
-            raise BenchError(f"log line {number}: cycle {index} follows cycle {len(rows) - 1}")
-        expected = FIRST_EDGE + PERIOD * (index + 1)
-        if abs(time - expected) > 1e-12:
-            raise BenchError(f"log line {number}: cycle {index} ends at {time:.4g} s, not at {expected:.4g} s")
-        flags = [short, enable, swap, decision]
-        if code != int(code) or not 0 <= code < 1 << SEARCH_BITS or any(flag not in (0, 1) for flag in flags):
-            raise BenchError(f"log line {number}: garbled code or logic level: {line.strip()}")
-        rows.append(Cycle(label, index, time, int(code), source, int(short), int(enable), int(swap),
-                          held, int(decision)))
+        if line.startswith("trim_op"):
+            points.append(parse_point(fields, number, line, len(points)))
+        elif line.startswith("trim_window"):
+            if len(fields) != 4 or fields[1] not in ("straight", "crossed") or fields[1] in windows:
+                raise BenchError(f"log line {number}: garbled fine window: {line.strip()}")
+            windows[fields[1]] = tuple(number_fields(fields[2:], number, line))
+        elif line.startswith("trim_cycle"):
+            rows.append(parse_cycle(fields, number, line, len(rows)))
+    if len(points) != len(operating_points()):
+        raise BenchError(f"{len(points)} operating points in the log, {len(operating_points())} planned")
+    if len(windows) != 2:
+        raise BenchError(f"{len(windows)} fine windows in the log, expected 2")
     if len(rows) != cycles:
         raise BenchError(f"{len(rows)} cycles in the log, {cycles} planned")
-    return rows
+    return Log(points, windows, rows)
 
 
 # Figures
@@ -295,29 +402,38 @@ def rows_of(rows, label):
     return chosen
 
 
-def normal_mode(rows):
-    """Offset at code 32 and the weight of each bit, in mV."""
-    offset_mv = rows_of(rows, "offset")[-1].held * 1e3
-    weights = rows_of(rows, "weight")
-    codes = [row.code for row in weights]
-    if codes != weight_codes():
-        raise BenchError(f"weight cycles ran codes {codes}, not {weight_codes()}")
-    weights_mv = []
-    for bit, row in enumerate(weights):
-        change = row.held * 1e3 - offset_mv
-        weights_mv.append(-change if (MID_CODE >> bit) & 1 else change)
-    return offset_mv, weights_mv
+def outputs_of(points, label):
+    return [point.output * 1e3 for point in points if point.label == label]
 
 
-def shorted_gain(rows):
-    """Held output per volt of differential source with the input short on."""
-    held = {row.source: row.held for row in rows_of(rows, "gain")}
-    if GAIN_SOURCE not in held or -GAIN_SOURCE not in held:
-        raise BenchError("the gain cycles lack a source step")
-    gain = (held[GAIN_SOURCE] - held[-GAIN_SOURCE]) / (2 * GAIN_SOURCE)
+def bit_weights(points):
+    """Change of the buffer output when each bit of code 32 is flipped, in mV, negative when set."""
+    mid = outputs_of(points, "mid")[0]
+    flipped = outputs_of(points, "weight")
+    weights = []
+    for bit, output in enumerate(flipped):
+        change = output - mid
+        weights.append(-change if (MID_CODE >> bit) & 1 else change)
+    return weights
+
+
+def source_gain(points, label, source):
+    """Buffer output per volt of differential source, from the two operating points of a label."""
+    high, low = outputs_of(points, label)
+    gain = (high - low) * 1e-3 / (2 * source)
     if gain <= 0:
-        raise BenchError(f"the held output does not follow the shorted source (gain {gain:.4g})")
+        raise BenchError(f"the buffer output does not follow the {label} source (gain {gain:.4g})")
     return gain
+
+
+def fine_window(result, weights_mv, gain):
+    """Source window of the fine search at a search result, in V, as the deck sizes it."""
+    lsb_mv = trim.lsb_mv(weights_mv)
+    drop_mv = lsb_mv
+    if result < (1 << SEARCH_BITS) - 1:
+        drop_mv = max(lsb_mv, trim.held_output(result, 0.0, weights_mv) - trim.held_output(result + 1, 0.0, weights_mv))
+    below, above = FINE_MARGIN_LSB
+    return -(drop_mv + below * lsb_mv) * 1e-3 / gain, above * lsb_mv * 1e-3 / gain
 
 
 def chain_search(rows, crossed):
@@ -337,14 +453,17 @@ def chain_search(rows, crossed):
     return trim.successive_approximation(keep_at)
 
 
-def trip_point(rows, crossed, offset_mv, weights_mv, gain):
+def trip_point(rows, crossed, offset_mv, weights_mv, gain, window):
     """Normal-mode held output at which the clocked chain flips, in mV.
 
-    Returns the trip point and whether it lies beyond the fine range at a rail code, where it
-    stands as the bound that the range gives.
+    Returns the trip point and whether it lies beyond the fine window at a rail code, where it
+    stands as the bound that the window gives.
     """
     prefix = "crossed" if crossed else "straight"
     result = chain_search(rows, crossed)
+    planned = fine_window(result, weights_mv, gain)
+    if any(abs(used - expected) > 1e-3 * (planned[1] - planned[0]) for used, expected in zip(window, planned)):
+        raise BenchError(f"the {prefix} fine window {window} is not the planned {planned}")
     fine = rows_of(rows, f"{prefix}_fine")
     if len(fine) != FINE_STEPS or any(row.code != result for row in fine):
         raise BenchError(f"the {prefix} fine search did not run {FINE_STEPS} cycles at code {result}")
@@ -352,11 +471,11 @@ def trip_point(rows, crossed, offset_mv, weights_mv, gain):
     dropped = [row.source for row in fine if not trim.keeps(row.cmp_out, crossed)]
     if kept and dropped and max(dropped) >= min(kept):
         raise BenchError(f"the {prefix} decisions do not follow the source step")
-    lower = max(dropped, default=-FINE_RANGE)
-    upper = min(kept, default=FINE_RANGE)
+    lower = max(dropped, default=window[0])
+    upper = min(kept, default=window[1])
     bounded = not kept or not dropped
     if bounded and result not in (0, (1 << SEARCH_BITS) - 1):
-        raise BenchError(f"the {prefix} trip point lies beyond the fine range at code {result}")
+        raise BenchError(f"the {prefix} trip point lies beyond the fine window at code {result}")
     held_mv = trim.held_output(result, offset_mv, weights_mv)
     return held_mv + gain * (lower + upper) / 2 * 1e3, bounded, result
 
@@ -365,25 +484,44 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def figures(rows):
-    offset_mv, weights_mv = normal_mode(rows)
+def figures(log):
+    rows = log.cycles
+    offset = rows_of(rows, "offset")[-1]
+    if (offset.code, offset.short, offset.enable, offset.swap) != (MID_CODE, 0, 0, 0):
+        raise BenchError(f"the offset cycle ran code {offset.code} with short {offset.short}, "
+                         f"enable {offset.enable} and swap {offset.swap}")
+    offset_mv = offset.held * 1e3
     report("offset_mv", offset_mv)
+    weights_mv = bit_weights(log.points)
     for bit, weight in enumerate(weights_mv):
         report(f"weight{bit}_mv", weight)
-    gain = shorted_gain(rows)
+    lsb_mv = trim.lsb_mv(weights_mv)
+    report("lsb_mv", lsb_mv)
+    report("half_range_mv", lsb_mv * ((1 << SEARCH_BITS) - 1) / 2)
+    report("carry_dnl_lsb", trim.carry_dnl(weights_mv))
+    gain = source_gain(log.points, "shorted", SHORTED_SOURCE)
     report("shorted_gain", gain)
+    buffer_gain = source_gain(log.points, "open", OPEN_SOURCE)
+    report("buffer_gain", buffer_gain)
 
     trips = []
     chain_results = []
     for crossed, name in ((False, "straight"), (True, "crossed")):
-        trip_mv, bounded, result = trip_point(rows, crossed, offset_mv, weights_mv, gain)
+        trip_mv, bounded, result = trip_point(rows, crossed, offset_mv, weights_mv, gain, log.windows[name])
         if bounded:
-            print(f"the {name} trip point lies beyond the fine range at code {result}, "
-                  f"so the range end stands for it", flush=True)
+            print(f"the {name} trip point lies beyond the fine window at code {result}, "
+                  f"so the window end stands for it", flush=True)
         report(f"chain_search_{'b' if crossed else 'a'}", result)
         report(f"trip_{name}_mv", trip_mv)
         trips.append(trip_mv)
         chain_results.append(result)
+
+    # Offsets that each search trims, and the comparator's own, which the chopping cancels
+    report("comparator_offset_mv", (trips[0] - trips[1]) / 2)
+    report("offset_a_mv", offset_mv - trips[0])
+    report("offset_b_mv", offset_mv - trips[1])
+    injected_mv = INJECTED_OFFSET_MV * buffer_gain
+    report("range_margin_mv", trim.range_margin(offset_mv, weights_mv, trips, injected_mv))
 
     check = rows_of(rows, "check")[-1]
     report("chain_code", check.code)
@@ -429,8 +567,8 @@ def main():
         print(f"running {cycles} clock cycles in {deck}", flush=True)
         run_ngspice(folder, deck, log)
         with open(log) as handle:
-            rows = parse_log(handle.read(), cycles)
-        figures(rows)
+            parsed = parse_log(handle.read(), cycles)
+        figures(parsed)
     except (BenchError, ValueError, OSError) as error:
         print(f"trim_yield.py: {error}", file=sys.stderr)
         return 1

@@ -94,3 +94,37 @@ def trim(offset_mv, weights_mv, trip_straight_mv, trip_crossed_mv, limit_mv=RESI
     residual_mv = held_output(code, offset_mv, weights_mv)
     within = int(abs(residual_mv) <= limit_mv)
     return TrimResult(search_a, search_b, code, residual_mv, within)
+
+
+def lsb_mv(weights_mv):
+    """Mean step of the held output over the full code range."""
+    weights_mv = check_weights(weights_mv)
+    return -sum(weights_mv) / ((1 << BITS) - 1)
+
+
+def carry_dnl(weights_mv):
+    """DNL of the step from code 31 to 32, in LSB of the mean step."""
+    weights_mv = check_weights(weights_mv)
+    step = lsb_mv(weights_mv)
+    if step <= 0:
+        raise ValueError(f"the DAC does not lower the held output as the code rises (LSB {step:.4g} mV)")
+    return (-weights_mv[-1] + sum(weights_mv[:-1])) / step - 1
+
+
+def range_margin(offset_mv, weights_mv, trips_mv, shift_mv):
+    """Least distance from any trip point to an end of the trimmed range, with the offset
+    moved by shift_mv either way.
+
+    A search whose trip point lies beyond held_output(0) or held_output(63) ends on a rail.
+    """
+    offset_mv = check_number("offset", offset_mv)
+    weights_mv = check_weights(weights_mv)
+    shift_mv = abs(check_number("offset shift", shift_mv))
+    top = held_output(0, offset_mv, weights_mv)
+    bottom = held_output((1 << BITS) - 1, offset_mv, weights_mv)
+    margins = []
+    for shift in (shift_mv, -shift_mv):
+        for trip in trips_mv:
+            trip = check_number("trip point", trip)
+            margins.append(min(top + shift - trip, trip - bottom - shift))
+    return min(margins)

@@ -149,3 +149,36 @@ def test_successive_approximation_follows_its_decisions():
     tried = []
     assert trim.successive_approximation(lambda code: tried.append(code) or code < 40) == 39
     assert tried == [32, 48, 40, 36, 38, 39]
+
+
+# DAC figures
+
+def test_ideal_dac_has_no_carry_dnl():
+    assert trim.lsb_mv(IDEAL_WEIGHTS) == pytest.approx(1.0)
+    assert trim.carry_dnl(IDEAL_WEIGHTS) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("weights, dnl", [
+    (IDEAL_WEIGHTS[:5] + [-34.0], 3 * 63 / 65 - 1),
+    (IDEAL_WEIGHTS[:5] + [-30.0], -1 * 63 / 61 - 1),
+    ([-2.0] + IDEAL_WEIGHTS[1:], -1.0),
+])
+def test_carry_dnl_of_unequal_weights(weights, dnl):
+    assert trim.carry_dnl(weights) == pytest.approx(dnl)
+
+
+def test_carry_dnl_of_a_dac_that_does_not_move_fails():
+    with pytest.raises(ValueError):
+        trim.carry_dnl([0.0] * 6)
+
+
+def test_range_margin_takes_the_worse_shift_and_trip():
+    # range 36.2 mV down to -26.8 mV around an offset of 4.2 mV
+    assert trim.range_margin(4.2, IDEAL_WEIGHTS, [1.0, -2.0], 10.0) == pytest.approx(-2.0 + 26.8 - 10.0)
+    assert trim.range_margin(4.2, IDEAL_WEIGHTS, [-2.0, 1.0], -10.0) == pytest.approx(-2.0 + 26.8 - 10.0)
+    assert trim.range_margin(-4.2, IDEAL_WEIGHTS, [-1.0, 2.0], 10.0) == pytest.approx(27.8 - 10.0 - 2.0)
+
+
+def test_range_margin_goes_negative_beyond_a_rail():
+    assert trim.range_margin(4.2, IDEAL_WEIGHTS, [30.0, 0.0], 10.0) == pytest.approx(36.2 - 10.0 - 30.0)
+    assert trim.range_margin(4.2, IDEAL_WEIGHTS, [-30.0, 0.0], 0.0) < 0

@@ -23,8 +23,8 @@ def planned_cycles():
 
 
 def printed_figures(text, capsys):
-    rows = trim_yield.parse_log(text, planned_cycles())
-    trim_yield.figures(rows)
+    log = trim_yield.parse_log(text, planned_cycles())
+    trim_yield.figures(log)
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         if " = " in line:
@@ -36,29 +36,37 @@ def printed_figures(text, capsys):
 class Chain:
     """A clocked chain with a known offset, bit weights and trip points, as the deck would log it."""
 
-    def __init__(self, offset_mv, weights_mv, trip_straight_mv, trip_crossed_mv, gain=0.03):
+    def __init__(self, offset_mv, weights_mv, trip_straight_mv, trip_crossed_mv, gain=0.03,
+                 buffer_gain=0.8, pedestal_mv=0.4):
         self.offset_mv = offset_mv
         self.weights_mv = weights_mv
         self.trips = {False: trip_straight_mv, True: trip_crossed_mv}
         self.gain = gain
+        self.buffer_gain = buffer_gain
+        self.pedestal_mv = pedestal_mv
         self.lines = []
 
     def held_mv(self, code, source):
         return trim.held_output(code, self.offset_mv, self.weights_mv) + self.gain * source * 1e3
 
+    def operating_points(self):
+        for index, (label, code, short, source) in enumerate(trim_yield.operating_points()):
+            gain = self.gain if short else self.buffer_gain
+            output = trim.held_output(code, self.offset_mv, self.weights_mv) + self.pedestal_mv + gain * source * 1e3
+            self.lines.append(f"trim_op {label} {index} {code} {short} {source:g} {output * 1e-3:.9g}")
+
     def cycle(self, label, code, source=0.0, short=0, enable=0, swap=0):
         held = self.held_mv(code, source)
         decision = int(held < self.trips[True] if swap else held > self.trips[False]) if enable else 1
-        index = len(self.lines)
+        index = sum(line.startswith("trim_cycle") for line in self.lines)
         time = trim_yield.FIRST_EDGE + trim_yield.PERIOD * (index + 1)
-        self.lines.append(f"trim_cycle {label} {index} {time:.6g} {code} {source:.6g} {short} {enable} "
+        self.lines.append(f"trim_cycle {label} {index} {time:.6g} {code} {source:.9g} {short} {enable} "
                           f"{swap} {held * 1e-3:.9g} {decision}")
         return decision
 
     def search(self, crossed):
         prefix = "crossed" if crossed else "straight"
-        warm = trim_yield.CROSSED_WARM_CYCLES if crossed else trim_yield.STRAIGHT_WARM_CYCLES
-        for _ in range(warm):
+        for _ in range(trim_yield.SEARCH_WARM_CYCLES):
             self.cycle(f"{prefix}_warm", 32, short=1, enable=1, swap=int(crossed))
         code = trial = 32
         while trial:
@@ -67,7 +75,8 @@ class Chain:
                 code -= trial
             trial >>= 1
             code += trial
-        lower, upper = -trim_yield.FINE_RANGE, trim_yield.FINE_RANGE
+        lower, upper = trim_yield.fine_window(code, self.weights_mv, self.gain)
+        self.lines.append(f"trim_window {prefix} {lower:.9g} {upper:.9g}")
         for _ in range(trim_yield.FINE_STEPS):
             source = (lower + upper) / 2
             decision = self.cycle(f"{prefix}_fine", code, source, short=1, enable=1, swap=int(crossed))
@@ -78,16 +87,13 @@ class Chain:
         return code
 
     def log(self):
+        self.operating_points()
         for _ in range(trim_yield.NORMAL_WARM_CYCLES):
             self.cycle("warm", 32)
         self.cycle("offset", 32)
-        for code in trim_yield.weight_codes():
-            self.cycle("weight", code)
-        for source in (0, trim_yield.GAIN_SOURCE, -trim_yield.GAIN_SOURCE):
-            self.cycle("gain", 32, source, short=1)
         search_a = self.search(crossed=False)
         search_b = self.search(crossed=True)
-        for _ in range(trim_yield.NORMAL_WARM_CYCLES):
+        for _ in range(trim_yield.CHECK_CYCLES):
             self.cycle("check", (search_a + search_b + 1) >> 1)
         return "Note: ngspice chatter\n" + "\n".join(self.lines) + "\n"
 
@@ -97,15 +103,29 @@ class Chain:
 def test_plan_steps_one_cycle_per_clock_edge():
     lines, cycles = trim_yield.control_script()
     stops = [line for line in lines if line.startswith("stop when time")]
-    assert cycles == 47
+    assert cycles == 25
     assert len(stops) == cycles
     assert stops[0] == "stop when time = 6e-09"
-    assert stops[-1] == "stop when time = 2.36e-07"
+    assert stops[-1] == "stop when time = 1.26e-07"
     assert lines[0] == "set num_threads=1"
+
+
+def test_operating_points_come_before_the_stops():
+    lines, _ = trim_yield.control_script()
+    last_point = max(number for number, line in enumerate(lines) if line == "op")
+    first_stop = min(number for number, line in enumerate(lines) if line.startswith("stop when"))
+    assert lines.count("op") == len(trim_yield.operating_points()) == 11
+    assert last_point < first_stop
 
 
 def test_weight_codes_flip_one_bit_of_mid_code():
     assert trim_yield.weight_codes() == [33, 34, 36, 40, 48, 0]
+
+
+def test_logic_sources_carry_the_inverse_level():
+    lines, _ = trim_yield.control_script()
+    assert "let level = vhigh * (1 - floor(code / 32) + 2 * floor(code / 64))" in lines
+    assert "let level = vhigh * (1 - short)" in lines
 
 
 # known chains
@@ -115,9 +135,18 @@ def test_known_chain_gives_its_figures(capsys):
     figures = printed_figures(chain.log(), capsys)
     assert figures["offset_mv"] == pytest.approx(5.3, abs=1e-6)
     assert [figures[f"weight{bit}_mv"] for bit in range(6)] == pytest.approx(IDEAL_WEIGHTS, abs=1e-6)
-    assert figures["shorted_gain"] == pytest.approx(0.03, rel=1e-4)
-    assert figures["trip_straight_mv"] == pytest.approx(2.37, abs=0.035)
-    assert figures["trip_crossed_mv"] == pytest.approx(-2.2, abs=0.035)
+    assert figures["lsb_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["half_range_mv"] == pytest.approx(31.5, abs=1e-5)
+    assert figures["carry_dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["shorted_gain"] == pytest.approx(0.03, rel=1e-6)
+    assert figures["buffer_gain"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["trip_straight_mv"] == pytest.approx(2.37, abs=0.1)
+    assert figures["trip_crossed_mv"] == pytest.approx(-2.2, abs=0.1)
+    assert figures["comparator_offset_mv"] == pytest.approx(2.285, abs=0.1)
+    assert figures["offset_a_mv"] == pytest.approx(5.3 - 2.37, abs=0.1)
+    assert figures["offset_b_mv"] == pytest.approx(5.3 + 2.2, abs=0.1)
+    # 15 mV at a gain of 0.8 moves the bottom of the range, -25.7 mV, to -13.7 mV
+    assert figures["range_margin_mv"] == pytest.approx(-2.2 + 13.7, abs=0.1)
     assert (figures["chain_search_a"], figures["search_a"]) == (34, 34)
     assert (figures["chain_search_b"], figures["search_b"]) == (39, 39)
     assert figures["code"] == 37
@@ -130,16 +159,27 @@ def test_unequal_weights_in_both_orders(capsys):
     heavy_lsb = printed_figures(Chain(-2.5, [-3.0] + IDEAL_WEIGHTS[1:], 0.4, -0.4).log(), capsys)
     assert heavy_msb["weight5_mv"] == pytest.approx(-36.0, abs=1e-6)
     assert heavy_lsb["weight0_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert heavy_msb["carry_dnl_lsb"] == pytest.approx(5 * 63 / 67 - 1, abs=1e-5)
+    assert heavy_lsb["carry_dnl_lsb"] == pytest.approx(-1 * 63 / 65 - 1, abs=1e-5)
     assert (heavy_msb["code"], heavy_msb["within"]) == (31, 0)
     assert heavy_msb["residual_mv"] == pytest.approx(2.5, abs=1e-6)
     assert (heavy_lsb["code"], heavy_lsb["within"]) == (28, 1)
     assert heavy_lsb["residual_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
-def test_trip_beyond_the_rail_stands_at_the_range_end(capsys):
+def test_buffer_gain_scales_the_range_margin(capsys):
+    low = printed_figures(Chain(0.0, IDEAL_WEIGHTS, 0.0, 0.0, buffer_gain=0.5).log(), capsys)
+    high = printed_figures(Chain(0.0, IDEAL_WEIGHTS, 0.0, 0.0, buffer_gain=1.0).log(), capsys)
+    assert low["range_margin_mv"] == pytest.approx(31.0 - 7.5, abs=0.1)
+    assert high["range_margin_mv"] == pytest.approx(31.0 - 15.0, abs=0.1)
+
+
+def test_trip_beyond_the_rail_stands_at_the_window_end(capsys):
     figures = printed_figures(Chain(40.0, IDEAL_WEIGHTS, 0.0, 0.0).log(), capsys)
     assert figures["chain_search_a"] == 63
-    assert figures["trip_straight_mv"] == pytest.approx(9.0 - 0.03 * 127, abs=1e-6)
+    # every fine step keeps, so the trip stands between the lowest source and the window end
+    assert figures["trip_straight_mv"] == pytest.approx(9.0 - 1.4375, abs=1e-6)
+    assert figures["range_margin_mv"] < 0
     assert figures["within"] == 0
 
 
@@ -147,19 +187,24 @@ def test_trip_beyond_the_rail_stands_at_the_range_end(capsys):
 
 def test_ngspice_log_gives_known_figures(capsys):
     figures = printed_figures(read_case("trim_yield_slow_cold.log"), capsys)
-    weights = [-3.82224 + 3.01892, -4.70905 + 3.01892, -6.71428 + 3.01892, -10.2374 + 3.01892,
-               -17.3997 + 3.01892, -(27.2263 + 3.01892)]
-    gain = (0.878072 + 6.91659) / 256
-    held_34 = -3.01892 + weights[1]
-    held_26 = -3.01892 + weights[1] + weights[3] + weights[4] - weights[5]
-    assert figures["offset_mv"] == pytest.approx(-3.01892, abs=1e-5)
+    mid = -2.69605
+    flipped = [-3.547, -4.57136, -6.31938, -10.1343, -17.4209]
+    weights = [value - mid for value in flipped] + [mid - 26.885]
+    lsb = -sum(weights) / 63
+    gain = (1.27837 + 6.67041) / 256
+    held_31 = -2.53344 + sum(weights[:5]) - weights[5]
+    held_27 = -2.53344 + weights[0] + weights[1] + weights[3] + weights[4] - weights[5]
+    assert figures["offset_mv"] == pytest.approx(-2.53344, abs=1e-5)
     assert [figures[f"weight{bit}_mv"] for bit in range(6)] == pytest.approx(weights, abs=1e-4)
+    assert figures["lsb_mv"] == pytest.approx(lsb, rel=1e-5)
+    assert figures["carry_dnl_lsb"] == pytest.approx((-weights[5] + sum(weights[:5])) / lsb - 1, abs=1e-4)
     assert figures["shorted_gain"] == pytest.approx(gain, rel=1e-4)
-    assert figures["trip_straight_mv"] == pytest.approx(held_34 - gain, abs=1e-4)
-    assert figures["trip_crossed_mv"] == pytest.approx(held_26 - gain, abs=1e-4)
-    assert (figures["search_a"], figures["search_b"], figures["code"]) == (34, 26, 30)
-    assert figures["residual_mv"] == pytest.approx(held_26 + weights[2], abs=1e-4)
-    assert figures["chain_residual_mv"] == pytest.approx(0.233003, abs=1e-6)
+    assert figures["buffer_gain"] == pytest.approx((5.53552 + 10.9274) / 20, rel=1e-4)
+    # straight flips between -5.18 and -1.18 mV of source, crossed between -18.6 and -14.8 mV
+    assert figures["trip_straight_mv"] == pytest.approx(held_31 + gain * (-0.00518405 - 0.00117744) / 2 * 1e3, abs=1e-4)
+    assert figures["trip_crossed_mv"] == pytest.approx(held_27 + gain * (-0.0185613 - 0.014849) / 2 * 1e3, abs=1e-4)
+    assert (figures["search_a"], figures["search_b"], figures["code"]) == (31, 27, 29)
+    assert figures["chain_residual_mv"] == pytest.approx(0.387555, abs=1e-6)
     assert figures["within"] == 1
 
 
@@ -173,27 +218,39 @@ def test_empty_log_fails():
 def test_truncated_log_fails():
     lines = read_case("trim_yield_slow_cold.log").splitlines()
     last = max(number for number, line in enumerate(lines) if line.startswith("trim_cycle"))
-    with pytest.raises(trim_yield.BenchError, match="46 cycles"):
+    with pytest.raises(trim_yield.BenchError, match="24 cycles"):
         trim_yield.parse_log("\n".join(lines[:last]), planned_cycles())
 
 
+def test_missing_operating_point_fails():
+    text = read_case("trim_yield_slow_cold.log").replace("trim_op open 10 32 0 -0.01 -0.0109274\n", "")
+    with pytest.raises(trim_yield.BenchError, match="operating points"):
+        trim_yield.parse_log(text, planned_cycles())
+
+
 @pytest.mark.parametrize("old, new", [
-    ("offset 2 1.6E-08 32 0 0 0 0 -0.00301892 1", "offset 2 1.6E-08 32 0 0 0 0 -0.0030l892 1"),
-    ("offset 2 1.6E-08 32 0 0 0 0 -0.00301892 1", "offset 2 1.6E-08 32 0 0 0 0 nan 1"),
-    ("offset 2 1.6E-08 32 0 0 0 0 -0.00301892 1", "offset 2 1.6E-08 32 0 0 0 -0.00301892 1"),
-    ("offset 2 1.6E-08", "offset 2 1.7E-08"),
-    ("offset 2 1.6E-08", "offset 3 1.6E-08"),
+    ("offset 1 1.1E-08 32 0 0 0 0 -0.00253344 0", "offset 1 1.1E-08 32 0 0 0 0 -0.0025E344 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0 -0.00253344 0", "offset 1 1.1E-08 32 0 0 0 0 nan 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0 -0.00253344 0", "offset 1 1.1E-08 32 0 0 0 -0.00253344 0"),
+    ("offset 1 1.1E-08", "offset 1 1.2E-08"),
+    ("offset 1 1.1E-08", "offset 2 1.1E-08"),
     ("trim_cycle offset", "trim_cycle offsets"),
-    ("weight 8 4.6E-08 0 ", "weight 8 4.6E-08 64 "),
-    ("weight 8 4.6E-08 0 ", "weight 8 4.6E-08 16 "),
-    ("gain 9 5.1E-08 32 0 1 0 0", "gain 9 5.1E-08 32 0 2 0 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0", "offset 1 1.1E-08 32 0 1 0 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0", "offset 1 1.1E-08 64 0 0 0 0"),
+    ("trim_op weight 6 0 0 0", "trim_op weight 6 16 0 0"),
+    ("trim_op shorted 7 32 1 0.128", "trim_op shorted 7 32 1 0.256"),
+    ("trim_op open 9", "trim_op mid 9"),
+    ("trim_op weight 2 34 0 0 -0.00457136", "trim_op weight 2 34 0 0 inf"),
+    ("trim_window straight -0.0492569 0.014849", "trim_window straight -0.0592569 0.014849"),
+    ("trim_window straight -0.0492569 0.014849", "trim_window straight -0.0492569"),
+    ("trim_window crossed", "trim_window straight"),
 ])
 def test_garbled_line_fails(old, new):
     text = read_case("trim_yield_slow_cold.log")
     assert old in text
     with pytest.raises(trim_yield.BenchError):
-        rows = trim_yield.parse_log(text.replace(old, new), planned_cycles())
-        trim_yield.figures(rows)
+        log = trim_yield.parse_log(text.replace(old, new), planned_cycles())
+        trim_yield.figures(log)
 
 
 @pytest.mark.parametrize("message", [
@@ -209,20 +266,20 @@ def test_ngspice_failure_fails(message):
 
 def test_decision_against_the_search_fails():
     text = read_case("trim_yield_slow_cold.log")
-    old = "straight_search 16 8.6E-08 48 0 1 1 0 -0.0160738 0"
+    old = "straight_search 5 3.1E-08 24 0 1 1 0 0.00487896 1"
     assert old in text
-    rows = trim_yield.parse_log(text.replace(old, old[:-1] + "1"), planned_cycles())
+    log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), planned_cycles())
     with pytest.raises(trim_yield.BenchError, match="expected"):
-        trim_yield.figures(rows)
+        trim_yield.figures(log)
 
 
 def test_fine_decisions_against_the_source_fail():
     text = read_case("trim_yield_slow_cold.log")
-    old = "straight_fine 22 1.16E-07 34 -0.064 1 1 0 -0.00678518 0"
+    old = "straight_fine 9 5.1E-08 31 -0.0172039 1 1 0 -0.00203618 0"
     assert old in text
-    rows = trim_yield.parse_log(text.replace(old, old[:-1] + "1"), planned_cycles())
+    log = trim_yield.parse_log(text.replace(old, old[:-1] + "1"), planned_cycles())
     with pytest.raises(trim_yield.BenchError, match="do not follow"):
-        trim_yield.figures(rows)
+        trim_yield.figures(log)
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
