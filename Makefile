@@ -62,12 +62,28 @@ logic-gates: $(GATES)
 	$(PYTHON) benches/logic.py logic --gates $(GATES) --check
 	$(PYTHON) benches/logic.py reset --gates $(GATES) --check
 
-# Run the whole sign-off on every configuration
+# Run the whole sign-off on every configuration at once. phenda.toml takes every core and the
+# small configurations two each, so they use the cores that the fault phase of phenda.toml leaves
+# idle. Each log is printed whole once its run ends.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SMALL_CONFIG_CORES := 2
+
 signoff: requirements all
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/logs
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cores=""; test "$$name" = phenda || cores="-j $(SMALL_CONFIG_CORES)"; \
+		echo "signoff run $$config $$cores"; \
+		( begin=$$(date +%s); signoff run $$config $$cores; done_status=$$?; \
+		  echo "signoff run $$config took $$(($$(date +%s) - begin)) s"; exit $$done_status ) \
+		  > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
