@@ -15,19 +15,36 @@ XMI4P code4_b code4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 XMI5N code5_b code5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMI5P code5_b code5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
-* unit sources, 2 um fingers at the 2 uA/um of the reference diode, aimed at 4 uA a unit.
-* The short fingers and the higher drain voltage give 3.5 uA a unit at typical
-* (DAC block testbench, schematic; see the design notes).
-XMS0 tail0 ibias vss vss sg13_lv_nmos w=2u l=0.5u  $ 1 unit
-XMS1 tail1 ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 2 units
-XMS2 tail2 ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 4 units
-XMS3 tail3 ibias vss vss sg13_lv_nmos w=16u l=0.5u ng=8  $ 8 units
-XMS4 tail4 ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16  $ 16 units
-XMS5 tail5 ibias vss vss sg13_lv_nmos w=64u l=0.5u ng=32  $ 32 units
+* feed from the buffer reference
+* Copy ibias on the 5 um fingers of the buffer's diode and pin their drains to its 0.32 V,
+* because the l = 0.5 um fingers change current by about 8 % per 100 mV of drain voltage.
+XMF drop ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 4 fingers of the reference, 40 uA; fewer let the LSB spread by 7.5 % under mismatch
+XMFC feed casc drop vss sg13_lv_nmos w=16u l=0.5u ng=8  $ cascode, same fingers and current per um as XMCC
+XMFP feed feed vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8  $ wide, so feed stays above drop at slow_cold
+XMRP ref feed vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ half of XMFP, 20 uA into the local diode
+
+* cascode bias
+XMCP casc feed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ quarter of XMFP, 10 uA
+XMCS stack stack vss vss sg13_lv_nmos w=5u l=0.5u  $ one reference finger at 2 uA/um, so stack sits at the ibias voltage
+XMCC casc casc stack vss sg13_lv_nmos w=4u l=0.5u ng=2  $ replica of XMFC at its current per um
+
+* local reference
+XMR ref ref vss vss sg13_lv_nmos w=7u l=4u ng=7  $ 7 units, 2.86 uA a unit
+
+* unit sources
+* A 1/4 um unit runs 0.2 to 0.3 V above threshold (gm/ID of 6 to 10), and its 4 um2 give a
+* unit spread near 1.5 %. The long channel holds every bit within 0.6 % of its weight.
+XMS0 tail0 ref vss vss sg13_lv_nmos w=1u l=4u  $ 1 unit
+XMS1 tail1 ref vss vss sg13_lv_nmos w=2u l=4u ng=2  $ 2 units
+XMS2 tail2 ref vss vss sg13_lv_nmos w=4u l=4u ng=4  $ 4 units
+XMS3 tail3 ref vss vss sg13_lv_nmos w=8u l=4u ng=8  $ 8 units
+XMS4 tail4 ref vss vss sg13_lv_nmos w=16u l=4u ng=16  $ 16 units
+XMS5 tail5 ref vss vss sg13_lv_nmos w=32u l=4u ng=32  $ 32 units
 
 * steering pairs
-* Every switch runs at about the same current per square on fingers of 1 um or less, so all tail nodes sit within 12 mV.
-* The l=0.5u sources have a strong drain-voltage pull, and a 2 um finger on bit 5 alone cost 0.37 LSB of DNL.
+* The switches are small cascodes that keep the units' drain capacitance off bufp and bufn.
+* Every switch runs at about the same current per square, so the tails sit within 25 mV and
+* 0.11 V above the units' saturation voltage at slow_cold.
 * Bit 0 is two minimum devices in series because one is already too wide for one unit.
 XMP0 bufp code0 mid0p vss sg13_lv_nmos w=0.15u l=0.13u
 XMP0B mid0p code0 tail0 vss sg13_lv_nmos w=0.15u l=0.13u
@@ -48,4 +65,5 @@ XMN5 bufn code5_b tail5 vss sg13_lv_nmos w=4u l=0.13u ng=4
 XCP bufp vss cparasitic c=5f
 XCN bufn vss cparasitic c=5f
 XCB ibias vss cparasitic c=10f
+XCR ref vss cparasitic c=20f
 .ends
