@@ -16,9 +16,9 @@ XMI5N code5_b code5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMI5P code5_b code5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
 * feed from the buffer reference
-* Copy ibias on the 5 um fingers of the buffer's diode and pin their drains to its 0.32 V,
+* Copy ibias on the 5 um fingers of the buffer's diode and pin their drains to the diode's voltage,
 * because the l = 0.5 um fingers change current by about 8 % per 100 mV of drain voltage.
-XMF drop ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 4 fingers of the reference, 40 uA; fewer let the LSB spread by 7.5 % under mismatch
+XMF drop ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 4 reference fingers at 40 uA, since one finger let the LSB spread by 7.5 % under mismatch
 XMFC feed casc drop vss sg13_lv_nmos w=16u l=0.5u ng=8  $ cascode, same fingers and current per um as XMCC
 XMFP feed feed vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8  $ wide, so feed stays above drop at slow_cold
 XMRP ref feed vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ half of XMFP, 20 uA into the local diode
