@@ -281,10 +281,9 @@ XCnextn outn vss cap_cmim w=5.72u l=5.72u
 Xflop decision decision_b vss cmp_out vdd vdd vss sg13g2_dfrbp_1
 XCroute cmp_out vss cparasitic c=10f
 
-* A looser reltol and trtol than the other benches take 40 % fewer iterations a sample and move
-* the held figures by under 5 uV. noopiter sends each operating point straight to gmin stepping,
-* which the latches need anyway.
-.options method=gear reltol=3e-4 trtol=14 rshunt=1e12 noopiter
+* A looser reltol and trtol than the other benches take a third fewer iterations a sample and
+* move the held figures by under 5 uV.
+.options method=gear reltol=3e-4 trtol=14 rshunt=1e12
 .control
 {chr(10).join(lines)}
 .endc

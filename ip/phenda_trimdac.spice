@@ -24,7 +24,11 @@ XMFP feed feed vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8  $ wide, so feed stays abo
 XMRP ref feed vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ half of XMFP, 20 uA into the local diode
 
 * cascode bias
-XMCP casc feed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ quarter of XMFP, 10 uA
+* Take it from ibias alone. Mirrored from feed, it closed a loop through XMFC with a second,
+* dead state at zero current that the operating point found only by source stepping.
+XMCF cbias ibias vss vss sg13_lv_nmos w=5u l=0.5u  $ one reference finger, 10 uA
+XMCD cbias cbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMCP casc cbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ 10 uA into the replica stack
 XMCS stack stack vss vss sg13_lv_nmos w=5u l=0.5u  $ one reference finger at 2 uA/um, so stack sits at the ibias voltage
 XMCC casc casc stack vss sg13_lv_nmos w=4u l=0.5u ng=2  $ replica of XMFC at its current per um
 
