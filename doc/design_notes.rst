@@ -285,3 +285,37 @@ because the kit's PCell library had removed a preprocessed module that the other
 (``ntap1_code_pre.py``). The library writes these modules under TMPDIR by fixed names. The
 Makefile now gives KLayout a TMPDIR inside each tree's build folder, and two layout builds in two
 copies of the tree then both finished.
+
+Trim yield samples too long for CI
+----------------------------------
+
+A ``trim_yield`` sample clocked 47 cycles of the whole circuit (normal-mode weights, gain cycles
+and two searches with 7-step fine searches), about 51,000 Newton iterations and 45 to 75 s under
+CI load, and the ``dac_msb_to_bufn`` fault reran all 40 samples on two cores. The bit weights and
+both gains now come from operating points of the buffer output, each fine search spans the step
+below its search result with half an LSB either side in 4 steps, one warm cycle precedes each
+search, and the bench runs at reltol 3e-4 and trtol 14. A sample now takes about 18,000
+transient iterations (25 cycles) and about 30 s with three other simulations sharing the machine.
+On one sample at slow_cold the looser tolerances moved the held figures by under 5 uV, and the
+clocked weights of the old bench agreed with the operating points within 0.3 %.
+
+Trim DAC units that followed corner and drain voltage
+-----------------------------------------------------
+
+The first DAC mirrored its units from the buffer's reference diode on 2 um fingers near weak
+inversion, at 0.48 V of drain voltage against 0.32 V on the diode. The unit current was 2.5 to
+4.4 uA over the corners, and the carry DNL spread from -1.60 to +1.19 LSB over 40 mismatch samples
+at slow_cold (DC bench of the DAC in the whole buffer, schematic, not kept). The units are now
+1/4 um devices in strong inversion, mirrored from a local diode of the same unit geometry, which is
+fed with a copy of ibias taken on the reference's own 5 um fingers and held at the reference's
+drain voltage by a cascode. Without that cascode the copy ran 21 % high at typical and 38 % high at
+fast_hot. The same bench gave a carry DNL of -0.20 to +0.27 LSB at slow_cold.
+
+Trim DAC bias with a dead state
+-------------------------------
+
+The first cut of the new DAC biased the feed cascode from a mirror of the feed itself, which closed
+a loop with a second state at zero current. In ``trim_yield`` at slow_cold the operating points of
+two samples in four then needed source stepping, and with ``noopiter`` three in four failed
+outright. The cascode bias now comes from its own copy of ibias, and the operating points of the
+same four samples converge by gmin stepping alone.
