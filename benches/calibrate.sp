@@ -1,11 +1,11 @@
 * Phenda offset calibration with the logic
 .include $ROOT/ip/phenda_top.spice
-.param cm=0.90 source_dc=0.01
+.param cm=0.90 ibias=100u source_dc=0.01
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {ibias}
 
 * quiet source with a known differential DC until done
 Bsp srcp 0 V = {cm} + {source_dc}/2 * (1 - v(done)/{vdd})

@@ -1,11 +1,11 @@
 * Phenda pedestal over the input range
 .include $ROOT/ip/phenda_top.spice
-.param cm=0.90
+.param cm=0.90 ibias=100u
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {ibias}
 
 * five differential DC inputs, -0.2 V to +0.2 V, 20 ns each
 Vsp srcp 0 pwl(0 {cm-0.1} 41n {cm-0.1} 41.05n {cm-0.05} 61n {cm-0.05} 61.05n {cm} 81n {cm} 81.05n {cm+0.05} 101n {cm+0.05} 101.05n {cm+0.1})

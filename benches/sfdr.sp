@@ -1,11 +1,11 @@
 * Phenda SFDR near Nyquist
 .include $ROOT/ip/phenda_top.spice
-.param cm=0.90 fin=98.4375meg
+.param cm=0.90 ibias=100u fin=98.4375meg
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {ibias}
 
 * 0.4 Vppd sine, 63 cycles in 128 samples
 Vsp srcp 0 sin({cm} 0.1 {fin})

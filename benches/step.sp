@@ -1,11 +1,11 @@
 * Phenda step settling and sampler stress
 .include $ROOT/ip/phenda_top.spice
-.param cm=0.90
+.param cm=0.90 ibias=100u
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {ibias}
 
 * 0.4 V differential step at 41.2 ns, then 1.3 x over-range for the stress check
 Vsp srcp 0 pwl(0 {cm-0.1} 41.2n {cm-0.1} 41.22n {cm+0.1} 53n {cm+0.1} 53.02n {cm+0.13} 61n {cm+0.13} 61.02n {cm-0.13})

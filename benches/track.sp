@@ -1,11 +1,11 @@
 * Phenda track bandwidth and noise
 .include $ROOT/ip/phenda_top.spice
-.param cm=0.90 tedge=30p
+.param cm=0.90 ibias=100u tedge=30p
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {ibias}
 
 * differential source, +-0.2 V peaks then a 10 mV step
 Vsp srcp 0 pwl(0 {cm} 33n {cm} 33.02n {cm+0.1} 37n {cm+0.1} 37.02n {cm-0.1} 41n {cm-0.1} 41.02n {cm} 44n {cm} 44.02n {cm+0.0025}) ac 0.5

@@ -1,7 +1,7 @@
 * Phenda input buffer
 .subckt phenda_buffer inp inn bufp bufn short_en ibias vdd vss
 
-* bias reference
+* bias reference for the trim DAC and the comparator
 XMREF ibias ibias vss vss sg13_lv_nmos w=50u l=0.5u ng=10  $ 2 uA per um of mirror width
 
 * loads
@@ -18,10 +18,55 @@ XM2 bufp inn sn vss sg13_lv_nmos w=240u l=0.13u ng=48
 XRDEG sp sn vss rppd w=4u l=4.66u b=0  $ 320 ohm for a gain near 0.77
 
 * tails
-* Keep the tails at 1.25 mA. More current drops the outputs far enough at
-* ff, 85 C and 1.08 V to push the input devices into triode at the input peak.
-XMTP sp ibias vss vss sg13_lv_nmos w=625u l=0.5u ng=125  $ 1.25 mA
-XMTN sn ibias vss vss sg13_lv_nmos w=625u l=0.5u ng=125
+XMTP sp tail_gate vss vss sg13_lv_nmos w=625u l=0.5u ng=125  $ 25 replica tails
+XMTN sn tail_gate vss vss sg13_lv_nmos w=625u l=0.5u ng=125
+
+* replica half circuit at 1/25 of a side
+* The replica input device sits at the input CM, so the replica tail sees the V_DS
+* of the real tails and the mirror error of the tails is inside the loop.
+XRCP inp input_cm vss rppd w=1u l=38u b=0  $ 10 kohm, input CM without DC load
+XRCN inn input_cm vss rppd w=1u l=38u b=0
+XRR1 vdd replica1 vss rppd w=1.6u l=4.97u b=0  $ 5 x 170 ohm each, load geometry at 1/5 width
+XRR2 replica1 replica2 vss rppd w=1.6u l=4.97u b=0
+XRR3 replica2 replica3 vss rppd w=1.6u l=4.97u b=0
+XRR4 replica3 replica vss rppd w=1.6u l=4.97u b=0  $ 20 x R_L, the sense divider takes the rest
+XM1R replica input_cm replica_source vss sg13_lv_nmos w=9.6u l=0.13u ng=2  $ input device at 1/25
+XMTR replica_source tail_gate vss vss sg13_lv_nmos w=25u l=0.5u ng=5  $ tail at 1/25
+
+* sense and target dividers
+* Both taps are ratios of vdd, so the load drop holds at 0.21 vdd whatever
+* ibias, the rppd corner and the tail mirror do. The taps sit near vdd/3
+* for the PMOS pair of the error amplifier.
+XRS1 replica sense1 vss rppd w=1u l=38u b=0  $ 5 of 8 units, sense at 3/8 of the replica node
+XRS2 sense1 sense2 vss rppd w=1u l=38u b=0
+XRS3 sense2 sense3 vss rppd w=1u l=38u b=0
+XRS4 sense3 sense4 vss rppd w=1u l=38u b=0
+XRS5 sense4 sense vss rppd w=1u l=38u b=0
+XRS6 sense sense6 vss rppd w=1u l=38u b=0
+XRS7 sense6 sense7 vss rppd w=1u l=38u b=0
+XRS8 sense7 vss vss rppd w=1u l=38u b=0
+XRT1 vdd target1 vss rppd w=1u l=38u b=0  $ 7 of 10 units, target at 0.3 vdd
+XRT2 target1 target2 vss rppd w=1u l=38u b=0
+XRT3 target2 target3 vss rppd w=1u l=38u b=0
+XRT4 target3 target4 vss rppd w=1u l=38u b=0
+XRT5 target4 target5 vss rppd w=1u l=38u b=0
+XRT6 target5 target6 vss rppd w=1u l=38u b=0
+XRT7 target6 target vss rppd w=1u l=38u b=0
+XRT8 target target8 vss rppd w=1u l=38u b=0
+XRT9 target8 target9 vss rppd w=1u l=38u b=0
+XRT10 target9 vss vss rppd w=1u l=38u b=0
+
+* error amplifier bias from ibias
+XMAB amp_bias ibias vss vss sg13_lv_nmos w=5u l=0.5u  $ 10 uA
+XMABP amp_bias amp_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XMAT amp_tail amp_bias vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ 20 uA
+
+* error amplifier
+* The tail gates are its only high-impedance node, so their capacitance sets the dominant pole.
+XMAS amp_mirror sense amp_tail vdd sg13_lv_pmos w=20u l=2u ng=4  $ weak inversion, long for gain
+XMAG tail_gate target amp_tail vdd sg13_lv_pmos w=20u l=2u ng=4
+XMAM amp_mirror amp_mirror vss vss sg13_lv_nmos w=20u l=2u ng=4  $ low V_GS, near the tail gate level
+XMAO tail_gate amp_mirror vss vss sg13_lv_nmos w=20u l=2u ng=4
 
 * input short switch
 * Size the PMOS for about 4 ohm at the slow corners with the gates at 0.90 V, so
@@ -41,6 +86,8 @@ XCWSN sn vss cparasitic c=10f
 XCWIP inp vss cparasitic c=10f
 XCWIN inn vss cparasitic c=10f
 XCWB ibias vss cparasitic c=10f
+XCWG tail_gate vss cparasitic c=10f
+XCWR replica vss cparasitic c=5f
 XCWS short_b vss cparasitic c=5f
 
 .ends phenda_buffer
