@@ -223,10 +223,27 @@ def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=12
     return sfdr, 20 * math.log10(held_amplitude / amplitude), time, columns
 
 
+HEADROOM_COLUMNS = ["vds_pos", "vdsat_pos", "vds_neg", "vdsat_neg"]
+
+
+def triode_margin(time, columns, start):
+    """Least V_DS - V_DSAT of the two buffer input devices from start to the end of the record."""
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("the headroom record ends before the sine record starts")
+    margins = [columns[f"vds_{side}"][window] - columns[f"vdsat_{side}"][window] for side in ("pos", "neg")]
+    return float(min(margin.min() for margin in margins))
+
+
 def measure_sfdr(folder):
     sfdr, gain, _, _ = measure_sine(folder, "sfdr.dat", first_edge=51e-9)
     report("sfdr_dbc", sfdr)
     report("gain_db", gain)
+
+    # V_DSAT is the PSP model's own saturation voltage (vdss), which sits well
+    # above the square-law overdrive in moderate inversion.
+    time, columns = read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS)
+    report("headroom_mv", triode_margin(time, columns, start=51e-9) * 1e3)
 
 
 def logic_threshold(columns):

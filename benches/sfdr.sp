@@ -37,11 +37,19 @@ Cout cmp_out 0 2f
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.bufp) v(xdut.bufn) v(xdut.xbuf.sp) v(xdut.xbuf.sn)
++ @n.xdut.xbuf.xm1.nsg13_lv_nmos[vdss] @n.xdut.xbuf.xm2.nsg13_lv_nmos[vdss]
 tran 5p 692n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata sfdr.dat v(outp,outn)
+
+* input devices for the headroom
+let vds_pos = v(xdut.bufn) - v(xdut.xbuf.sp)
+let vdsat_pos = @n.xdut.xbuf.xm1.nsg13_lv_nmos[vdss]
+let vds_neg = v(xdut.bufp) - v(xdut.xbuf.sn)
+let vdsat_neg = @n.xdut.xbuf.xm2.nsg13_lv_nmos[vdss]
+wrdata headroom.dat vds_pos vdsat_pos vds_neg vdsat_neg
 .endc
 .end

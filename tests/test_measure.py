@@ -146,6 +146,87 @@ def test_sfdr_rejects_a_bin_outside_the_record():
         measure.spectrum_figures(sine_record([]), 64)
 
 
+
+# input device headroom
+
+def headroom_columns(time, dips):
+    """V_DS of 0.40 V over V_DSAT of 0.15 V on both sides, with V_DS dips as {side: (time, volts)}."""
+    columns = {"vds_pos": np.full_like(time, 0.40), "vdsat_pos": np.full_like(time, 0.15),
+               "vds_neg": np.full_like(time, 0.40), "vdsat_neg": np.full_like(time, 0.15)}
+    for side, (start, volts) in dips.items():
+        columns[f"vds_{side}"][(time >= start) & (time < start + 1e-9)] = volts
+    return columns
+
+
+def test_headroom_of_known_record():
+    time = np.linspace(0, 700e-9, 7001)
+    columns = headroom_columns(time, {"pos": (300e-9, 0.19)})
+    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.04)
+
+
+def test_headroom_is_negative_in_triode():
+    time = np.linspace(0, 700e-9, 7001)
+    columns = headroom_columns(time, {"neg": (300e-9, 0.12)})
+    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("low, high", [("pos", "neg"), ("neg", "pos")])
+def test_headroom_takes_the_worse_side_in_either_order(low, high):
+    time = np.linspace(0, 700e-9, 7001)
+    columns = headroom_columns(time, {low: (200e-9, 0.20), high: (400e-9, 0.30)})
+    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.05)
+
+
+def test_headroom_ignores_the_start_before_the_record():
+    time = np.linspace(0, 700e-9, 7001)
+    columns = headroom_columns(time, {"pos": (10e-9, 0.0)})
+    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.25)
+
+
+def test_headroom_record_ending_early_fails():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(measure.MeasurementError):
+        measure.triode_margin(time, headroom_columns(time, {}), 51e-9)
+
+
+def write_sfdr_records(folder, headroom_names=measure.HEADROOM_COLUMNS):
+    time = np.linspace(0, 700e-9, 70001)
+    held = np.interp(time, measure.hold_instants(51e-9, 128), 0.77 * sine_record([(61, -55.0)]))
+    write_table(folder / "sfdr.dat", ["v(outp,outn)"], [time, held])
+    columns = headroom_columns(time, {"neg": (333e-9, 0.21)})
+    write_table(folder / "headroom.dat", list(headroom_names), [time] + [columns[name] for name in measure.HEADROOM_COLUMNS])
+
+
+def test_sfdr_command_prints_the_headroom(tmp_path, capsys, monkeypatch):
+    write_sfdr_records(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "headroom_mv") == pytest.approx(60.0)
+    assert figure(printed, "sfdr_dbc") == pytest.approx(55.0, abs=0.1)
+
+
+def test_sfdr_command_without_headroom_record_fails(tmp_path, monkeypatch):
+    write_sfdr_records(tmp_path)
+    os.remove(tmp_path / "headroom.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+
+
+def test_sfdr_command_with_a_renamed_headroom_column_fails(tmp_path, monkeypatch):
+    write_sfdr_records(tmp_path, ["vds_pos", "vdsat_pos", "vds_neg", "vdsat"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+
+
+def test_sfdr_command_on_garbled_headroom_record_fails(tmp_path, monkeypatch):
+    write_sfdr_records(tmp_path)
+    with open(tmp_path / "headroom.dat", "a") as handle:
+        handle.write("7.1e-07 0.4 nan? 0.4 0.15\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+
+
 # calibration
 
 def calibration_columns(code, done_time, vdd=1.2):
