@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# Phenda buffer bias loop gain
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from trim_yield import BenchError, check_failures, prepare_run  # noqa: E402
+from measure import report  # noqa: E402
+
+BREAK_PORTS = "replica replica_tap"
+
+CIRCUIT = """
+* supply and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias dc {ibias}
+
+* inputs at the common mode through the 50 ohm source, short off
+Vsp srcp 0 {cm}
+Vsn srcn 0 {cm}
+Rsp srcp inp 50
+Rsn srcn inn 50
+Vshort short_en 0 0
+
+Xbuf inp inn bufp bufn short_en ibias vdd vss replica replica_tap phenda_buffer_open
+
+* loop broken between the replica node and the sense divider
+Lbreak replica replica_tap 1k
+Cinject replica_tap inject 1
+Vinject inject 0 dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 40 1k 10g
+let loop_real = real(-v(replica)/v(replica_tap))
+let loop_imag = imag(-v(replica)/v(replica_tap))
+wrdata loop.dat loop_real loop_imag
+.endc
+.end
+"""
+
+
+def open_loop_netlist(text):
+    """The netlist with the buffer renamed and its sense divider fed from a port of its own."""
+    header = re.compile(r"^\.subckt phenda_buffer (.*)$", re.MULTILINE | re.IGNORECASE)
+    if len(header.findall(text)) != 1:
+        raise BenchError("the netlist must hold exactly one phenda_buffer")
+    text = header.sub(lambda match: f".subckt phenda_buffer_open {match.group(1)} {BREAK_PORTS}", text)
+    divider = re.compile(r"^(XRS1\s+)replica(\s)", re.MULTILINE)
+    text, count = divider.subn(r"\1replica_tap\2", text)
+    if count != 1:
+        raise BenchError("the sense divider XRS1 is not on the replica node")
+    return text
+
+
+def loop_figures(frequency, loop):
+    """DC gain, unity-gain frequency and phase margin of a return ratio."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise BenchError("the loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise BenchError("the loop gain never falls below 1")
+    upper = below[0]
+    lower = upper - 1
+    fraction = np.log(magnitude[lower]) / np.log(magnitude[lower] / magnitude[upper])
+    unity = np.exp(np.log(frequency[lower]) + fraction * np.log(frequency[upper] / frequency[lower]))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise BenchError(f"the loop phase starts at {phase[0]:.0f} degrees, so the feedback is not negative")
+    phase_unity = phase[lower] + fraction * (phase[upper] - phase[lower])
+    return 20 * np.log10(magnitude[0]), unity, 180 + phase_unity
+
+
+def read_loop(path):
+    from measure import read_table
+    frequency, columns = read_table(path, ["loop_real", "loop_imag"], scale="frequency")
+    return frequency, columns["loop_real"] + 1j * columns["loop_imag"]
+
+
+def main():
+    try:
+        folder, header, netlist, _ = prepare_run()
+        with open(netlist) as handle:
+            opened = open_loop_netlist(handle.read())
+        cells = os.path.join(folder, "open_loop.spice")
+        with open(cells, "w") as handle:
+            handle.write(opened)
+
+        # write and run the deck
+        parameters = {"vdd": os.environ.get("SIGNOFF_VDD", "1.2"),
+                      "ibias": os.environ.get("SIGNOFF_IBIAS", "100u"),
+                      "cm": os.environ.get("SIGNOFF_CM", "0.90")}
+        deck = os.path.join(folder, "loop.sp")
+        with open(deck, "w") as handle:
+            handle.write("* Phenda bias loop gain\n")
+            handle.write(f".include {header}\n.include {cells}\n")
+            handle.write(CIRCUIT.format(**parameters))
+        log = os.path.join(folder, "loop.log")
+        print(f"running {deck}", flush=True)
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=600)
+        with open(log) as handle:
+            check_failures(handle.read())
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+
+        # report the loop
+        from model.spectrum import MeasurementError
+        try:
+            frequency, loop = read_loop(os.path.join(folder, "loop.dat"))
+        except MeasurementError as error:
+            raise BenchError(str(error))
+        gain_db, unity, margin = loop_figures(frequency, loop)
+        report("loop_gain_db", gain_db)
+        report("unity_gain_mhz", unity / 1e6)
+        report("phase_margin_deg", margin)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"bias_loop.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
