@@ -224,11 +224,16 @@ def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=12
 
 
 HEADROOM_COLUMNS = ["vds_pos", "vdsat_pos", "vds_neg", "vdsat_neg"]
+SFDR_TRACK_EDGE = 50.985e-9  # a rising clock edge of the sfdr bench, before the first held sample
 
 
-def triode_margin(time, columns, start):
-    """Least V_DS - V_DSAT of the two buffer input devices from start to the end of the record."""
+def triode_margin(time, columns, start, track_window=None, period=PERIOD):
+    """Least V_DS - V_DSAT of the two buffer input devices from start to the end of the record,
+    or only where the time after each track edge at start + k * period lies inside track_window."""
     window = time >= start
+    if track_window is not None:
+        phase = (time - start) % period
+        window &= (phase >= track_window[0]) & (phase <= track_window[1])
     if np.count_nonzero(window) < 2:
         raise MeasurementError("the headroom record ends before the sine record starts")
     margins = [columns[f"vds_{side}"][window] - columns[f"vdsat_{side}"][window] for side in ("pos", "neg")]
@@ -243,7 +248,13 @@ def measure_sfdr(folder):
     # V_DSAT is the PSP model's own saturation voltage (vdss), which sits well
     # above the square-law overdrive in moderate inversion.
     time, columns = read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS)
-    report("headroom_mv", triode_margin(time, columns, start=51e-9) * 1e3)
+    report("headroom_mv", triode_margin(time, columns, start=SFDR_TRACK_EDGE) * 1e3)
+
+    # Judge the last 1.5 ns of each track phase apart. The charge of the hold capacitors
+    # pulls the outputs down for about 0.5 ns after each track edge, and the pair
+    # leaves triode again long before the hold edge.
+    settled = triode_margin(time, columns, start=SFDR_TRACK_EDGE, track_window=(1.0e-9, 2.5e-9))
+    report("headroom_settled_mv", settled * 1e3)
 
 
 def logic_threshold(columns):

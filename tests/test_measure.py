@@ -183,6 +183,14 @@ def test_headroom_ignores_the_start_before_the_record():
     assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.25)
 
 
+def test_settled_headroom_leaves_out_the_track_edge():
+    time = np.linspace(0, 700e-9, 70001)
+    columns = headroom_columns(time, {"pos": (100.0e-9, 0.10), "neg": (102.0e-9, 0.22)})
+    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(-0.05)
+    settled = measure.triode_margin(time, columns, 100e-9, track_window=(1.0e-9, 2.5e-9))
+    assert settled == pytest.approx(0.07)
+
+
 def test_headroom_record_ending_early_fails():
     time = np.linspace(0, 50e-9, 501)
     with pytest.raises(measure.MeasurementError):
@@ -193,7 +201,7 @@ def write_sfdr_records(folder, headroom_names=measure.HEADROOM_COLUMNS):
     time = np.linspace(0, 700e-9, 70001)
     held = np.interp(time, measure.hold_instants(51e-9, 128), 0.77 * sine_record([(61, -55.0)]))
     write_table(folder / "sfdr.dat", ["v(outp,outn)"], [time, held])
-    columns = headroom_columns(time, {"neg": (333e-9, 0.21)})
+    columns = headroom_columns(time, {"neg": (333e-9, 0.21), "pos": (400.9e-9, 0.17)})
     write_table(folder / "headroom.dat", list(headroom_names), [time] + [columns[name] for name in measure.HEADROOM_COLUMNS])
 
 
@@ -202,7 +210,8 @@ def test_sfdr_command_prints_the_headroom(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["sfdr"]) == 0
     printed = capsys.readouterr().out
-    assert figure(printed, "headroom_mv") == pytest.approx(60.0)
+    assert figure(printed, "headroom_mv") == pytest.approx(20.0)
+    assert figure(printed, "headroom_settled_mv") == pytest.approx(60.0)
     assert figure(printed, "sfdr_dbc") == pytest.approx(55.0, abs=0.1)
 
 
