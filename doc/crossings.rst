@@ -183,9 +183,10 @@ Every block works at every crossing, and every binding row is met there. The tra
 estimate misses its stretch limit at fast_hot_low, fast_wcs and fs, as it does at the signed
 corners, and gates nothing.
 
-Two crossings keep little margin. At fast_hot_low the input device of the buffer is 22 mV from
-triode at the input peaks, which is why ``sfdr_fast_low_supply`` is a row of its own. The input
-short leaves 0.46 mV between the gates at slow_cold_high, against 0.5 mV.
+Two crossings keep little margin. At fast_hot_low the input device of the buffer was 22 mV from
+triode at the input peaks, before the tails were set by the replica loop described under
+Buffer bias windows below. The input short leaves 0.46 mV between the gates at slow_cold_high,
+against 0.5 mV.
 
 Device stress
 -------------
@@ -201,3 +202,81 @@ At slow_cold_high the largest voltage is 1.56 V, across the PMOS of the bottom-p
 before it was widened (see the design notes), reaches 1.51 V. The rows ``sampler_stress`` (every corner) and
 ``sampler_stress_high_supply`` (slow_cold at 1.32 V, which differs from slow_cold_high only in
 its passives) keep this bound in CI.
+
+Buffer bias windows
+-------------------
+
+The buffer tails are set by a loop, not by a mirror of ibias. A replica half circuit at 1/25 of a
+side (rppd load of the load's geometry at a fifth of its width, input device with its gate at the
+input common mode, tail device on the tails' gate) carries the replica current, and an error
+amplifier with a PMOS pair moves the tail gates until a tap at 3/8 of the replica node equals a
+tap at 3/10 of vdd. Both taps are rppd ratios, so the drop across each load is held near 0.21 of
+vdd whatever ibias, the rppd corner and the tail mirror do. ibias still feeds its reference diode,
+which biases the trim DAC, the comparator and the error amplifier.
+
+You can move ibias and the input common mode of the transistor benches with ``--at ibias=110u``
+and ``--at cm=0.925``. The high edges are judged in CI by ``signoff/phenda_headroom.toml``, whose
+one corner is ff, 85 C and 1.08 V with wcs passives. The low edges were run once at slow_cold with
+
+.. code-block:: text
+
+   signoff sim signoff/phenda.toml calibrate --corner slow_cold --at ibias=90u --at cm=0.875 --samples 0 -j 1
+
+The sfdr bench prints ``headroom_mv``, the least V_DS - V_DSAT of the two input devices over the
+record, and ``headroom_settled_mv``, the same over the last 1.5 ns of every track phase. The first
+includes the dip of about 0.5 ns after each track edge, while the hold capacitors load the outputs.
+
+.. list-table:: Buffer at the edges of the bias windows (schematic buffer, extracted sampler)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - High edges
+     - Low edges
+   * - Corner
+     -
+     - ff, 85 C, 1.08 V, wcs
+     - slow_cold
+   * - ibias (uA), input common mode (V)
+     -
+     - 110, 0.925
+     - 90, 0.875
+   * - SFDR (dBc)
+     - at least 48
+     - 57.8
+     -
+   * - Held-sample gain (dB)
+     - -4 to 1
+     - -3.04
+     -
+   * - Input device headroom over the record (mV)
+     - printed
+     - -24.4
+     -
+   * - Same, last 1.5 ns of each track phase (mV)
+     - above 0
+     - 45.1
+     -
+   * - Gate-to-gate voltage with the short on (mV)
+     - at most 0.5
+     -
+     - 0.447
+   * - Offset after calibration (mV)
+     - within +-2
+     -
+     - 0.22
+   * - Final trim code
+     - 1 to 62
+     -
+     - 16
+   * - Latest cmp_out arrival, residues of 1 mV or more (ns)
+     - at most 4.3 (own)
+     -
+     - 4.03
+
+On these runs the buffer holds ibias within +-10 % of 100 uA and the input common mode within
++-25 mV of 0.90 V. The input short is the tightest figure at the low edges, at 0.447 of 0.5 mV.
+At the high edges the pair is driven briefly into triode after each track edge (headroom over
+the record of -24.4 mV), and it is 45 mV from triode while the sample settles. The track, step
+and pedestal benches were not run at the window edges, and the sfdr bench was not run at the
+low edges.
