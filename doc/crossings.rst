@@ -210,7 +210,7 @@ The buffer tails are set by a loop, not by a mirror of ibias. A replica half cir
 side (rppd load of the load's geometry at a fifth of its width, input device with its gate at the
 input common mode, tail device on the tails' gate) carries the replica current, and an error
 amplifier with a PMOS pair moves the tail gates until a tap at 3/8 of the replica node equals a
-tap at 3/10 of vdd. Both taps are rppd ratios, so the drop across each load is held near 0.21 of
+tap at 3/10 of vdd. Both taps are rppd ratios, so the drop across each load is held near 0.2 of
 vdd whatever ibias, the rppd corner and the tail mirror do. ibias still feeds its reference diode,
 which biases the trim DAC, the comparator and the error amplifier.
 

@@ -34,7 +34,7 @@ XM1R replica input_cm replica_source vss sg13_lv_nmos w=9.6u l=0.13u ng=2  $ inp
 XMTR replica_source tail_gate vss vss sg13_lv_nmos w=25u l=0.5u ng=5  $ tail at 1/25
 
 * sense and target dividers
-* Both taps are ratios of vdd, so the load drop holds at 0.21 vdd whatever
+* Both taps are ratios of vdd, so the load drop holds near 0.2 vdd whatever
 * ibias, the rppd corner and the tail mirror do. The taps sit near vdd/3
 * for the PMOS pair of the error amplifier.
 XRS1 replica sense1 vss rppd w=1u l=38u b=0  $ 5 of 8 units, sense at 3/8 of the replica node
