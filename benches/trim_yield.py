@@ -276,10 +276,11 @@ Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_
 XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 
-* decision flop and its route
-* The flop's clock is held low, which leaves its master transparent as it is while a decision arrives.
-Xflop decision decision_b vss cmp_out vdd vdd vss sg13g2_dfrbp_1
-XCroute cmp_out vss cparasitic c=10f
+* decision flop and route to the logic
+* The route is taken as 100 um of Metal2 at 0.2 fF/um, half inside the IP and half across the logic
+* block. The flop's clock is held low, which leaves its master as open as when a decision arrives.
+Xdecision decision decision_b vss cmp_out vdd vdd vss sg13g2_dfrbp_1
+XCroute cmp_out vss cparasitic c=20f
 
 * A looser reltol and trtol than the other benches take a third fewer iterations a sample and
 * move the held figures by under 5 uV.
