@@ -34,6 +34,11 @@ Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_
 XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 
+* decision flop and route to the logic
+* The route is taken as 100 um of Metal2 at 0.2 fF/um, half inside the IP and half across the logic block.
+Xdecision decision decision_b clk cmp_out vdd vdd vss sg13g2_dfrbp_1
+XCroute cmp_out vss cparasitic c=20f
+
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
