@@ -34,12 +34,24 @@ Xdut inp inn outp outn clk ibias code0 code1 code2 code3 code4 code5 swap short_
 XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
 
+* decision flop and route to the logic
+* The route is taken as 100 um of Metal2 at 0.2 fF/um, half inside the IP and half across the logic block.
+Xdecision decision decision_b clk cmp_out vdd vdd vss sg13g2_dfrbp_1
+XCroute cmp_out vss cparasitic c=20f
+
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 
 * inject the input offset on one input transistor
-alter @n.xdut.xbuf.xm1.nsg13_lv_nmos[delvto]=0.015
+* Add the 15 mV to the sample's own threshold shift, because alter replaces the mismatch draw.
+let own_delvto = @n.xdut.xbuf.xm1.nsg13_lv_nmos[delvto]
+let injected_delvto = own_delvto + 0.015
+alter @n.xdut.xbuf.xm1.nsg13_lv_nmos[delvto] = $&injected_delvto
+let own_delvto_mv = own_delvto * 1e3
+let injected_delvto_mv = @n.xdut.xbuf.xm1.nsg13_lv_nmos[delvto] * 1e3
+echo "own_delvto_mv = $&own_delvto_mv"
+echo "injected_delvto_mv = $&injected_delvto_mv"
 
 save v(outp) v(outn) v(done) v(vdd) v(inp) v(inn) v(short_en) v(clk) v(cmp_out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 5p 222n
