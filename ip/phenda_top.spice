@@ -21,7 +21,10 @@ Xsam bufp bufn outp outn track track_b vdd vss phenda_sampler
 * calibration path
 Xclk clk enable_int track track_b cmp_clk vdd vss phenda_clockgen
 Xcross outp outn swap_int enable_int cinp cinn vdd vss phenda_cross
-Xcmp cinp cinn enable_int cmp_clk ibias cmp_out vdd vss phenda_comparator
+Xcmp cinp cinn enable_int cmp_clk ibias cmp_out_b vdd vss phenda_comparator
+
+* decision out through a kit cell, which the logic constraints name as its driver
+Xcmpout cmp_out cmp_out_b vdd vss sg13g2_inv_2
 
 * estimated wire loads between blocks
 XCwbufp bufp vss cparasitic c=8f
