@@ -177,8 +177,9 @@ module phenda_cal_tb #(
 
     // Fire the comparator in the hold phase
     // In a late case, a decision within one step of the trip point resolves late, so cmp_out settles
-    // a few ps before or after the next rising edge to a random value. The step is the smallest of
-    // the DAC, so that one late decision moves a search by one code at most.
+    // a few ps before or after the next falling edge, where the logic captures it, to a random value.
+    // The step is the smallest of the DAC, so that one late decision moves a search by one code at most.
+    // The late value is scheduled without blocking, so the comparator still fires at that edge.
     always @(negedge clk) begin : comparator
         real overdrive;
         bit  decision;
@@ -196,7 +197,7 @@ module phenda_cal_tb #(
                     if (settle_ps < 0) late_taken[edge_index == SEARCH_B_LAST - CAPTURE_LEAD]++;
                     else late_missed[edge_index == SEARCH_B_LAST - CAPTURE_LEAD]++;
                 end
-                #(PERIOD / 2 + settle_ps / 1000.0) cmp_out = decision;
+                cmp_out <= #(PERIOD + settle_ps / 1000.0) decision;
             end else begin
                 #(DECISION_DELAY) cmp_out = overdrive > 0.0;
             end

@@ -34,13 +34,13 @@ module phenda_cal (
 
     // Capture cmp_out
     // cmp_out arrives late in the cycle and slowest on the last, smallest residues, so it feeds
-    // this one flop and nothing else.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            decision <= 1'b0;
-        end else begin
-            decision <= cmp_out;
-        end
+    // this one flop and nothing else. The flop takes it at the falling edge of the next cycle,
+    // before the comparator judges the same code again, which gives it half a period more than
+    // the rising edge and still leaves the decision ready for the edge that uses it.
+    // It has no reset, because it is loaded at every falling edge and first read five cycles after
+    // reset, and a reset released near the falling edge would otherwise miss its recovery time.
+    always_ff @(negedge clk) begin
+        decision <= cmp_out;
     end
 
     // Sequence the two searches
