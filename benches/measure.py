@@ -284,6 +284,13 @@ def latest_arrival(arrivals, held_at, smallest_residue):
     return max(delays)
 
 
+def earliest_arrival(arrivals):
+    """Earliest arrival among all decisions, the first moment at which cmp_out can change in a cycle."""
+    if not arrivals:
+        raise MeasurementError("no comparator decision in the search")
+    return min(delay for _, delay in arrivals)
+
+
 def settling_error(time, tracked, code, hold_edges, start, stop, period=PERIOD):
     """Largest difference between the held value at the first hold edge after a code change and
     the held value one period later, for codes that stay unchanged through both edges before stop."""
@@ -308,7 +315,8 @@ def settling_error(time, tracked, code, hold_edges, start, stop, period=PERIOD):
 
 def decision_timing(time, columns, done_time, hold_lead=20e-12, held_delay=0.5e-9, smallest_residue=1e-3):
     """Latest cmp_out arrival after the rising edge, for decisions on at least 1 mV and for all,
-    and the DAC settling error at the hold edge that judges each trial code, during the search.
+    the earliest arrival of any decision, and the DAC settling error at the hold edge that judges
+    each trial code, during the search.
 
     The input short is on, so the held output is the residue that the comparator judges.
     """
@@ -324,6 +332,7 @@ def decision_timing(time, columns, done_time, hold_lead=20e-12, held_delay=0.5e-
     hold_edges = [edge - hold_lead for edge in falling]
     return (latest_arrival(arrivals, held_at, smallest_residue),
             latest_arrival(arrivals, held_at, 0.0),
+            earliest_arrival(arrivals),
             settling_error(time, columns["v(outp,outn)"], code, hold_edges, RELEASE, done_time))
 
 
@@ -334,9 +343,10 @@ def measure_calibrate(folder):
     report("cycles", cycles)
     report("code", code)
 
-    arrival, latest, settling = decision_timing(time, columns, done_time)
+    arrival, latest, earliest, settling = decision_timing(time, columns, done_time)
     report("cmp_arrival_ns", arrival * 1e9)
     report("cmp_arrival_any_ns", latest * 1e9)
+    report("cmp_earliest_ns", earliest * 1e9)
     report("settle_error_mv", settling * 1e3)
 
     shorted = (columns["v(short_en)"] > logic_threshold(columns)) & (time > RELEASE + 2 * PERIOD)

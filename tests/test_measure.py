@@ -348,6 +348,7 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     assert float(figures["short_mv"]) == pytest.approx(0.4, abs=1e-6)
     assert float(figures["cmp_arrival_ns"]) == pytest.approx(3.3, abs=0.01)
     assert float(figures["cmp_arrival_any_ns"]) == pytest.approx(4.3, abs=0.01)
+    assert float(figures["cmp_earliest_ns"]) == pytest.approx(3.3, abs=0.01)
     assert float(figures["settle_error_mv"]) == pytest.approx(expected_error(5, 0.8, 2.48 - 0.1, 7.48 - 0.1), rel=1e-2)
 
 
@@ -397,6 +398,17 @@ def test_latest_arrival_leaves_out_small_residues():
     assert measure.latest_arrival(arrivals, held.get, 0.0) == pytest.approx(4.9e-9, abs=1e-15)
     held = {3.5e-9: -1.5e-3, 8.5e-9: 0.2e-3}
     assert measure.latest_arrival(arrivals, held.get, 1e-3) == pytest.approx(4.3e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("events", [[5.3e-9, 14.1e-9], [14.1e-9, 5.3e-9]])
+def test_earliest_arrival_takes_the_sooner_in_either_order(events):
+    arrivals = measure.decision_arrivals(RISING, HOLDS, events)
+    assert measure.earliest_arrival(arrivals) == pytest.approx(3.1e-9, abs=1e-15)
+
+
+def test_earliest_arrival_without_a_decision_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.earliest_arrival([])
 
 
 def test_latest_arrival_without_a_large_residue_fails():
