@@ -3,10 +3,16 @@
 # Set the budgets in ns
 # ORFS reads clk_period from this line for ABC, so it stays first and keeps its name.
 set clk_period 5.0
-# cmp_out arrives up to 4.25 ns after the rising edge on residues of 1 mV or more (calibrate bench at
-# slow_cold, cmp_arrival_ns). Smaller residues resolve later and may miss the decision flop's setup,
-# which only the decision flop sees, and a wrong decision there moves a search by one LSB at most.
-set cmp_out_arrival 4.3
+# The decision flop takes cmp_out at the falling edge of the cycle after the comparator fires, so
+# cmp_out is timed from the falling edge of its own hold phase. On residues of 1 mV or more it settles
+# up to 4.06 ns after the rising edge (1.56 ns after the falling edge, calibrate bench at slow_cold,
+# nominal and 8 mismatch samples, cmp_arrival_ns), so the input delay is 2.1 ns after the falling edge.
+# It moves no earlier than 3.04 ns after the rising edge (calibrate bench at fast_hot, cmp_earliest_ns),
+# which bounds the hold check at 0.4 ns after the falling edge. Smaller residues resolve later and may
+# miss the decision flop's setup, which only the decision flop sees, and a wrong decision there moves
+# a search by one LSB at most.
+set cmp_out_arrival 2.1
+set cmp_out_earliest 0.4
 # The DAC takes 1.55 ns to settle within 0.25 mV (calibrate bench at slow_cold, dac_settle_ns),
 # so code and swap must be out 0.95 ns after the rising edge, ahead of the hold edge at 2.5 ns.
 set dac_output_delay 4.05
@@ -23,11 +29,13 @@ create_clock -name clk -period $clk_period [get_ports clk]
 
 # Drive the inputs and load the outputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {cmp_out rst_n}]
+set_driving_cell -lib_cell sg13g2_inv_2 -pin Y [get_ports cmp_out]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
 set_load $output_load [all_outputs]
 
 # Delay the inputs
-set_input_delay $cmp_out_arrival -clock clk [get_ports cmp_out]
+set_input_delay -max $cmp_out_arrival -clock clk -clock_fall [get_ports cmp_out]
+set_input_delay -min $cmp_out_earliest -clock clk -clock_fall [get_ports cmp_out]
 set_input_delay -max $reset_late -clock clk [get_ports rst_n]
 set_input_delay -min $reset_early -clock clk [get_ports rst_n]
 
