@@ -15,7 +15,7 @@ XMP2 pair_p cinn ptail vss sg13_lv_nmos w=24u l=0.5u ng=6
 
 * cascode on vdd
 * It keeps the Miller capacitance of the wide pair and the StrongARM kickback off cinp and cinn.
-XMC1 amp_n vdd pair_n vss sg13_lv_nmos w=8u l=0.13u ng=2  $ weak inversion, 0.15 V across it at slow_cold
+XMC1 amp_n vdd pair_n vss sg13_lv_nmos w=8u l=0.13u ng=2  $ weak inversion, so a gate on vdd leaves the pair in saturation
 XMC2 amp_p vdd pair_p vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRP1 vdd amp_n vss rppd w=0.5u l=28u b=0  $ 15 kohm, 0.3 V drop keeps the StrongARM pair out of weak inversion at slow_cold
 XRP2 vdd amp_p vss rppd w=0.5u l=28u b=0
