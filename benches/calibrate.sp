@@ -54,7 +54,7 @@ echo "own_delvto_mv = $&own_delvto_mv"
 echo "injected_delvto_mv = $&injected_delvto_mv"
 
 save v(outp) v(outn) v(done) v(vdd) v(inp) v(inn) v(short_en) v(clk) v(cmp_out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5p 222n
+tran 20p 222n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

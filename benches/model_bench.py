@@ -102,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(outp) v(outn)
-tran 5p {HELD_STOP:.6g}
+tran 20p {HELD_STOP:.6g}
 wrdata held.dat v(outp,outn)"""
 
 # The noise runs about the operating point at t = 0, where the clock is low, as in the track bench.
@@ -114,7 +114,7 @@ noise v(xdut.bufp,xdut.bufn) vsp dec 10 1e5 2e10
 setplot noise1
 wrdata noise.dat onoise_spectrum
 save v(outp) v(outn) v(srcp) v(srcn)
-tran 5p {TRACK_STOP:.6g}
+tran 20p {TRACK_STOP:.6g}
 wrdata track.dat v(outp,outn) v(srcp,srcn)"""
 
 

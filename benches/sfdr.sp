@@ -43,7 +43,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 save v(outp) v(outn) v(xdut.bufp) v(xdut.bufn) v(xdut.xbuf.sp) v(xdut.xbuf.sn)
 + @n.xdut.xbuf.xm1.nsg13_lv_nmos[vdss] @n.xdut.xbuf.xm2.nsg13_lv_nmos[vdss]
-tran 5p 692n
+tran 20p 692n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -44,7 +44,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 
 save v(outp) v(outn) v(done) v(vdd) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5p 892n
+tran 20p 892n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
