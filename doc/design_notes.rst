@@ -319,3 +319,58 @@ a loop with a second state at zero current. In ``trim_yield`` at slow_cold the o
 two samples in four then needed source stepping, and with ``noopiter`` three in four failed
 outright. The cascode bias now comes from its own copy of ibias, and the operating points of the
 same four samples converge by gmin stepping alone.
+
+Bias loop amplifier too weak
+----------------------------
+
+The tails are now set by a loop that holds the drop across a replica load (20 x R_L, fed by a
+1/25 copy of one side at the real tails' V_DS) at a fixed share of vdd. With a 10/1 um PMOS pair
+and a 4/1 um mirror in the error amplifier, the sense tap sat 4.6 mV off its target at ff, 85 C
+and 1.08 V with wcs passives, which is 12 mV too much load drop. The mirror output sat about 60 mV
+below its diode. A 20/2 um pair and mirror bring the error to 1.1 to 3.4 mV over the corners and
+the loop gain to 24 to 28 dB (``bias_loop`` bench, schematic buffer alone).
+
+Input pair in triode after each track edge
+------------------------------------------
+
+At the high edges of the bias windows (ibias 110 uA, input common mode 0.925 V, ff, 85 C, 1.08 V,
+wcs passives) the least V_DS - V_DSAT of the input pair over the whole sine record is -24 mV. The
+dip lasts about 0.5 ns after each rising clock edge, while the discharged hold capacitors pull the
+buffer outputs down, and the pair has 45 mV of margin over the last 1.5 ns of every track phase,
+which is where the sample is taken. SFDR there is 57.8 dBc (``sfdr`` bench of
+``signoff/phenda_headroom.toml``, extracted sampler). The ``sfdr`` bench prints both figures, and
+the own row ``headroom_edge`` judges the settled one. A load drop about 10 % smaller would keep the
+whole record out of triode, at a cost in gain and settling at the slow corners.
+
+Comparator decision too late at slow_cold
+-----------------------------------------
+
+With cmp_out loaded by a kit flop and 20 fF of route, the old comparator took 1.25 to 1.35 ns from
+cmp_clk to cmp_out on a 1 mV input at slow_cold, and the latest decision came 4.42 ns after the
+rising edge (comparator testbench behind the cross switch, schematic, not kept). The local clock
+buffer took 0.15 ns, the latch about 0.35 ns and the NAND latch and output inverter 0.66 ns. The
+StrongARM is now clocked straight from cmp_clk, the preamplifier output common mode is 0.1 V higher
+(15 kohm loads), the set and reset devices are 2 um, and cmp_out leaves through a kit inverter
+(sg13g2_inv_2) in phenda_top. The decision flop now takes cmp_out at the falling edge of the next
+cycle, half a period later than before, before the comparator judges the same code again.
+
+Wide preamplifier pair slowed the DAC settling
+----------------------------------------------
+
+A 32/0.5 um preamplifier pair cut the comparator offset sigma from 4.88 to 2.55 mV (20 samples at
+slow_cold, comparator testbench), but its input capacitance behind the 3.3 kohm cross switch
+raised the DAC settling error of the ``calibrate`` bench at slow_cold to 0.36 mV, against the
+0.2 mV of the own row ``dac_settling``. A cascode on each side of the pair keeps its Miller
+capacitance off the comparator inputs. With a 32/0.5 um pair the error was then 0.1998 mV, and a
+64/0.26 um pair gave 0.268 mV. The 24/0.5 um pair with cascodes gives an offset sigma of 2.74 mV
+and errors of 0.13 to 0.19 mV over the 8 mismatch samples at slow_cold. With the pair's mismatch
+switched off, the rest of the comparator gives 1.03 mV, so a sigma below 2 mV would need a larger
+pair behind a lower-resistance cross switch.
+
+Recovery time of the decision flop
+----------------------------------
+
+With a reset on the falling-edge decision flop, the flow found -0.020 ns of recovery slack at the
+slow corner and -0.007 ns at the fast corner, because rst_n may be released as late as the falling
+edge. The flop has no reset now. It is loaded at every falling edge and first read five cycles
+after reset, and the reset test still counts no unknown output.
