@@ -294,10 +294,11 @@ and two searches with 7-step fine searches), about 51,000 Newton iterations and 
 CI load, and the ``dac_msb_to_bufn`` fault reran all 40 samples on two cores. The bit weights and
 both gains now come from operating points of the buffer output, each fine search spans the step
 below its search result with half an LSB either side in 4 steps, one warm cycle precedes each
-search, and the bench runs at reltol 3e-4 and trtol 14. A sample now takes about 18,000
-transient iterations (25 cycles) and about 30 s with three other simulations sharing the machine.
-On one sample at slow_cold the looser tolerances moved the held figures by under 5 uV, and the
-clocked weights of the old bench agreed with the operating points within 0.3 %.
+search, and the bench runs at reltol 3e-4 and trtol 30. On slow_cold sample 3 a sample now takes
+about 14,000 transient iterations for 25 cycles and 2,800 for nine operating points (ngspice
+rusage, run by hand), against 51,000 before. The looser tolerances moved its held figures by
+under 5 uV, and the clocked weights of the old bench agreed with the operating points within
+0.3 %.
 
 Trim DAC units that followed corner and drain voltage
 -----------------------------------------------------

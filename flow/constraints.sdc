@@ -4,14 +4,17 @@
 # ORFS reads clk_period from this line for ABC, so it stays first and keeps its name.
 set clk_period 5.0
 # The decision flop takes cmp_out at the falling edge of the cycle after the comparator fires, so
-# cmp_out is timed from the falling edge of its own hold phase. On residues of 1 mV or more it settles
-# up to 4.06 ns after the rising edge (1.56 ns after the falling edge, calibrate bench at slow_cold,
-# nominal and 8 mismatch samples, cmp_arrival_ns), so the input delay is 2.1 ns after the falling edge.
-# It moves no earlier than 3.04 ns after the rising edge (calibrate bench at fast_hot, cmp_earliest_ns),
-# which bounds the hold check at 0.4 ns after the falling edge. Smaller residues resolve later and may
-# miss the decision flop's setup, which only the decision flop sees, and a wrong decision there moves
-# a search by one LSB at most.
-set cmp_out_arrival 2.1
+# cmp_out is timed from the falling edge of its own hold phase. The input delay is the end of that
+# cycle, 2.5 ns after the falling edge, because the trim_yield bench reads each decision at the next
+# rising edge. On residues of 1 mV or more cmp_out settles up to 4.39 ns after the rising edge
+# (calibrate bench at slow_cold, nominal and 8 mismatch samples, cmp_arrival_ns), which leaves the
+# tenth of the half period that the arrival rows keep. The comparator's own offset moves the point
+# that it resolves slowest away from a zero residue, so the mismatch samples arrive later than the
+# nominal one. cmp_out moves no earlier than 3.05 ns after the rising edge (calibrate bench at
+# fast_hot, cmp_earliest_ns), which bounds the hold check at 0.4 ns after the falling edge. Smaller
+# residues resolve later and may miss the decision flop's setup, which only the decision flop sees,
+# and a wrong decision there moves a search by one LSB at most.
+set cmp_out_arrival 2.5
 set cmp_out_earliest 0.4
 # The DAC takes 1.55 ns to settle within 0.25 mV (calibrate bench at slow_cold, dac_settle_ns),
 # so code and swap must be out 0.95 ns after the rising edge, ahead of the hold edge at 2.5 ns.

@@ -114,7 +114,7 @@ def test_operating_points_come_before_the_stops():
     lines, _ = trim_yield.control_script()
     last_point = max(number for number, line in enumerate(lines) if line == "op")
     first_stop = min(number for number, line in enumerate(lines) if line.startswith("stop when"))
-    assert lines.count("op") == len(trim_yield.operating_points()) == 11
+    assert lines.count("op") == len(trim_yield.operating_points()) == 9
     assert last_point < first_stop
 
 
@@ -187,24 +187,24 @@ def test_trip_beyond_the_rail_stands_at_the_window_end(capsys):
 
 def test_ngspice_log_gives_known_figures(capsys):
     figures = printed_figures(read_case("trim_yield_slow_cold.log"), capsys)
-    mid = -2.69605
-    flipped = [-3.547, -4.57136, -6.31938, -10.1343, -17.4209]
-    weights = [value - mid for value in flipped] + [mid - 26.885]
+    mid = -2.61072
+    flipped = [-3.60577, -4.62289, -6.61915, -10.6904, -18.7435]
+    weights = [value - mid for value in flipped] + [mid - 29.6092]
     lsb = -sum(weights) / 63
-    gain = (1.27837 + 6.67041) / 256
-    held_31 = -2.53344 + sum(weights[:5]) - weights[5]
-    held_27 = -2.53344 + weights[0] + weights[1] + weights[3] + weights[4] - weights[5]
-    assert figures["offset_mv"] == pytest.approx(-2.53344, abs=1e-5)
+    gain = (1.35421 - mid) / 128
+    held_25 = -3.03699 + weights[0] + weights[3] + weights[4] - weights[5]
+    held_32 = -3.03699
+    assert figures["offset_mv"] == pytest.approx(-3.03699, abs=1e-5)
     assert [figures[f"weight{bit}_mv"] for bit in range(6)] == pytest.approx(weights, abs=1e-4)
     assert figures["lsb_mv"] == pytest.approx(lsb, rel=1e-5)
     assert figures["carry_dnl_lsb"] == pytest.approx((-weights[5] + sum(weights[:5])) / lsb - 1, abs=1e-4)
     assert figures["shorted_gain"] == pytest.approx(gain, rel=1e-4)
-    assert figures["buffer_gain"] == pytest.approx((5.53552 + 10.9274) / 20, rel=1e-4)
-    # straight flips between -5.18 and -1.18 mV of source, crossed between -18.6 and -14.8 mV
-    assert figures["trip_straight_mv"] == pytest.approx(held_31 + gain * (-0.00518405 - 0.00117744) / 2 * 1e3, abs=1e-4)
-    assert figures["trip_crossed_mv"] == pytest.approx(held_27 + gain * (-0.0185613 - 0.014849) / 2 * 1e3, abs=1e-4)
-    assert (figures["search_a"], figures["search_b"], figures["code"]) == (31, 27, 29)
-    assert figures["chain_residual_mv"] == pytest.approx(0.387555, abs=1e-6)
+    assert figures["buffer_gain"] == pytest.approx((5.66972 - mid) / 10, rel=1e-4)
+    # straight flips between -16.4 and -12.3 mV of source, crossed between -32.5 and -28.4 mV
+    assert figures["trip_straight_mv"] == pytest.approx(held_25 + gain * (-0.0164179 - 0.0123336) / 2 * 1e3, abs=1e-4)
+    assert figures["trip_crossed_mv"] == pytest.approx(held_32 + gain * (-0.0325126 - 0.0284485) / 2 * 1e3, abs=1e-4)
+    assert (figures["search_a"], figures["search_b"], figures["code"]) == (25, 32, 29)
+    assert figures["chain_residual_mv"] == pytest.approx(-0.0291977, abs=1e-6)
     assert figures["within"] == 1
 
 
@@ -223,15 +223,15 @@ def test_truncated_log_fails():
 
 
 def test_missing_operating_point_fails():
-    text = read_case("trim_yield_slow_cold.log").replace("trim_op open 10 32 0 -0.01 -0.0109274\n", "")
+    text = read_case("trim_yield_slow_cold.log").replace("trim_op open 8 32 0 0.01 0.00566972\n", "")
     with pytest.raises(trim_yield.BenchError, match="operating points"):
         trim_yield.parse_log(text, planned_cycles())
 
 
 @pytest.mark.parametrize("old, new", [
-    ("offset 1 1.1E-08 32 0 0 0 0 -0.00253344 0", "offset 1 1.1E-08 32 0 0 0 0 -0.0025E344 0"),
-    ("offset 1 1.1E-08 32 0 0 0 0 -0.00253344 0", "offset 1 1.1E-08 32 0 0 0 0 nan 0"),
-    ("offset 1 1.1E-08 32 0 0 0 0 -0.00253344 0", "offset 1 1.1E-08 32 0 0 0 -0.00253344 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0 -0.00303699 0", "offset 1 1.1E-08 32 0 0 0 0 -0.0030E699 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0 -0.00303699 0", "offset 1 1.1E-08 32 0 0 0 0 nan 0"),
+    ("offset 1 1.1E-08 32 0 0 0 0 -0.00303699 0", "offset 1 1.1E-08 32 0 0 0 -0.00303699 0"),
     ("offset 1 1.1E-08", "offset 1 1.2E-08"),
     ("offset 1 1.1E-08", "offset 2 1.1E-08"),
     ("trim_cycle offset", "trim_cycle offsets"),
@@ -239,10 +239,10 @@ def test_missing_operating_point_fails():
     ("offset 1 1.1E-08 32 0 0 0 0", "offset 1 1.1E-08 64 0 0 0 0"),
     ("trim_op weight 6 0 0 0", "trim_op weight 6 16 0 0"),
     ("trim_op shorted 7 32 1 0.128", "trim_op shorted 7 32 1 0.256"),
-    ("trim_op open 9", "trim_op mid 9"),
-    ("trim_op weight 2 34 0 0 -0.00457136", "trim_op weight 2 34 0 0 inf"),
-    ("trim_window straight -0.0492569 0.014849", "trim_window straight -0.0592569 0.014849"),
-    ("trim_window straight -0.0492569 0.014849", "trim_window straight -0.0492569"),
+    ("trim_op open 8", "trim_op mid 8"),
+    ("trim_op weight 2 34 0 0 -0.00462289", "trim_op weight 2 34 0 0 inf"),
+    ("trim_window straight -0.049092 0.0162563", "trim_window straight -0.059092 0.0162563"),
+    ("trim_window straight -0.049092 0.0162563", "trim_window straight -0.049092"),
     ("trim_window crossed", "trim_window straight"),
 ])
 def test_garbled_line_fails(old, new):
@@ -266,7 +266,7 @@ def test_ngspice_failure_fails(message):
 
 def test_decision_against_the_search_fails():
     text = read_case("trim_yield_slow_cold.log")
-    old = "straight_search 5 3.1E-08 24 0 1 1 0 0.00487896 1"
+    old = "straight_search 5 3.1E-08 24 0 1 1 0 0.00514238 1"
     assert old in text
     log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), planned_cycles())
     with pytest.raises(trim_yield.BenchError, match="expected"):
@@ -275,9 +275,9 @@ def test_decision_against_the_search_fails():
 
 def test_fine_decisions_against_the_source_fail():
     text = read_case("trim_yield_slow_cold.log")
-    old = "straight_fine 9 5.1E-08 31 -0.0172039 1 1 0 -0.00203618 0"
+    old = "straight_fine 10 5.6E-08 25 -8.07755E-05 1 1 0 0.00409965 1"
     assert old in text
-    log = trim_yield.parse_log(text.replace(old, old[:-1] + "1"), planned_cycles())
+    log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), planned_cycles())
     with pytest.raises(trim_yield.BenchError, match="do not follow"):
         trim_yield.figures(log)
 
