@@ -17,7 +17,7 @@ module phenda_cal_tb #(
     localparam real DECISION_DELAY = 0.3;
     localparam real LSB_MV = 1.2;
     localparam real WEIGHT_SPREAD = 0.03;
-    localparam real COMPARATOR_OFFSET_LSB = 12.9;  // 4 sigma of 2.74 mV at slow_cold, in LSB of 0.85 mV
+    localparam real COMPARATOR_OFFSET_LSB = 12.9;  // 4 sigma of 2.74 mV, comparator testbench at slow_cold, in LSB of 0.85 mV
     localparam real CROSS_ASYMMETRY_LSB = 0.2;
     localparam real BEYOND_LSB = 15.0;
     localparam real ROUNDING_MV = 1.0e-9;

@@ -192,7 +192,7 @@ Device stress
 -------------
 
 The ``step`` bench samples a 1.3 x over-range input after the step and prints the largest
-|V_DS|, |V_GS| or |V_GD| of each sampler device over both halves. The bound of 1.65 V follows the
+``|V_DS|``, ``|V_GS|`` or ``|V_GD|`` of each sampler device over both halves. The bound of 1.65 V follows the
 IHP SG13G2 Process Specification (sections 2.1 and 2.2), which states the thin-oxide devices at
 V_GS up to 1.65 V. The same bound on V_DS keeps 0.35 V below the least drain breakdown of 2.0 V
 given there for a 10 x 0.13 um NMOS.
@@ -216,11 +216,13 @@ which biases the trim DAC, the comparator and the error amplifier.
 
 You can move ibias and the input common mode of the transistor benches with ``--at ibias=110u``
 and ``--at cm=0.925``. The high edges are judged in CI by ``signoff/phenda_headroom.toml``, whose
-one corner is ff, 85 C and 1.08 V with wcs passives. The low edges were run once at slow_cold with
+one corner is ff, 85 C and 1.08 V with wcs passives. The other figures of the table come from
+runs of commit bdf5cc6 outside CI:
 
 .. code-block:: text
 
-   signoff sim signoff/phenda.toml calibrate --corner slow_cold --at ibias=90u --at cm=0.875 --samples 0 -j 1
+   signoff sim benches/crossings.toml track step --corner fast_hot_low --at ibias=110u --at cm=0.925 --samples 0
+   signoff sim signoff/phenda.toml calibrate sfdr --corner slow_cold --at ibias=90u --at cm=0.875 --samples 0
 
 The sfdr bench prints ``headroom_mv``, the least V_DS - V_DSAT of the two input devices over the
 record, and ``headroom_settled_mv``, the same over the last 1.5 ns of every track phase. The first
@@ -243,40 +245,47 @@ includes the dip of about 0.5 ns after each track edge, while the hold capacitor
      - 90, 0.875
    * - SFDR (dBc)
      - at least 48
-     - 57.8
-     -
+     - 58.2 (CI)
+     - 58.3
    * - Held-sample gain (dB)
      - -4 to 1
-     - -3.04
-     -
+     - -3.03 (CI)
+     - -1.81
    * - Input device headroom over the record (mV)
      - printed
-     - -24.4
-     -
+     - -19.4 (CI)
+     - 241
    * - Same, last 1.5 ns of each track phase (mV)
      - above 0
-     - 45.1
+     - 50.0 (CI)
+     - 295
+   * - Track bandwidth (MHz)
+     - at least 700
+     - 964
+     -
+   * - Settling of a 0.4 V step to 1 mV (ns)
+     - at most 2.0
+     - 1.15
      -
    * - Gate-to-gate voltage with the short on (mV)
      - at most 0.5
      -
-     - 0.447
+     - 0.443
    * - Offset after calibration (mV)
      - within +-2
      -
-     - 0.22
+     - 0.29
    * - Final trim code
      - 1 to 62
      -
-     - 16
+     - 17
    * - Latest cmp_out arrival, residues of 1 mV or more (ns)
-     - at most 4.3 (own)
+     - at most 4.75 (own)
      -
-     - 4.03
+     - 3.91
 
 On these runs the buffer holds ibias within +-10 % of 100 uA and the input common mode within
-+-25 mV of 0.90 V. The input short is the tightest figure at the low edges, at 0.447 of 0.5 mV.
-At the high edges the pair is driven briefly into triode after each track edge (headroom over
-the record of -24.4 mV), and it is 45 mV from triode while the sample settles. The track, step
-and pedestal benches were not run at the window edges, and the sfdr bench was not run at the
-low edges.
++-25 mV of 0.90 V. The input short is the tightest figure at the low edges, at 0.443 of 0.5 mV.
+At the high edges the pair is driven briefly into triode after each track edge (headroom over the
+record of -19.4 mV), and it is 50 mV from triode while the sample settles. The pedestal bench was
+not run at the window edges, and the track and step benches were not run at the low edges.

@@ -4,19 +4,20 @@ Phenda track-and-hold
 Phenda is a differential track-and-hold for the sampling IF path of a 2.4 GHz receiver on IHP
 SG13G2. It samples at 200 MS/s from one supply of 1.08 to 1.32 V, on sg13_lv devices, from -40 to
 85 C, and holds at least 48 dBc SFDR near Nyquist with its sampler extracted from the layout. A
-degenerated common-source buffer drives two bootstrapped NMOS switches onto MIM hold capacitors.
-After reset, a successive-approximation search trims the offset of the buffer with a 6-bit current
-DAC while a comparator reads the held output. The search runs twice, the second time with the
+degenerated common-source buffer, whose tail current a loop sets so that the drop across its loads
+is a fixed share of vdd, drives two bootstrapped NMOS switches onto MIM hold capacitors. After
+reset, a successive-approximation search trims the offset of the buffer with a 6-bit current DAC
+while a comparator reads the held output. The search runs twice, the second time with the
 comparator inputs crossed, and the rounded mean of the two codes is kept, so the offset of the
 comparator cancels.
 
-Every figure in this datasheet comes from the spec phase of one CI run, the whole ``signoff run``
-of commit 4d325e0 on 2026-12-25 from a clean clone, unless its row names another run. The plots
-are drawn from the same run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture
-by ``layout/plot.py``. A figure marked *extracted* comes from the whole circuit with the sampler extracted from its drawn
-layout (capacitance only) and the other blocks as schematics with estimated wire loads. A figure
-marked *model* comes from the Python model, whose parameters come from block simulations at the
-same corner. *Flow* figures come from the routed calibration logic.
+Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit bdf5cc6
+on 2026-12-25 from a clean clone, unless its row names another run. The plots are drawn from the
+same run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture by
+``layout/plot.py``. A figure marked *extracted* comes from the whole circuit with the sampler
+extracted from its drawn layout (capacitance only) and the other blocks as schematics with
+estimated wire loads. A figure marked *model* comes from the Python model. *Flow* figures come
+from the routed calibration logic.
 
 Block diagram
 -------------
@@ -28,15 +29,15 @@ Block diagram
    inp --50R--+--[ phenda_buffer ]--bufp--+--[ phenda_sampler ]--+-- outp --+--[ phenda_cross ]--[ phenda_comparator ]-- cmp_out
               |  [ CS pair, rppd  ]       |  [ 2 bootstrapped ]  |  C_H     |  straight/crossed/open  [ preamp, StrongARM ]
            [short][ split tails,   ]--bufn-+--[ switches, C_H, ]--+-- outn --+                          cmp_clk, cmp_en
-   inn --50R--+  [ R_deg, mirrors ]   ^      [ C_B, dummies    ]
+   inn --50R--+  [ R_deg, bias loop]  ^      [ C_B, dummies    ]
                                       |
                              [ phenda_trimdac ] <-- code[5:0]
    clk --> [ phenda_clockgen ] --> track, track_b, cmp_clk
    [ phenda_cal ]  clk, rst_n, cmp_out  -->  code[5:0], swap, short_en, cmp_en, done
 
 The analog blocks are SPICE subcircuits in ``ip/``, wired by ``phenda_top``. The calibration
-logic ``phenda_cal`` is SystemVerilog in ``rtl/``, and its outputs enter ``phenda_top`` through
-kit buffers (sg13g2_buf_1).
+logic ``phenda_cal`` is SystemVerilog in ``rtl/``, its outputs enter ``phenda_top`` through kit
+buffers (sg13g2_buf_1), and cmp_out leaves through a kit inverter (sg13g2_inv_2).
 
 Ports
 -----
@@ -100,16 +101,20 @@ Operating conditions
      - 200
      -
    * - Input common mode (V)
-     -
+     - 0.875
      - 0.90
-     -
+     - 0.925
    * - Input, differential (Vppd)
      -
      -
      - 0.4
    * - Bias current into ibias (uA)
-     -
+     - 90
      - 100
+     - 110
+   * - rst_n low after the supply starts to rise (us)
+     - 1
+     -
      -
    * - Load on outp and outn, each (fF)
      -
@@ -117,7 +122,13 @@ Operating conditions
      -
 
 The load is the next stage as the benches model it, a 5.72 x 5.72 um MIM capacitor on each
-output. The figures hold at the four corners of the table below. typical is tt at 1.2 V and 27 C,
+output. The windows of ibias and of the input common mode were run at both squeezes: the high
+edges at ff, 85 C and 1.08 V with wcs passives, where the input pair is closest to triode (judged
+in CI, 58.2 dBc SFDR and 50.0 mV from triode while the sample settles), and the low edges at
+slow_cold, where the input short and the tails are tightest (0.443 mV between the buffer gates
+against 0.5 mV). ``doc/crossings.rst`` gives the runs. The buffer's bias loop settles within
+276 ns of the start of a 100 ns supply ramp (``startup`` bench), so rst_n must stay low for 1 us
+after the supply starts to rise. The figures hold at the four corners of the table below. typical is tt at 1.2 V and 27 C,
 slow_cold is ss at 1.08 V and -40 C, slow_hot is ss at 1.08 V and 85 C, and fast_hot is ff at
 1.32 V and 85 C, with the passives at their worst (wcs) in both slow corners and at their best
 (bcs) in fast_hot.
@@ -142,30 +153,30 @@ where it acts.
      - Limit
      - Source
    * - SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples
-     - 57.7
-     - 61.8
-     - 61.8
+     - 58.3
+     - 63.5
+     - 65.5
      - dBc
      - at least 48
      - extracted
-   * - SFDR at fast process, 85 C and 1.08 V (own)
-     - 58.6
+   * - SFDR at the high edges of the bias windows, ff, 85 C, 1.08 V, wcs (own)
+     - 58.2
      -
-     - 58.6
+     - 58.2
      - dBc
      - at least 48
      - extracted
    * - Held-sample gain at 98.44 MHz
-     - -2.73
-     - -2.35
-     - -1.83
+     - -2.64
+     - -2.25
+     - -1.85
      - dB
      - -4 to 1
      - extracted
    * - Track bandwidth, buffer and switch
-     - 834
-     - 1110
-     - 1339
+     - 836
+     - 1113
+     - 1342
      - MHz
      - at least 700
      - extracted
@@ -177,9 +188,9 @@ where it acts.
      - at most 2.0
      - extracted
    * - Pedestal spread over -0.2 to +0.2 V
-     - 0.059
-     - 0.059
-     - 0.62
+     - 0.064
+     - 0.064
+     - 0.64
      - mV
      - at most 2
      - extracted
@@ -198,23 +209,23 @@ where it acts.
      - at most 1.65
      - extracted
    * - Offset after calibration, 15 mV injected
-     - -0.10
-     - 0.38
-     - 0.38
+     - -0.29
+     - 0.41
+     - 0.51
      - mV
      - -2 to 2
      - extracted
    * - Same, 8 mismatch samples at slow_cold (own)
-     - -0.74
+     - -0.77
      -
-     - 0.03
+     - 0.26
      - mV
      - -2 to 2
      - extracted
    * - Final trim code, 15 mV injected
-     - 18
-     - 21
-     - 23
+     - 19
+     - 19
+     - 20
      - code
      - 1 to 62
      - extracted
@@ -227,46 +238,67 @@ where it acts.
      - extracted
    * - Gate-to-gate voltage with the short on, 10 mV source DC (own)
      - 0.30
-     - 0.35
+     - 0.36
      - 0.42
      - mV
      - at most 0.5
      - extracted
    * - Gain after reset, calibration and a sine record
      -
-     - -2.35
+     - -2.25
      -
      - dB
      - -4 to 1
      - extracted
+   * - Phase margin of the buffer bias loop (own)
+     - 74.2
+     - 77.8
+     - 81.6
+     - degrees
+     - at least 45
+     - schematic
+   * - Start-up of the buffer tail current (own)
+     - 210
+     - 210
+     - 276
+     - ns
+     - at most 500
+     - extracted
    * - Track noise, integrated, estimate (stretch)
-     - 213
+     - 212
      - 248
-     - 273
+     - 275
      - uVrms
      - at most 250
      - extracted
    * - SFDR of the model, 4096 points, 98.49 MHz (stretch)
-     - 57.4
-     - 61.9
-     - 61.9
+     - 58.0
+     - 63.7
+     - 65.8
      - dBc
      - at least 55
      - model
    * - Model against transistors, SFDR on the 128 samples
      -
-     - 0.13
+     - 0.08
      -
      - dB
      - at most 3
      - model, extracted
    * - Residual offset after trim, 40 mismatch samples at slow_cold
-     - -0.76
+     - -0.38
      -
-     - 1.22
+     - 0.90
      - mV
      - 38 of 40 within 2 mV
      - model from extracted
+   * - Carry DNL of the trim DAC, 40 mismatch samples at slow_cold (own)
+     - -0.31
+     -
+     - 0.29
+     - LSB
+     - within 0.5
+     - extracted
 
 The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the output
 noise density of the buffer from ``.noise`` at 100 MHz, integrates it over the noise bandwidth of
@@ -288,25 +320,26 @@ Power
    * - Part
      - Typical (mW)
      - Source
-   * - Analog blocks and kit buffers, 200 MS/s after calibration
-     - 3.86
+   * - Analog blocks and kit cells, 200 MS/s after calibration
+     - 4.30
      - extracted, ``system`` bench
    * - Calibration logic after done, clock only
-     - 0.37
+     - 0.38
      - flow, typical Liberty
    * - Calibration logic during the search
-     - 0.64
+     - 0.65
      - flow, typical Liberty
    * - Total after calibration
-     - 4.23
+     - 4.68
      - limit at most 8
 
 The analog power is the average supply power while a full-scale sine is sampled after calibration.
-The comparator's preamplifier draws its tail only while cmp_en is high, so it costs nothing after
-calibration. The logic keeps its 27 flops clocked after done, and the kit's flops take about
-32 fJ of internal energy on each clock cycle, which is most of the 0.37 mW. The logic figures come
-from OpenSTA's power report of the routed logic at 1.2 V and 25 C, with every data input static
-after done and cmp_out toggling at half the clock rate during the search.
+The comparator's
+preamplifier draws its tail only while cmp_en is high, so it costs nothing after calibration. The
+logic keeps its 27 flops clocked after done, and the kit's flops take about 32 fJ of internal
+energy on each clock cycle, which is most of the 0.38 mW. The logic figures come from OpenSTA's
+power report of the routed logic at 1.2 V and 25 C, with every data input static after done and
+cmp_out toggling at half the clock rate during the search.
 
 Calibration
 -----------
@@ -317,8 +350,8 @@ trimmed offset. The trim code stays fixed after done until the next reset.
 
 The logic updates on the rising clock edge, which starts the track phase. The DAC settles during
 track, the sampler holds on the falling edge, and the comparator fires in the hold phase. cmp_out
-is captured in one flop at the next rising edge, and the search uses it one edge later, so each
-trial code stays on the DAC for two cycles.
+is captured in one flop at the falling edge of the next cycle, and the search uses it at the
+following rising edge, so each trial code stays on the DAC for two cycles.
 
 .. list-table::
    :header-rows: 1
@@ -337,31 +370,39 @@ trial code stays on the DAC for two cycles.
    * - 34
      - code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high
 
-Calibration ends at most 170 ns after reset release at 200 MHz. Raising the code lowers outp - outn by one
-LSB a step, about 1.2 mV at typical and 0.85 mV at slow_cold, so the code range covers about
-+-38 mV at typical. The search leaves a residual of -0.5 to +1 LSB, inside the limit of
-+-2 mV.
+Calibration ends at most 170 ns after reset release at 200 MHz. Raising the code lowers outp - outn
+by one LSB a step, 0.89 to 1.01 mV over the 40 mismatch samples at slow_cold, so the code range
+covers at least +-28.2 mV there. The search leaves a residual of -0.5 to +1 LSB, inside the limit
+of +-2 mV.
 
-With 15 mV of input offset injected, the calibrated offset lies within -0.10 to +0.38 mV at the
-four corners, at codes 18 to 23. In 8 fixed-seed mismatch samples at slow_cold it lies within
--0.74 to +0.03 mV. With the input short on and 10 mV of differential DC from the source, the
+With 15 mV of input offset injected, the calibrated offset lies within -0.29 to +0.51 mV at the
+four corners, at codes 19 and 20. In 8 fixed-seed mismatch samples at slow_cold it lies within
+-0.77 to +0.26 mV. With the input short on and 10 mV of differential DC from the source, the
 largest voltage between the buffer gates is 0.42 mV.
 
-The comparator's decision reaches the logic up to 4.25 ns after the rising edge when the residue
-is 1 mV or more, and up to 4.49 ns on a residue of 0.2 mV (``calibrate`` bench at slow_cold). The
-logic captures cmp_out in one flop, so a late decision on a small residue moves a search by one
-LSB at most. At the hold edge that judges each trial code, the held residue lies within 0.07 mV
-of its settled value with the logic outputs 0.95 ns after the clock edge.
+The comparator's decision reaches the logic at most 4.39 ns after the rising edge of its cycle
+when the residue is 1 mV or more (``calibrate`` bench at slow_cold, nominal and 8 mismatch
+samples), and the constraints of the logic give it the whole cycle, 5.0 ns. A late decision on a
+smaller residue reaches only the decision flop and moves a search by one LSB at most. At the hold
+edge that judges each trial code, the held residue lies within 0.143 mV of its settled value with
+the logic outputs 0.95 ns after the clock edge.
 
 Trim yield
 ----------
 
 Offsets before trim come from 40 fixed-seed mismatch samples at slow_cold, one simulation of the
-whole circuit each (``trim_yield`` bench), and spread from -5.9 to +3.7 mV. In each sample the
-bench measures the held offset at code 32, the weight of every DAC bit and the trip points of the
-clocked comparator chain, straight and crossed, and the trim search of ``model/trim.py`` finds
-the code and the offset left there. All 40 samples end within 2 mV, from -0.76 to +1.22 mV. The
-bench trims the mismatch alone, without the 15 mV injected in the ``calibrate`` bench.
+whole circuit each (``trim_yield`` bench), and spread from -6.0 to +2.8 mV (sigma 2.30 mV). In each
+sample the bench measures the held offset at code 32, the weight of every DAC bit and the trip
+points of the clocked comparator chain, straight and crossed, and the trim search of
+``model/trim.py`` finds the code and the offset left there. All 40 samples end within 2 mV, from
+-0.38 to +0.90 mV. The bench trims the mismatch alone, without the 15 mV injected in the
+``calibrate`` bench.
+
+The comparator's own offset, half the difference of its trip points, has a sigma of 2.28 mV at
+the held output, and the offset that search A trims, the buffer's and the comparator's together,
+a sigma of 3.46 mV. The 15 mV case (12.2 mV at the output) plus 4 sigma of it comes to 26.1 mV,
+inside the half range of at least 28.2 mV. With 15 mV added either way, every trip point stays at
+least 9.7 mV from an end of the range. The DNL of the major carry lies within -0.31 to +0.29 LSB.
 
 .. image:: phenda_trim.png
 
@@ -384,44 +425,46 @@ G, a3 and f_p, and a held record of the same sine for the pedestal, at each corn
      - slow_hot
      - fast_hot
    * - G
-     - 0.771
-     - 0.821
-     - 0.768
-     - 0.739
+     - 0.779
+     - 0.819
+     - 0.748
+     - 0.758
    * - a3 (1/V^2)
-     - -0.084
-     - -0.138
-     - -0.087
-     - -0.088
+     - -0.070
+     - -0.129
+     - -0.104
+     - -0.055
    * - f_p (MHz)
-     - 902
-     - 699
-     - 726
-     - 1060
+     - 908
+     - 701
+     - 717
+     - 1073
    * - t_a (ps)
-     - 294
-     - 411
-     - 419
+     - 295
+     - 412
+     - 420
      - 233
    * - noise (uVrms)
-     - 235
-     - 204
-     - 246
-     - 257
+     - 236
+     - 203
+     - 241
+     - 259
    * - SFDR, 4096 points with noise (dBc)
-     - 61.9
-     - 57.4
-     - 61.3
-     - 61.6
+     - 63.7
+     - 58.0
+     - 59.7
+     - 65.8
 
 The pole comes from the lag of the fundamental in the track-mode run, so it also carries delay
 beyond one pole and lies below the -3 dB bandwidth of the ``track`` bench. The slope term t_a
 says that the held sample is taken about 0.3 ns after the tracked one, which is the delay of the
 hold edge through the clock generator and the boosted gate. The held and track-mode HD3 differ by
-0.01 to 0.16 dB over the corners, so the hold edge adds no distortion of its own. On the 128
-instants of the ``sfdr`` record, with its noise off, the model gives 61.69 dBc against 61.82 dBc on
-transistors at typical. The agreement is 0.09 to 0.42 dB at the other corners, where the
-specification sets no limit.
+0.004 to 0.15 dB over the corners, so the hold edge adds no distortion of its own. On the 128
+instants of the ``sfdr`` record, with its noise off, the model gives 63.42 dBc against 63.51 dBc on
+transistors at typical. The agreement is 0.09 to 0.51 dB at the other corners, where the
+specification sets no limit. The pedestal is fitted to the same record that the agreement
+compares, and G, a3 and f_p come from the whole circuit rather than from block simulations, so the
+agreement cannot yet show a missing model term.
 
 .. image:: phenda_spectrum_4096.png
 
@@ -434,7 +477,7 @@ common-centroid array in the centre, in rows P N N P and N P P N, with the switc
 the bootstrap capacitors and their drive outside. The drawn sampler passes the kit's DRC and
 matches its schematic in LVS, and every whole-circuit bench simulates its extracted netlist. The
 sampler alone tracks at 954 to 1558 MHz over the corners (extracted, driven from 2 x 170 ohm into
-50 fF, ``sampler`` bench of ``signoff/phenda_sampler.toml`` in CI's run of commit 1ef41c6).
+50 fF, ``sampler`` bench of ``signoff/phenda_sampler.toml``).
 
 .. image:: phenda_sampler_layout.png
 
@@ -451,16 +494,16 @@ Calibration logic
      - Value
      - Limit
    * - Setup slack, slow corner, 5 % derate (ns)
-     - 0.052
+     - 0.046
      - at least 0
    * - Hold slack, slow corner (ns)
-     - 0.44
+     - 0.165
      - at least 0
    * - Setup slack, fast corner (ns)
      - 0.58
      - at least 0
    * - Hold slack, fast corner (ns)
-     - 0.19
+     - 0.18
      - at least 0
    * - Detailed route violations
      - 0
@@ -472,15 +515,18 @@ Calibration logic
      - 198
      -
    * - Core area (um2)
-     - 7804
+     - 7720
      -
 
-The self-checking testbench passes 1005 of 1005 cases, and the Icarus reset test finds no output
-that is X or Z after reset.
+The decision flop takes cmp_out at the falling clock edge, driven by the kit inverter
+sg13g2_inv_2, with an input delay at the end of the comparator's cycle (5.0 ns after the rising
+edge) and a minimum input delay from its earliest transition (3.05 ns at fast_hot). The worst
+setup path at the slow corner is a code output. The self-checking testbench passes 1005 of 1005
+cases, and the Icarus reset test finds no output that is X or Z after reset.
 
 Limits not met
 --------------
 
-The track noise is a stretch row and is missed at slow_hot (257 uVrms) and fast_hot (273 uVrms)
+The track noise is a stretch row and is missed at slow_hot (252 uVrms) and fast_hot (275 uVrms)
 against 250 uVrms. The split tails and rppd loads of the buffer add their noise to the kT/C noise
 of the 300 fF hold capacitors. Every binding limit of the specification is met.

@@ -375,3 +375,19 @@ With a reset on the falling-edge decision flop, the flow found -0.020 ns of reco
 slow corner and -0.007 ns at the fast corner, because rst_n may be released as late as the falling
 edge. The flop has no reset now. It is loaded at every falling edge and first read five cycles
 after reset, and the reset test still counts no unknown output.
+
+Late decisions on new mismatch draws
+------------------------------------
+
+The input delay of cmp_out was first set to 4.6 ns after the rising edge, from a latest arrival of
+4.06 ns over the nominal and 8 mismatch samples of the ``calibrate`` bench at slow_cold, run before
+the new trim DAC was merged. The DAC's nine new devices stand before the comparator in the netlist,
+so the same seeds then drew other devices, and CI's run of commit da3ba64 found 4.39 ns in sample
+3, past the 4.35 ns of the own row ``comparator_arrival_mismatch``. The comparator's own offset
+moves the point that it resolves slowest away from a zero held residue, so a bound on the held
+residue does not bound the overdrive. The decision flop takes cmp_out at the falling edge of the
+next cycle, so the input delay is now the end of the comparator's cycle, 5.0 ns after the rising
+edge, where the ``trim_yield`` bench reads each decision, and both arrival rows keep a tenth of the
+half period before it (4.75 ns). In CI's run of commit bdf5cc6 the worst setup path at the slow
+flow corner is still a code output (0.046 ns), and the worst hold path is the cmp_out input
+(0.165 ns, ``flow`` bench).

@@ -7,9 +7,12 @@ cases R12 to R14. A second round, R15 to R22, read the built first cut and the p
 layout, model and logic, together with a mismatch run of the calibrate bench at slow_cold and a
 step run at slow process, -40 C and 1.32 V. R23 came from the first run of the flow, and changed
 the calibration sequence. R24 and the 1 mV bound of R12 came from a review of that change, which
-read the logic, the benches and the constraints and traced a recorded ``calibrate`` run. Each finding below is kept with the run or test that exercises it, and a finding
+read the logic, the benches and the constraints and traced a recorded ``calibrate`` run. A third
+round, R25 to R38, read every subcircuit, bench, script and document of the project with every
+row met and the sampler drawn, together with the 40 ``trim_yield`` samples of a CI run and the
+crossing records. Each finding below is kept with the run or test that exercises it, and a finding
 is closed only where that run meets its limit. Rows that still miss are listed in
-``signoff/pending``.
+``signoff/pending``, and so are the findings that belong to later work (R25 and R31 to R33).
 
 .. list-table::
    :header-rows: 1
@@ -50,16 +53,18 @@ is closed only where that run meets its limit. Rows that still miss are listed i
    * - R5
      - The trim range scales with R_L, and at rppd bcs it no longer covers the offset.
      - serious
-     - I_unit of 4 uA in the plan, which gives 38.6 mV of range at rppd bcs (3.5 uA at typical as
-       built, see the design notes). The chopped search leaves a residual between -0.5 and +1 LSB.
-     - ``calibrate`` bench at fast_hot
+     - I_unit of 4 uA in the plan. As built since R27, the units are mirrored from a local
+       strong-inversion reference and the held LSB is 0.89 to 1.01 mV over the 40 ``trim_yield``
+       samples at slow_cold. The chopped search leaves a residual between -0.5 and +1 LSB.
+     - ``calibrate`` bench at fast_hot, ``trim_range_margin`` row (R36)
    * - R6
      - The offset before trim was underestimated (comparator pair too small, narrow loads, tails
        left out).
      - serious
      - Comparator pair 16/0.5 um, loads at least 4 um wide, tails of more than 100 um2. The
        comparator now has a preamplifier in front (R15), whose offset cancels in the chopped
-       search like that of the StrongARM.
+       search like that of the StrongARM, and whose 24/0.5 um pair is sized for the trim range
+       (R28).
      - ``trim_yield`` (40 samples at slow_cold), which prints each sample's offset at code 32,
        bit weights and trip points
    * - R7
@@ -99,9 +104,9 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        path would still pass.
      - serious
      - The flow constrains cmp_out with its latest arrival on residues of 1 mV or more in the
-       ``calibrate`` bench at slow_cold (4.25 ns after the rising edge, input delay 4.3 ns). Smaller
-       residues resolve later (4.49 ns at 0.2 mV) and reach only the decision flop of R23. Code
-       and swap get an output delay
+       ``calibrate`` bench at slow_cold, and since R29 with its real driving cell and an input
+       delay at the end of its cycle. Smaller residues resolve later and reach only the decision
+       flop of R23. Code and swap get an output delay
        of 4.05 ns, which leaves the DAC the 1.55 ns that it took to settle within 0.25 mV before
        the hold edge. The co-simulation bridges delay every logic output by that 0.95 ns budget,
        which bounds the routed 0.90 ns.
@@ -111,10 +116,11 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - At fast process, 85 C and 1.08 V the input device of the buffer reaches triode at the
        positive peak, and clips with rppd wcs. All four corners can pass while SFDR fails there.
      - serious
-     - 1.5 mA a side still clipped in simulation, so the buffer runs 1.25 mA a side with wider
-       input devices, R_deg of 320 ohm and an input common mode of 0.90 V.
-     - ``sfdr_fast_low_supply`` row (fast_hot with vdd at 1.08 V), and the input-device margin
-       printed by the ``track`` bench
+     - 1.5 mA a side still clipped in simulation, so the buffer ran 1.25 mA a side with wider
+       input devices, R_deg of 320 ohm and an input common mode of 0.90 V. Since R26 a loop sets
+       the tail current.
+     - ``signoff/phenda_headroom.toml`` (R26, R35), which replaced the ``sfdr_fast_low_supply`` row
+       at bcs passives, and the input-device margin printed by the ``track`` bench
    * - R14
      - Every row passes with an input-short switch that never closes, because the injected offset
        sits inside the buffer and the source is quiet.
@@ -140,6 +146,7 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        cycle. A cmp_out inside the setup window can leave parts of 31 and 32 in the flops.
      - serious
      - cmp_out feeds one flop, and the search reads that registered decision one edge later (R23).
+       Since R29 the flop takes cmp_out at the falling edge of the next cycle.
      - ``logic`` bench with late decisions at the capturing edge, ``flow`` slack rows
    * - R17
      - A model with seeded noise against a noiseless transistor record passes or fails the
@@ -204,3 +211,126 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - None. The trip points of ``trim_yield`` come from the fine search on a code held fixed, so
        the DAC timing does not move them, and the chain replay only chooses that code.
      - ``dac_settling`` row on the ``calibrate`` bench
+   * - R25
+     - The model's agreement row compares the model with the record that its pedestal terms were
+       fitted to, and G, a3 and f_p come from a track run of the whole circuit, so the row reads
+       0.09 to 0.42 dB whatever the circuit does.
+     - serious
+     - Not yet. The model must take every parameter from block simulations at the corner and
+       predict a whole-circuit record that it never saw. Listed in ``signoff/pending``.
+     - ``model`` bench, later work
+   * - R26
+     - The input pair was 22 mV from triode at ff, 85 C, 1.08 V with wcs passives, because the load
+       drop was a fixed 100 uA times a tail mirror that runs 15 to 18 % high there, times rppd at
+       +-10 %. No ibias or input common-mode window was stated, and the own row took bcs passives.
+     - serious
+     - A loop sets the tail gates so that the drop across a replica load (20 x R_L, carrying a
+       1/25 copy of one side at the tails' own V_DS) is a fixed share of vdd, about 0.2. The
+       datasheet states ibias within +-10 % and the input common mode within +-25 mV. At the high
+       edges of both, at ff, 85 C, 1.08 V with wcs passives, SFDR is 58.2 dBc and the input pair
+       keeps 50.0 mV from triode over the settled part of each track phase.
+     - ``sfdr_headroom_edge`` and ``headroom_edge`` rows of ``signoff/phenda_headroom.toml``,
+       ``doc/crossings.rst``
+   * - R27
+     - The DAC units sat near weak inversion at another drain voltage than their reference, so the
+       MSB weighed 27.9 to 41.0 LSB over the 40 samples at slow_cold, a carry DNL of -0.8 to
+       +2.05 LSB, and the chopped mean cancels the comparator's offset only where the DAC is
+       linear between the two codes.
+     - serious
+     - Units of 1/4 um in strong inversion, mirrored from a local diode of the same geometry,
+       which is fed with a copy of ibias taken on the reference's own fingers and held at its
+       drain voltage by a cascode. Binary weighting was enough. The carry DNL is -0.31 to
+       +0.29 LSB over the 40 samples at slow_cold.
+     - ``dac_carry_dnl`` row on the ``trim_yield`` bench
+   * - R28
+     - The comparator's offset (sigma 3.6 mV at the output with an 8/0.26 um preamplifier pair)
+       was not budgeted against the trim range. With the 15 mV case and the buffer's own offset,
+       one search reached a rail near 3 sigma, and the logic bench drew the comparator offset
+       within 3 LSB.
+     - serious
+     - A 24/0.5 um preamplifier pair with a cascode on each side. The ``trim_yield`` bench prints
+       each sample's comparator offset, the offsets that searches A and B trim, and the range
+       margin. Over its 40 samples at slow_cold the comparator offset has a sigma of 2.28 mV and
+       the offset that search A trims one of 3.46 mV. The logic bench draws the comparator offset
+       within 12.9 LSB, 4 sigma of the 2.74 mV that a comparator testbench measured while the pair
+       was sized.
+     - ``trim_range_margin`` row on the ``trim_yield`` bench, ``logic`` bench
+   * - R29
+     - cmp_out drove only a bridge in the calibrate bench, its latest arrival was 4.25 ns against
+       an input delay of 4.3 ns, mismatch samples reached 4.34 to 4.74 ns, and the constraints
+       drove cmp_out from a kit buffer stronger than the comparator's own inverter.
+     - serious
+     - Every bench loads cmp_out with a kit flop and 20 fF of route. The StrongARM is clocked
+       straight from cmp_clk and cmp_out leaves through a kit sg13g2_inv_2, which the constraints
+       name. The decision flop takes cmp_out at the falling edge of the next cycle, and the input
+       delay is the end of the comparator's cycle, 5.0 ns after the rising edge. The latest
+       arrival over the nominal and 8 mismatch samples at slow_cold is 4.39 ns.
+     - ``comparator_arrival``, ``comparator_arrival_mismatch`` and ``comparator_earliest`` rows,
+       ``flow`` slack rows
+   * - R30
+     - ``alter`` set the threshold shift of the injected input device and so deleted that device's
+       own mismatch draw.
+     - minor
+     - The calibrate bench reads the sample's own shift, adds 15 mV and prints both.
+     - ``calibrated_offset_mismatch`` row
+   * - R31
+     - The noise estimate runs ``.noise`` with the sampler in hold, reads one density and counts
+       the load resistors twice.
+     - minor
+     - Not yet. Listed with the ``track_noise`` stretch row in ``signoff/pending``.
+     - ``track`` bench, later work
+   * - R32
+     - Some measurements pass where they cannot measure (a settling time of 0 on a dead output, a
+       pedestal past the end of a record, zero rule violations on an empty layout).
+     - serious
+     - Not yet for those commands. The ``trim_yield`` and ``bias_loop`` commands fail on a missing
+       or garbled record and have known-answer tests.
+     - pytest, later work
+   * - R33
+     - The logic keeps clocking after done, and the power row leaves the logic out.
+     - minor
+     - Not yet. The datasheet states the logic's power from the ``flow`` bench beside the analog
+       power.
+     - ``flow`` bench, later work
+   * - R34
+     - Holding 50 mV of headroom with ibias +10 % and the common mode +25 mV needs about 74 mV off
+       a 212 mV load drop, a replica bias built from ibias still scales with ibias, and the low
+       common-mode edge, where the input short is tightest, was never checked.
+     - serious
+     - The loop's target is a ratio of vdd, so ibias moves only the error amplifier. The low edges
+       (ibias 90 uA, common mode 0.875 V) at slow_cold leave 0.443 mV on the ``input_short`` row.
+       The loop has a phase margin of 74 degrees or more and starts within 276 ns.
+     - ``bias_loop_phase_margin`` and ``bias_loop_startup`` rows, ``doc/crossings.rst``
+   * - R35
+     - A row's ``at`` cannot move the passive corners, and a fifth corner in
+       ``signoff/phenda.toml`` would run every row there.
+     - serious
+     - ``signoff/phenda_headroom.toml`` has the one corner ff, 85 C, 1.08 V with wcs passives and
+       only the ``sfdr`` bench.
+     - that configuration in CI
+   * - R36
+     - The range budget added the offsets linearly, the sigmas existed only at slow_cold, and the
+       residual at the largest LSB was unchecked.
+     - serious
+     - The offset that one search trims is the buffer's and the comparator's together, printed
+       per sample. 12.2 mV (15 mV at the buffer's DC gain) plus 4 sigma of the worse search's
+       offset is 26.1 mV, within a half range of at least 28.2 mV, and the residual stays within
+       1.35 mV at slow_hot, the corner with the largest LSB (``trim_yield`` runs at the other
+       corners outside CI, in the README).
+     - ``trim_range_margin`` row, ``trim_yield`` runs at the other corners
+   * - R37
+     - A DNL row without mismatch sees only the systematic DNL, and larger units would load bufp
+       and bufn.
+     - serious
+     - The carry DNL is judged on the 40 mismatch samples. The steering switches stand between
+       the units and the buffer outputs as cascodes, so the DAC puts 12.0 to 12.4 fF on each
+       output against 13.2 to 13.7 fF before (DAC testbench, AC at 100 MHz, not kept).
+     - ``dac_carry_dnl`` row, ``track_bandwidth``
+   * - R38
+     - Each coming piece adds simulation, and the clean CI run already took 32 to 50 minutes,
+       mostly the DAC fault rerunning 40 long ``trim_yield`` samples on two cores.
+     - serious
+     - A ``trim_yield`` sample takes a third of its former Newton iterations, the long benches
+       step at 20 ps, and the configurations run at once. ``.ci/run`` prints the time of each
+       phase.
+     - ``.ci/run``

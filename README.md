@@ -3,8 +3,10 @@
 Phenda is a differential track-and-hold for the sampling IF path of a 2.4 GHz receiver on IHP
 SG13G2. It samples at 200 MS/s from one supply of 1.08 to 1.32 V, on sg13_lv devices, from -40 to
 85 C. A degenerated common-source buffer drives two bootstrapped NMOS switches onto MIM hold
-capacitors. After reset, a SAR search trims the offset of the buffer with a 6-bit current DAC while
-a comparator (a switched preamplifier and a StrongARM latch) reads the held output. The search runs
+capacitors. A loop sets the buffer's tail current so that the drop across its loads is a fixed
+share of vdd, whatever ibias, the resistor corner and the tail mirror do. After reset, a SAR search
+trims the offset of the buffer with a 6-bit current DAC while a comparator (a switched
+preamplifier and a StrongARM latch) reads the held output. The search runs
 twice, the second time with the comparator inputs crossed and its decisions inverted, and the
 rounded mean of the two codes is kept, so the offset of the comparator cancels. The sampler is
 drawn, and every whole-circuit bench simulates its extracted layout.
@@ -20,78 +22,89 @@ characteristics over the corners.
 inp --50R--+--[ phenda_buffer ]--bufp--+--[ phenda_sampler ]--+-- outp --+--[ phenda_cross ]--[ phenda_comparator ]-- cmp_out
            |  [ CS pair, rppd  ]       |  [ 2 bootstrapped ]  |  C_H     |  straight/crossed/open  [ preamp, StrongARM ]
         [short][ split tails,   ]--bufn-+--[ switches, C_H, ]--+-- outn --+                          cmp_clk, cmp_en
-inn --50R--+  [ R_deg, mirrors ]   ^      [ C_B, dummies    ]
+inn --50R--+  [ R_deg, bias loop]  ^      [ C_B, dummies    ]
                                    |      [ drawn, extracted]
                           [ phenda_trimdac ] <-- code[5:0]
 clk --> [ phenda_clockgen ] --> track, track_b to the sampler, cmp_clk = delayed hold AND cmp_en
 [ phenda_cal (SystemVerilog) ]  clk, rst_n, cmp_out  -->  code[5:0], swap, short_en, cmp_en, done
 ```
 
-Each analog block is one hand-written SPICE subcircuit in `ip/`. `ip/phenda_top.spice` wires them
-and passes every logic input through a kit standard cell (sg13g2_buf_1). The calibration logic is
-`rtl/phenda_cal.sv`.
+Each analog block is one hand-written SPICE subcircuit in `ip/`. `ip/phenda_top.spice` wires them,
+passes every logic input through a kit standard cell (sg13g2_buf_1) and drives cmp_out from a kit
+inverter (sg13g2_inv_2). The calibration logic is `rtl/phenda_cal.sv`.
 
 ## Results
 
-The figures below come from the spec phase of CI's `signoff run` of commit 4d325e0 on
-2026-12-25, from a clean clone, where all 27 rows passed. The fault phase of that run stopped when
-two layout builds removed each other's temporary files (see the design notes). The fault figures
-below, and the `sampler` and `rules` rows, come from CI's run of commit 1ef41c6, which mended it,
-ended with exit 0 in 43 min 52 s, and gave the same spec figures (values.csv compared).
+The figures below come from CI's run of commit bdf5cc6 on 2026-12-25, from a clean clone with an
+empty HOME, which ended with exit 0 in 23 min 52 s (spec phase of `signoff/phenda.toml` 953 s, its
+fault phase 433 s). All 32 rows of `signoff/phenda.toml` passed, and `signoff/phenda_sampler.toml`
+and `signoff/phenda_headroom.toml` ended SIGNOFF PASS. The spec figures equal those of CI's run of
+commit da3ba64 (values.csv compared), whose only failure was the arrival row that bdf5cc6 mended
+by moving the input delay of cmp_out (see Logic flow).
 
 In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
 Source says "extracted sampler" for those figures, "model" for figures of the Python model, and
-"flow" for the routed calibration logic. The `sampler` and `rules` rows come from
-`signoff/phenda_sampler.toml`. Limits are those of the specification, except
-the rows marked own, which are the project's. A row that is not met is listed in `signoff/pending`.
+"flow" for the routed calibration logic. Limits are those of the specification, except the rows
+marked own, which are the project's. A row that is not met is listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 61.8 | 57.7 | 61.6 | 61.4 | extracted sampler | sfdr |
-| SFDR at fast process, 85 C, 1.08 V (own) | at least 48 dBc | | | | 58.6 | extracted sampler | sfdr |
-| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.35 | -1.83 | -2.39 | -2.73 | extracted sampler | sfdr |
-| Track bandwidth | at least 700 MHz | 1110 | 834 | 870 | 1339 | extracted sampler | track |
-| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 1.07 | 1.72 | 1.59 | 0.77 | extracted sampler | step |
+| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 63.5 | 58.3 | 60.1 | 65.5 | extracted sampler | sfdr |
+| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.25 | -1.85 | -2.64 | -2.50 | extracted sampler | sfdr |
+| Track bandwidth | at least 700 MHz | 1113 | 836 | 862 | 1342 | extracted sampler | track |
+| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 1.07 | 1.72 | 1.62 | 0.77 | extracted sampler | step |
 | Largest sampler device voltage, 1.3 x over-range (own) | at most 1.65 V | 1.40 | 1.32 | 1.28 | 1.49 | extracted sampler | step |
 | Same at 1.32 V (own) | at most 1.65 V | | 1.55 | | | extracted sampler | step |
-| Pedestal spread over +-0.2 V | at most 2 mV | 0.059 | 0.60 | 0.35 | 0.62 | extracted sampler | pedestal |
-| Offset after calibration, 15 mV injected | within +-2 mV | 0.38 | -0.10 | 0.13 | -0.05 | extracted sampler and logic | calibrate |
-| Same, 8 mismatch samples (own) | within +-2 mV | | -0.74 to 0.03 | | | extracted sampler and logic | calibrate |
+| Pedestal spread over +-0.2 V | at most 2 mV | 0.064 | 0.59 | 0.36 | 0.64 | extracted sampler | pedestal |
+| Offset after calibration, 15 mV injected | within +-2 mV | 0.41 | -0.29 | 0.19 | 0.51 | extracted sampler and logic | calibrate |
+| Same, 8 mismatch samples (own) | within +-2 mV | | -0.77 to 0.26 | | | extracted sampler and logic | calibrate |
 | Clock periods from reset release to done | at most 64 | 35 | 35 | 35 | 35 | extracted sampler and logic | calibrate |
-| Final trim code, 15 mV injected | 1 to 62 | 21 | 18 | 21 | 23 | extracted sampler and logic | calibrate |
-| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.35 | 0.41 | 0.42 | 0.30 | extracted sampler and logic | calibrate |
-| Latest cmp_out arrival, residues of 1 mV or more (own) | at most 4.3 ns | 3.48 | 4.25 | 4.19 | 3.20 | extracted sampler and logic | calibrate |
-| DAC settling error at the judging hold edge (own) | at most 0.2 mV | 0.007 | 0.071 | 0.049 | 0.002 | extracted sampler and logic | calibrate |
-| Gain after reset and calibration (whole system) | -4 to 1 dB | -2.35 | | | | extracted sampler and logic | system |
-| Power after calibration | at most 8 mW | 3.86 | | | | extracted sampler | system |
+| Final trim code, 15 mV injected | 1 to 62 | 19 | 19 | 20 | 19 | extracted sampler and logic | calibrate |
+| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.36 | 0.40 | 0.42 | 0.30 | extracted sampler and logic | calibrate |
+| Latest cmp_out arrival, residues of 1 mV or more (own) | at most 4.75 ns | 3.35 | 3.86 | 3.91 | 3.11 | extracted sampler and logic | calibrate |
+| Same, 8 mismatch samples (own) | at most 4.75 ns | | 3.88 to 4.39 | | | extracted sampler and logic | calibrate |
+| Earliest cmp_out transition (own) | at least 2.9 ns | 3.27 | 3.74 | 3.76 | 3.05 | extracted sampler and logic | calibrate |
+| DAC settling error at the judging hold edge (own) | at most 0.2 mV | 0.020 | 0.143 | 0.120 | 0.006 | extracted sampler and logic | calibrate |
+| Gain after reset and calibration (whole system) | -4 to 1 dB | -2.25 | | | | extracted sampler and logic | system |
+| Power after calibration | at most 8 mW | 4.30 | | | | extracted sampler | system |
+| Phase margin of the buffer bias loop (own) | at least 45 degrees | 77.8 | 74.2 | 81.6 | 80.7 | schematic buffer | bias_loop |
+| Start-up of the buffer tail current (own) | at most 500 ns | 210 | 217 | 276 | 212 | extracted sampler | startup |
 | Residual within 2 mV after trim, share of 40 mismatch samples | at least 0.95 | | 1.00 | | | extracted sampler, trim search | trim_yield |
-| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.13 | | | | model, extracted sampler | model |
-| SFDR of the model, 4096 points, 98.49 MHz (stretch) | at least 55 dBc | 61.9 | 57.4 | 61.3 | 61.6 | model | model |
+| Carry DNL of the trim DAC, 40 mismatch samples (own) | within +-0.5 LSB | | -0.31 to 0.29 | | | extracted sampler | trim_yield |
+| Trim range margin with 15 mV either way, mean less 3 sigma of 40 samples (own) | at least 0 mV | | 8.5 | | | extracted sampler, trim search | trim_yield |
+| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.08 | | | | model, extracted sampler | model |
+| SFDR of the model, 4096 points, 98.49 MHz (stretch) | at least 55 dBc | 63.7 | 58.0 | 59.7 | 65.8 | model | model |
 | Failed checks of the logic testbench | 0 | 0 | | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | reset |
-| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.052, 0.44 | | | | flow | flow |
-| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.58, 0.19 | | | | flow | flow |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.046, 0.165 | | | | flow | flow |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.58, 0.18 | | | | flow | flow |
 | Detailed route violations | 0 | 0 | | | | flow | flow |
 | Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.90 | | | | flow | flow |
+| SFDR at the high edges of the bias windows, ff, 85 C, 1.08 V, wcs (own) | at least 48 dBc | 58.2 | | | | extracted sampler | sfdr (headroom) |
+| Input pair headroom there, settled part of each track phase (own) | above 0 mV | 50.0 | | | | extracted sampler | sfdr (headroom) |
 | Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
 | LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
-| Track noise, estimate (stretch) | at most 250 uVrms | 248 | 213 | 257 | 273 | extracted sampler | track |
+| Track noise, estimate (stretch) | at most 250 uVrms | 248 | 212 | 252 | 275 | extracted sampler | track |
 
-The drawn sampler passes the kit's DRC and matches its schematic in LVS. Of the planted faults,
-the DAC MSB on bufn brings the trim yield down to 0.55, the bootstrap bottom plate on vss brings
-the track bandwidth down to 74 MHz at slow_cold, the via dropped from a bootstrap top plate fails
-LVS, and search B keeping a bit on a high decision gives 2950 failed checks in the logic
-testbench. The same bootstrap fault is listed as a miss of the pedestal bench. The logic draws
-0.37 mW after done and 0.64 mW during the search (flow, typical Liberty), on top of the 3.86 mW
-of the analog blocks. `doc/crossings.rst` gives the figures of the shortest benches at the
-crossings of process, supply, temperature and passives that the corners leave out.
+The headroom rows sit in `signoff/phenda_headroom.toml`, whose one corner is ff, 85 C and 1.08 V
+with wcs passives, with ibias at 110 uA and the input common mode at 0.925 V, the high edges of
+the windows that the datasheet states. The `sampler` and `rules` rows come from
+`signoff/phenda_sampler.toml`. The drawn sampler passes the kit's DRC and matches its schematic in
+LVS. Of the planted faults, the DAC MSB on bufn brings the trim yield down to 0.6, the bootstrap
+bottom plate on vss brings the track bandwidth down to 73 MHz at slow_cold, the via dropped from a
+bootstrap top plate fails LVS, and search B keeping a bit on a high decision gives 2950 failed
+checks in the logic testbench. The same bootstrap fault is listed as a miss of the pedestal bench.
+The logic draws 0.38 mW after done and 0.65 mW during the search (flow, typical Liberty), on top
+of the 4.30 mW of the analog blocks. `doc/crossings.rst` gives the figures of the shortest benches
+at the crossings of process, supply, temperature and passives that the corners leave out, and at
+the edges of the bias windows.
 
 The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the
 output noise density of the buffer from `.noise` at 100 MHz, above its flicker corner, integrates
 it over the noise bandwidth of the measured track pole, and adds that to the kT/C noise of two
 300 fF hold capacitors. The power is the average supply power of the analog blocks and the kit
-buffers while a full-scale sine is sampled after calibration. The calibration logic runs in the
+cells while a full-scale sine is sampled after calibration. The calibration logic runs in the
 XSPICE co-simulation and is not counted in that figure.
 
 ## Getting started
@@ -106,6 +119,13 @@ Build everything and run the whole sign-off:
 ```
 make signoff
 ```
+
+`make signoff` runs `signoff run` on every configuration in `signoff/` at once:
+`signoff/phenda.toml` on every core, and the small `signoff/phenda_sampler.toml` and
+`signoff/phenda_headroom.toml` on two cores each, so they fill the cores that the fault phase of
+the first leaves idle. Each log is printed whole once its run ends, with its run time. `.ci/run`
+installs what the project uses, builds, runs the tests and the sign-off, prints the pending list
+and the time of each phase, and aims at 30 minutes on 8 cores.
 
 Run the tests of the measurement scripts, the model, the logic benches and the flow scripts:
 
@@ -143,10 +163,14 @@ in `doc/`.
 | code0 to code5, swap, short_en, cmp_en | digital input | from the calibration logic |
 | cmp_out | digital output | comparator decision, held until the next evaluation |
 
-The held gain is about 0.76 (-2.35 dB in the `sfdr` run of CI at typical, extracted sampler), so full scale at
-the output is about 0.31 Vppd. Raising the code lowers outp - outn by one LSB a step: twice the
-unit current of 3.5 uA across the 170 ohm loads, about 1.2 mV at typical (DAC block testbench,
-schematic, run while the DAC was designed and not kept).
+The held gain is about 0.77 (-2.25 dB in the `sfdr` run of CI at typical, extracted sampler), so
+full scale at the output is about 0.31 Vppd. ibias may lie within +-10 % of 100 uA and the input
+common mode within +-25 mV of 0.90 V, the windows over which the buffer was run at both squeezes
+(see `doc/crossings.rst`). rst_n must stay low for 1 us after the supply starts to rise, so that the
+buffer's bias loop has settled (276 ns at most, `startup` bench) before the search starts. Raising
+the code lowers outp - outn by one LSB a step, twice the unit current of about 2.9 uA across the
+170 ohm loads: 0.89 to 1.01 mV over the 40 mismatch samples at slow_cold (`trim_yield` in CI), and
+0.94 to 1.03 mV over two samples at each other corner (see Trim yield).
 
 ## Sampler layout
 
@@ -173,10 +197,11 @@ Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 
 The logic updates on the rising clock edge, which starts the track phase. The DAC settles during
 track, the sampler holds on the falling edge, and the comparator fires in the hold phase. Its SR
-latch holds cmp_out until the next evaluation. cmp_out goes into one flop at the next rising edge,
-and the search uses that registered decision one edge later, so each trial code stays on the DAC
-for two cycles and the comparator judges it twice. The second judgement repeats the first on the
-same residue and is not used.
+latch holds cmp_out until the next evaluation. cmp_out goes into one flop at the falling edge of
+the next cycle, before the comparator judges the same code again, and the search uses that
+registered decision at the following rising edge, so each trial code stays on the DAC for two
+cycles and the comparator judges it twice. The second judgement repeats the first on the same
+residue and is not used.
 
 | Rising edge after reset release | Action |
 |---|---|
@@ -189,19 +214,22 @@ same residue and is not used.
 done rises on the 34th rising edge after reset release, 170 ns at 200 MHz. The `calibrate` bench
 counts 35 clock periods from the release to done, because the logic outputs follow the edge by
 0.95 ns there. The last decision of a search tests a residue within one LSB of the trip point,
-where the comparator is slowest (up to 4.49 ns after the rising edge on a 0.2 mV residue in the
-`calibrate` bench at slow_cold). A late decision can therefore reach only the decision flop, and a
-wrong decision on an input that small moves a search result by one LSB at most. The constraints of
-the logic take the latest arrival on residues of 1 mV or more (4.25 ns, input delay 4.3 ns).
+where the comparator is slowest. A late decision can reach only the decision flop, and a wrong
+decision on an input that small moves a search result by one LSB at most. On residues of 1 mV or
+more cmp_out settles at most 4.39 ns after the rising edge of its cycle (CI run of the `calibrate`
+bench at slow_cold, nominal and 8 mismatch samples), and the constraints of the logic give it the
+whole cycle, 5.0 ns.
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
 on-resistance of the input-short switch (2.8 to 4.1 ohm over the corners, from the settled
 gate-to-gate voltage in the `calibrate` runs, schematic) into the trimmed offset.
 
-The comparator has a resistor-loaded preamplifier in front of the StrongARM latch. It draws its
-40 uA tail from ibias only while cmp_en is high, so it costs no power after calibration. It keeps
-the latch's kickback off the cross switch, whose two switch pairs do not match, so the chopped
-search cancels the offset of both stages.
+The comparator has a resistor-loaded preamplifier in front of the StrongARM latch, a 24/0.5 um
+pair under a cascode on each side. It draws its 40 uA tail from ibias only while cmp_en is high, so
+it costs no power after calibration. It keeps the latch's kickback off the cross switch, whose two
+switch pairs do not match, so the chopped search cancels the offset of both stages. The pair is
+sized so that the 15 mV case plus 4 sigma of the buffer's and comparator's offsets stays inside
+the trim range (see Trim yield).
 
 ## Logic benches
 
@@ -211,8 +239,9 @@ exits non-zero when the compile or the run fails or a figure line is missing or 
 
 `benches/phenda_cal_tb.sv` is self-checking. Its model of the loop holds a differential offset at
 code 32 and moves it with six negative bit weights of about 2^k x 1.2 mV, each drawn within
-+-3 % divided by the square root of 2^k. The comparator has its own offset of up to 3 LSB, so it
-flips at +offset straight and at -offset crossed, plus a common part of up to 0.2 LSB. The bench
++-3 % divided by the square root of 2^k. The comparator has its own offset of up to 12.9 LSB (4
+sigma of 2.74 mV in a comparator testbench at slow_cold, against an LSB of 0.85 mV), so it flips
+at +offset straight and at -offset crossed, plus a common part of up to 0.2 LSB. The bench
 computes the two searches and the rounded mean from that model, as `model/trim.py` does (a pytest
 compares the two case by case), and checks 1005 seeded cases.
 
@@ -233,7 +262,7 @@ compares the two case by case), and checks 1005 seeded cases.
 | outputs | code 32 until search A, swap high only between the searches, short_en and cmp_en high until done, done last, nothing changes for 8 cycles after done |
 
 In a late case, a decision whose overdrive is below the smallest DAC step settles 1 to 4 ps before
-or after the capturing edge to a seeded random value, so the decision flop takes either that value
+or after the capturing falling edge to a seeded random value, so the decision flop takes either that value
 or the one before it. Every seventh case first resets the logic in the middle of a calibration.
 The RTL hands every flop the same cmp_out, so only a timed gate-level run could show a torn code.
 
@@ -247,10 +276,13 @@ runs both testbenches on a Yosys netlist of the kit's cells, without delays, out
 `flow/run.sh` takes `phenda_cal` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
 `$FLOW_HOME`, platform ihp-sg13g2) with the slow and fast Liberty of sg13g2_stdcell and then times
 the routed design at each corner in its own OpenROAD session, with the routed parasitics and a 5 %
-derate. `flow/constraints.sdc` takes its budgets from the circuit. cmp_out gets an input delay of
-4.3 ns, the latest arrival after the rising edge on residues of 1 mV or more in the `calibrate`
-bench at slow_cold. The code outputs and swap must arrive 0.95 ns after the rising edge, because
-the DAC took 1.55 ns to settle within 0.25 mV before the hold edge at 2.5 ns. The `calibrate` and
+derate. `flow/constraints.sdc` takes its budgets from the circuit. cmp_out is driven by the kit
+inverter sg13g2_inv_2 and timed against the falling edge at which the decision flop takes it, with
+an input delay at the end of the comparator's cycle (5.0 ns after the rising edge). Its latest
+arrival on residues of 1 mV or more in the `calibrate` bench at slow_cold is 4.39 ns, and the own
+rows `comparator_arrival` and `comparator_arrival_mismatch` keep a tenth of the half period before
+the input delay. The earliest arrival, 3.05 ns at fast_hot, bounds the hold check. The code
+outputs and swap must arrive 0.95 ns after the rising edge, because the DAC took 1.55 ns to settle within 0.25 mV before the hold edge at 2.5 ns. The `calibrate` and
 `system` benches delay every logic output by those 0.95 ns, and the own row `logic_clock_to_output`
 bounds the routed delay by the same figure. The script prints the slack at both corners, the
 detailed router's violations, the clock-to-output delays and the logic's power at 200 MHz.
@@ -267,18 +299,44 @@ sine with the clock held high, which gives G, a3 and f_p at the signal frequency
 held record of the `sfdr` bench, whose held minus tracked samples give the pedestal. It prints each
 parameter, the held and track-mode HD3, `agreement_db` (the model against the transistors on the
 same 128 instants, with the model's noise off) and `sfdr_dbc` on a 4096-point record of 2017 cycles
-with the noise on. The model needs numpy only. The specification names scipy too, but no part of
+with the noise on. The pedestal is fitted to the same record that `agreement_db` compares, and G,
+a3 and f_p come from the whole circuit rather than from block simulations, so the agreement row
+cannot yet fail on a missing model term (listed in `signoff/pending`). The model needs numpy only. The specification names scipy too, but no part of
 the model needs it, so it is not installed.
 
 ## Trim yield
 
 The `trim_yield` bench (`benches/trim_yield.py`) runs one ngspice simulation of the whole circuit
-for each of 40 fixed-seed mismatch samples at slow_cold. The script drives the logic inputs
-itself. In one run it measures the held offset at code 32 in normal mode, the weight of every DAC
-bit, and the trip point of the clocked chain as it runs during calibration, straight and crossed.
-The trim search of `model/trim.py` then finds the two search codes, their rounded mean and the
-offset left at that code. The bench trims the mismatch alone, without the 15 mV offset that the
-`calibrate` bench injects.
+for each of 40 fixed-seed mismatch samples at slow_cold, so that every figure of a sample comes
+from the same transistors. The script drives the logic inputs itself through kit inverters and
+loads cmp_out with the decision flop and its route. It first takes operating points of the buffer
+output at code 32 and at each code that flips one bit of it, which give the bit weights, the LSB
+and the DNL of the major carry, and with a differential source step the gain of the buffer with
+the input short open and closed. It then clocks 25 cycles: the held offset at code 32 in normal
+mode, and the two searches of the clocked chain, straight and crossed, each followed by a 4-step
+fine search that brackets the chain's trip point with a source step in the shorted input. The trim
+search of `model/trim.py` finds the two search codes, their rounded mean and the offset left at
+that code. The bench trims the mismatch alone, and reports the range margin with the 15 mV offset
+of the `calibrate` bench added at either sign. A sample takes 22 to 33 s in CI.
+
+| Figure | Meaning | 40 samples at slow_cold, CI |
+|---|---|---|
+| `offset_mv` | held offset at code 32, buffer and sampler | -6.0 to 2.8 mV, sigma 2.30 mV |
+| `comparator_offset_mv` | half the difference of the trip points straight and crossed | -4.1 to 3.8 mV, sigma 2.28 mV |
+| `offset_a_mv`, `offset_b_mv` | held offset less the straight or crossed trip point, which search A or B trims | sigma 3.46 and 2.93 mV |
+| `lsb_mv`, `half_range_mv` | mean step over the code range, and 31.5 of them | 0.89 to 1.01 mV, 28.2 to 31.7 mV |
+| `carry_dnl_lsb` | DNL of the step from code 31 to 32 | -0.31 to 0.29 LSB |
+| `range_margin_mv` | least distance from a trip point to an end of the range, with 15 mV at the buffer gain added either way | 9.7 to 18.6 mV, mean less 3 sigma 8.5 mV |
+| `residual_mv`, `within` | offset left after trim, and whether it lies within 2 mV | -0.38 to 0.90 mV, 40 of 40 |
+
+The trim range holds the 15 mV case (12.2 mV at the buffer's DC gain of 0.82 at slow_cold) plus
+4 sigma of the offset that search A trims (13.8 mV), 26.1 mV, against a half range of at least
+28.2 mV in every sample at slow_cold. Two samples at each other corner (`signoff sim
+signoff/phenda.toml trim_yield --corner typical,slow_hot,fast_hot --samples 2`, commit bdf5cc6, outside
+CI) give half ranges of 29.5 to 32.4 mV with buffer gains of 0.74 to 0.79, so the smallest half
+range lies at slow_cold. The largest LSB, 1.03 mV at slow_hot, leaves a residual of at most 1 LSB
+plus 0.31 LSB of carry DNL, 1.35 mV, within 2 mV, and those runs trimmed to -0.58 to 0.44 mV.
+Sigmas were drawn at slow_cold only.
 
 ## Repository
 
@@ -286,8 +344,8 @@ offset left at that code. The bench trims the mismatch alone, without the 15 mV 
 |---|---|
 | `ip/` | one subcircuit a file |
 | `rtl/` | calibration logic and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield` and `model` commands, the logic testbenches with `logic.py`, and the crossing corners |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield`, `model` and `bias_loop` commands, the logic testbenches with `logic.py`, and the crossing corners |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite, test cases and planted faults |
 | `layout/` | sampler layout script, layout picture script and own rule checks |
 | `model/` | the model of the track-and-hold, the shared spectrum function and the trim search |
