@@ -195,7 +195,7 @@ def control_script():
 
     # Weigh the bits at the buffer output from operating points, clock low. The held weights of a
     # clocked run at slow_cold followed them within 0.3 %, because the sampler's pedestal is common
-    # to every code, and an operating point costs a fifth of a clock cycle.
+    # to every code, and an operating point costs about half a clock cycle.
     for label, code, short, source in operating_points():
         script.operating_point(label, code, short, source)
     script.dac_figures()

@@ -40,7 +40,9 @@ empty HOME, which ended with exit 0 in 23 min 52 s (spec phase of `signoff/phend
 fault phase 433 s). All 32 rows of `signoff/phenda.toml` passed, and `signoff/phenda_sampler.toml`
 and `signoff/phenda_headroom.toml` ended SIGNOFF PASS. The spec figures equal those of CI's run of
 commit da3ba64 (values.csv compared), whose only failure was the arrival row that bdf5cc6 mended
-by moving the input delay of cmp_out (see Logic flow).
+by moving the input delay of cmp_out (see Logic flow), and those of CI's run of commit 9091f9f,
+which changed only documents and a comment and ended with exit 0 in 22 min 12 s (spec phase 854 s,
+fault phase 437 s).
 
 In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
