@@ -3,13 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from trim_yield import BenchError, check_failures, prepare_run  # noqa: E402
+from trim_yield import BenchError, check_failures, prepare_run, run_ngspice  # noqa: E402
 from measure import report  # noqa: E402
 
 BREAK_PORTS = "replica replica_tap"
@@ -107,13 +106,9 @@ def main():
             handle.write(CIRCUIT.format(**parameters))
         log = os.path.join(folder, "loop.log")
         print(f"running {deck}", flush=True)
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=600)
+        run_ngspice(folder, deck, log)
         with open(log) as handle:
             check_failures(handle.read())
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
 
         # report the loop
         from model.spectrum import MeasurementError
@@ -125,7 +120,7 @@ def main():
         report("loop_gain_db", gain_db)
         report("unity_gain_mhz", unity / 1e6)
         report("phase_margin_deg", margin)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         print(f"bias_loop.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -48,6 +48,12 @@ let tail_error = abs(tail / tail_final - 1)
 meas tran tail_settled when tail_error=0.01 cross=last
 let startup_ns = tail_settled * 1e9
 let tail_ma = tail_final * 1e3
-print startup_ns tail_ma
+
+* Print no start-up time for a loop that never came up, whose tiny current would settle at once
+if tail_final lt 0.5m
+  echo "startup: the tail current ends at $&tail_ma mA, so the bias loop did not start"
+else
+  print startup_ns tail_ma
+end
 .endc
 .end

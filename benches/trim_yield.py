@@ -219,7 +219,6 @@ def control_script():
 
     stop_times = [FIRST_EDGE + PERIOD * (cycle + 1) for cycle in range(script.cycles)]
     head = ["set num_threads=1",
-            "set numdgt=10",
             "save v(outp) v(outn) v(cmp_out) v(xdut.bufp) v(xdut.bufn)",
             "let vhigh = @vsupply[dc]"]
 

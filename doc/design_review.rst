@@ -284,7 +284,8 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        pedestal past the end of a record, zero rule violations on an empty layout).
      - serious
      - Not yet for those commands. The ``trim_yield`` and ``bias_loop`` commands fail on a missing
-       or garbled record and have known-answer tests.
+       or garbled record and have known-answer tests, and the ``startup`` bench prints no figure
+       when the tail current ends below 0.5 mA, so a loop that never came up cannot pass.
      - pytest, later work
    * - R33
      - The logic keeps clocking after done, and the power row leaves the logic out.
