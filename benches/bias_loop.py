@@ -8,20 +8,20 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from trim_yield import BenchError, check_failures, prepare_run, run_ngspice  # noqa: E402
+from runs import BenchError, check_failures, deck_parameters, prepare_run, run_ngspice  # noqa: E402
 from measure import report  # noqa: E402
 
 BREAK_PORTS = "replica replica_tap"
 
 CIRCUIT = """
 * supply and bias
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Ibias vdd ibias dc {ibias}
+Ibias vdd ibias dc {ibias:.6g}
 
 * inputs at the common mode through the 50 ohm source, short off
-Vsp srcp 0 {cm}
-Vsn srcn 0 {cm}
+Vsp srcp 0 {cm:.6g}
+Vsn srcn 0 {cm:.6g}
 Rsp srcp inp 50
 Rsn srcn inn 50
 Vshort short_en 0 0
@@ -61,6 +61,13 @@ def open_loop_netlist(text):
     return text
 
 
+def write_deck(path, header, cells, parameters):
+    with open(path, "w") as handle:
+        handle.write("* Phenda bias loop gain\n")
+        handle.write(f".include {header}\n.include {cells}\n")
+        handle.write(CIRCUIT.format(**parameters))
+
+
 def loop_figures(frequency, loop):
     """DC gain, unity-gain frequency and phase margin of a return ratio."""
     magnitude = np.abs(loop)
@@ -88,6 +95,7 @@ def read_loop(path):
 
 def main():
     try:
+        parameters = deck_parameters()
         folder, header, netlist, _ = prepare_run()
         with open(netlist) as handle:
             opened = open_loop_netlist(handle.read())
@@ -96,14 +104,8 @@ def main():
             handle.write(opened)
 
         # write and run the deck
-        parameters = {"vdd": os.environ.get("SIGNOFF_VDD", "1.2"),
-                      "ibias": os.environ.get("SIGNOFF_IBIAS", "100u"),
-                      "cm": os.environ.get("SIGNOFF_CM", "0.90")}
         deck = os.path.join(folder, "loop.sp")
-        with open(deck, "w") as handle:
-            handle.write("* Phenda bias loop gain\n")
-            handle.write(f".include {header}\n.include {cells}\n")
-            handle.write(CIRCUIT.format(**parameters))
+        write_deck(deck, header, cells, parameters)
         log = os.path.join(folder, "loop.log")
         print(f"running {deck}", flush=True)
         run_ngspice(folder, deck, log)

@@ -16,11 +16,11 @@ from model import phenda, spectrum  # noqa: E402
 from model.spectrum import MeasurementError  # noqa: E402
 import measure  # noqa: E402
 from measure import report  # noqa: E402
-from trim_yield import BenchError, check_failures, prepare_run  # noqa: E402
+from runs import (BenchError, check_failures, deck_parameters, prepare_run,  # noqa: E402
+                  standard_cells, temperature_kelvin)
 
 PERIOD = 5e-9
 SAMPLE_RATE = 1 / PERIOD
-COMMON_MODE = 0.90
 AMPLITUDE = 0.2  # differential source peak
 COUNT = 128
 SIGNAL_BIN = 63
@@ -55,11 +55,11 @@ CIRCUIT = """
 * supply and bias
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {ibias:.6g}
 
 * 0.4 Vppd sine
-Vsp srcp 0 dc {{cm}} sin({{cm}} 0.1 {{fin}}) ac 0.5
-Vsn srcn 0 dc {{cm}} sin({{cm}} -0.1 {{fin}}) ac -0.5
+Vsp srcp 0 dc {cm:.6g} sin({cm:.6g} 0.1 {{fin}}) ac 0.5
+Vsn srcn 0 dc {cm:.6g} sin({cm:.6g} -0.1 {{fin}}) ac -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
 
@@ -118,21 +118,14 @@ tran 20p {TRACK_STOP:.6g}
 wrdata track.dat v(outp,outn) v(srcp,srcn)"""
 
 
-def standard_cells(kit):
-    path = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    return path
-
-
-def deck_text(title, header, netlist, kit, clock, control):
+def deck_text(title, header, netlist, kit, clock, control, parameters):
     return f"""* {title}
 .include {header}
 .include {standard_cells(kit)}
 .include {netlist}
 .include {os.path.join(ROOT, "ip", "phenda_top.spice")}
-.param cm={COMMON_MODE} fin={FREQUENCY:.9g}
-{CIRCUIT.format(clock=clock)}
+.param fin={FREQUENCY:.9g}
+{CIRCUIT.format(clock=clock, **parameters)}
 .control
 {control}
 .endc
@@ -140,11 +133,12 @@ def deck_text(title, header, netlist, kit, clock, control):
 """
 
 
-def write_decks(folder, header, netlist, kit):
+def write_decks(folder, header, netlist, kit, parameters):
     decks = {
-        "held": deck_text("Phenda model, held sine", header, netlist, kit, HELD_CLOCK, HELD_CONTROL),
+        "held": deck_text("Phenda model, held sine", header, netlist, kit, HELD_CLOCK, HELD_CONTROL,
+                          parameters),
         "track": deck_text("Phenda model, track-mode sine and noise", header, netlist, kit,
-                           TRACK_CLOCK, TRACK_CONTROL),
+                           TRACK_CLOCK, TRACK_CONTROL, parameters),
     }
     paths = {}
     for name, text in decks.items():
@@ -327,11 +321,10 @@ def long_record(parameters):
 
 def main():
     try:
-        if "SIGNOFF_TEMP" not in os.environ:
-            raise BenchError("SIGNOFF_TEMP must be set")
-        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        temperature = temperature_kelvin()
+        parameters = deck_parameters()
         folder, header, netlist, kit = prepare_run()
-        decks = write_decks(folder, header, netlist, kit)
+        decks = write_decks(folder, header, netlist, kit, parameters)
         run_together(folder, decks)
         for name in decks:
             read_log(folder, name)

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -11,11 +10,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import trim  # noqa: E402
+from runs import (NOMINAL_PARAMETERS, BenchError, check_failures, deck_parameters,  # noqa: E402
+                  prepare_run, run_ngspice, standard_cells)
 
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9  # first rising clock edge, the start of a track phase
 TIME_STEP = "50p"
-COMMON_MODE = 0.90
 SHORTED_SOURCE = 0.128  # differential source for the gain of the shorted input
 OPEN_SOURCE = 0.01  # differential source for the buffer gain in normal mode
 INJECTED_OFFSET_MV = 15.0  # the input offset of the calibration case, either sign
@@ -25,18 +25,13 @@ NORMAL_WARM_CYCLES = 1
 SEARCH_WARM_CYCLES = 1  # one evaluation at code 32 leaves the comparator as the logic's repeats do
 CHECK_CYCLES = 1
 SEARCH_BITS = trim.BITS
+NOMINAL_COMMON_MODE = NOMINAL_PARAMETERS["cm"]
 MID_CODE = trim.MID_CODE
-TIMEOUT_SECONDS = 900
-OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CYCLE_FIELDS = 11
 OPERATING_FIELDS = 7
 LABELS = ["warm", "offset", "straight_warm", "straight_search", "straight_fine",
           "crossed_warm", "crossed_search", "crossed_fine", "check"]
 LOGIC_INPUTS = [f"code{bit}" for bit in range(SEARCH_BITS)] + ["short_en", "cmp_en", "swap"]
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -73,28 +68,11 @@ def operating_points():
 
 # Deck
 
-def kit_folder(header):
-    """Kit root, from the first model library that the header loads."""
-    match = re.search(r"^\.lib\s+(\S+)/libs\.tech/ngspice/models/", header, re.MULTILINE)
-    if not match:
-        raise BenchError("the header loads no model library of the kit")
-    return match.group(1)
-
-
-def spiceinit(kit):
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in OSDI_MODELS:
-        path = os.path.join(kit, "libs.tech", "ngspice", "osdi", model)
-        if not os.path.isfile(path):
-            raise BenchError(f"{path}: no such file")
-        lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
-
-
 class Script:
     """The control lines that set the circuit's operating points and step it one clock cycle at a time."""
 
-    def __init__(self):
+    def __init__(self, common_mode):
+        self.common_mode = common_mode
         self.lines = []
         self.cycles = 0
         self.points = 0
@@ -113,8 +91,8 @@ class Script:
                      f"alter vcode{bit} dc = $&level")
         for name in ("short", "enable", "swap"):
             self.add(f"let level = vhigh * (1 - {name})", f"alter v{name} dc = $&level")
-        self.add(f"let level = {COMMON_MODE} + source / 2", "alter vsp dc = $&level",
-                 f"let level = {COMMON_MODE} - source / 2", "alter vsn dc = $&level")
+        self.add(f"let level = {self.common_mode} + source / 2", "alter vsp dc = $&level",
+                 f"let level = {self.common_mode} - source / 2", "alter vsn dc = $&level")
 
     def operating_point(self, label, code, short, source):
         self.set(code=code, short=short, source=source, enable=0, swap=0)
@@ -190,8 +168,8 @@ class Script:
                      "if keep eq 1", "let upper = source", "else", "let lower = source", "end")
 
 
-def control_script():
-    script = Script()
+def control_script(common_mode=NOMINAL_COMMON_MODE):
+    script = Script(common_mode)
 
     # Weigh the bits at the buffer output from operating points, clock low. The held weights of a
     # clocked run at slow_cold followed them within 0.3 %, because the sampler's pedestal is common
@@ -238,27 +216,23 @@ def logic_input(node, source):
     return f"{source} {node}_level 0 dc {{vdd}}\nXdrive_{node} {node} {node}_level vdd vss sg13g2_inv_1"
 
 
-def write_deck(path, header_path, netlist_path, kit):
-    lines, cycles = control_script()
-    standard_cells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    if not os.path.isfile(standard_cells):
-        raise BenchError(f"{standard_cells}: no such file")
+def write_deck(path, header_path, netlist_path, kit, parameters):
+    lines, cycles = control_script(parameters["cm"])
     sources = [f"vcode{bit}" for bit in range(SEARCH_BITS)] + ["vshort", "venable", "vswap"]
     deck = f"""* Phenda trim yield sample
 .include {header_path}
-.include {standard_cells}
+.include {standard_cells(kit)}
 .include {netlist_path}
 .include {os.path.join(ROOT, "ip", "phenda_top.spice")}
-.param cm={COMMON_MODE}
 
 * supply and bias
 Vsupply vdd 0 {{vdd}}
 Vss vss 0 0
-Ibias vdd ibias dc 100u
+Ibias vdd ibias dc {parameters['ibias']:.6g}
 
 * quiet source, stepped only in the gain and fine cycles
-Vsp srcp 0 dc {{cm}}
-Vsn srcn 0 dc {{cm}}
+Vsp srcp 0 dc {parameters['cm']:.6g}
+Vsn srcn 0 dc {parameters['cm']:.6g}
 Rsp srcp inp 50
 Rsn srcn inn 50
 
@@ -293,30 +267,7 @@ XCroute cmp_out vss cparasitic c=20f
     return cycles
 
 
-def run_ngspice(folder, deck, log):
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {TIMEOUT_SECONDS} s")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-
-
 # Log
-
-# ngspice reports the first pause of these runs as "Too many iterations without convergence" while
-# the transient goes on, so that line is not a failure. Every cycle's end time is checked instead.
-FAILURE_PATTERNS = [r"\berror\b", r"timestep too small", r"\bfailed\b", r"singular matrix",
-                    r"no such vector", r"can't find", r"aborted"]
-
-
-def check_failures(text, name="ngspice"):
-    for line in text.splitlines():
-        if any(re.search(pattern, line, re.IGNORECASE) for pattern in FAILURE_PATTERNS):
-            raise BenchError(f"{name}: {line.strip()}")
-
 
 @dataclass(frozen=True)
 class Log:
@@ -545,29 +496,13 @@ def figures(log):
     report("within", result.within)
 
 
-def prepare_run():
-    """Run folder, header, netlist and kit from signoff, with the run's .spiceinit written."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise BenchError(f"{path}: no such file")
-    with open(header) as handle:
-        kit = kit_folder(handle.read())
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit(kit))
-    return folder, header, netlist, kit
-
-
 def main():
     try:
+        parameters = deck_parameters()
         folder, header, netlist, kit = prepare_run()
         deck = os.path.join(folder, "trim_yield.sp")
         log = os.path.join(folder, "trim_yield.log")
-        cycles = write_deck(deck, header, netlist, kit)
+        cycles = write_deck(deck, header, netlist, kit, parameters)
         print(f"running {cycles} clock cycles in {deck}", flush=True)
         run_ngspice(folder, deck, log)
         with open(log) as handle:
