@@ -43,6 +43,9 @@ XCroute cmp_out vss cparasitic c=20f
 .control
 set num_threads=1
 
+* start from a transient of the powered circuit, not from the DC solver
+optran 0 0 0 10n 1u 0
+
 * inject the input offset on one input transistor
 * Add the 15 mV to the sample's own threshold shift, because alter replaces the mismatch draw.
 let own_delvto = @n.xdut.xbuf.xm1.nsg13_lv_nmos[delvto]

@@ -90,6 +90,9 @@ XCroute cmp_out vss cparasitic c=20f
 .options method=gear reltol=1e-4 rshunt=1e12
 """
 
+# Start from a transient of the powered circuit, not from the DC solver
+POWERED_START = "optran 0 0 0 10n 1u 0"
+
 HELD_CLOCK = "Vclk clk 0 pulse(0 {vdd} 0.985n 30p 30p 2.47n 5n)"
 
 TRACK_CLOCK = """Vclk clk 0 pwl(0 0 0.985n 0 1.015n {vdd} 3.485n {vdd} 3.515n 0
@@ -98,6 +101,7 @@ TRACK_CLOCK = """Vclk clk 0 pwl(0 0 0.985n 0 1.015n {vdd} 3.485n {vdd} 3.515n 0
 + 25.985n 0 26.015n {vdd} 28.485n {vdd} 28.515n 0 30.985n 0 31.015n {vdd})"""
 
 HELD_CONTROL = f"""set num_threads=1
+{POWERED_START}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -107,6 +111,7 @@ wrdata held.dat v(outp,outn)"""
 
 # The noise runs about the operating point at t = 0, where the clock is low, as in the track bench.
 TRACK_CONTROL = f"""set num_threads=1
+{POWERED_START}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

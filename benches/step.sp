@@ -46,6 +46,9 @@ XCroute cmp_out vss cparasitic c=20f
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+
+* start from a transient of the powered circuit, not from the DC solver
+optran 0 0 0 10n 1u 0
 save v(outp) v(outn) v(vdd) v(xdut.bufp) v(xdut.bufn) v(xdut.track) v(xdut.track_b)
 + v(xdut.xsam.boostp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(xdut.xsam.gatepp) v(xdut.xsam.midp) v(xdut.xsam.releasep)
 + v(xdut.xsam.boostn) v(xdut.xsam.topn) v(xdut.xsam.botn) v(xdut.xsam.gatepn) v(xdut.xsam.midn) v(xdut.xsam.releasen)

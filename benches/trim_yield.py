@@ -68,6 +68,35 @@ def operating_points():
 
 # Deck
 
+# The operating points form one DC sweep, so each point after the first starts from the one before
+# it. The clock source holds its DC value high there and at the start of the transient, so the track
+# switches tie the hold nodes to the buffer and no node is left without a DC path. A transient start
+# (optran) failed after the sweep at fs, -40 C and 1.32 V.
+IDLE_POINT = -1
+
+
+def point_levels(name):
+    """Change of a logic source from its level at code 32, in units of vhigh, at each operating point."""
+    changes = []
+    for _, code, short, _ in operating_points():
+        if name.startswith("code"):
+            bit = int(name[4:])
+            changes.append(((MID_CODE >> bit) & 1) - ((code >> bit) & 1))
+        elif name == "short_en":
+            changes.append(-short)
+        else:
+            changes.append(0)
+    return changes
+
+
+def point_steps(changes):
+    """pwl arguments that step to each change at its point index, and hold 0 at the idle point."""
+    pairs = [(IDLE_POINT - 0.5, 0.0), (IDLE_POINT + 0.5, 0.0)]
+    for index, change in enumerate(changes):
+        pairs += [(index - 0.25, change), (index + 0.25, change)]
+    return ", ".join(f"{x:g}, {y:g}" for x, y in pairs)
+
+
 class Script:
     """The control lines that set the circuit's operating points and step it one clock cycle at a time."""
 
@@ -94,14 +123,19 @@ class Script:
         self.add(f"let level = {self.common_mode} + source / 2", "alter vsp dc = $&level",
                  f"let level = {self.common_mode} - source / 2", "alter vsn dc = $&level")
 
-    def operating_point(self, label, code, short, source):
-        self.set(code=code, short=short, source=source, enable=0, swap=0)
+    def operating_points(self):
+        # Sweep the point source over every operating point from code 32, then park it
+        self.set(code=MID_CODE, short=0, source=0, enable=0, swap=0)
         self.apply_inputs()
-        self.add("op",
-                 "let output = v(xdut.bufp) - v(xdut.bufn)",
-                 f'echo "trim_op {label} {self.points} $&code $&short $&source $&output"',
-                 f'set point{self.points} = "$&output"')
-        self.points += 1
+        planned = operating_points()
+        self.add(f"dc vpoint 0 {len(planned) - 1} 1",
+                 "let output = v(xdut.bufp) - v(xdut.bufn)")
+        for index, (label, code, short, source) in enumerate(planned):
+            self.add(f"let value = output[{index}]",
+                     f'echo "trim_op {label} {index} {code} {short} {source:g} $&value"',
+                     f'set point{index} = "$&value"')
+        self.points = len(planned)
+        self.add(f"alter vpoint dc = {IDLE_POINT}")
 
     def run_cycle(self, label):
         # Apply this cycle's inputs at its rising edge, run to the next edge, then read the
@@ -174,8 +208,7 @@ def control_script(common_mode=NOMINAL_COMMON_MODE):
     # Weigh the bits at the buffer output from operating points, clock low. The held weights of a
     # clocked run at slow_cold followed them within 0.3 %, because the sampler's pedestal is common
     # to every code, and an operating point costs about half a clock cycle.
-    for label, code, short, source in operating_points():
-        script.operating_point(label, code, short, source)
+    script.operating_points()
     script.dac_figures()
     points_end = len(script.lines)
 
@@ -213,7 +246,15 @@ def weight_codes():
 
 
 def logic_input(node, source):
-    return f"{source} {node}_level 0 dc {{vdd}}\nXdrive_{node} {node} {node}_level vdd vss sg13g2_inv_1"
+    return (f"{source} {node}_level {node}_point dc {{vdd}}\n"
+            f"B{node} {node}_point 0 V = {{vdd}} * pwl(v(point), {point_steps(point_levels(node))})\n"
+            f"Xdrive_{node} {node} {node}_level vdd vss sg13g2_inv_1")
+
+
+def source_input(name, sign, common_mode):
+    steps = point_steps([sign * source / 2 for _, _, _, source in operating_points()])
+    return (f"V{name} src{name[1]} src{name[1]}_point dc {common_mode:.6g}\n"
+            f"B{name} src{name[1]}_point 0 V = pwl(v(point), {steps})")
 
 
 def write_deck(path, header_path, netlist_path, kit, parameters):
@@ -230,14 +271,17 @@ Vsupply vdd 0 {{vdd}}
 Vss vss 0 0
 Ibias vdd ibias dc {parameters['ibias']:.6g}
 
-* quiet source, stepped only in the gain and fine cycles
-Vsp srcp 0 dc {parameters['cm']:.6g}
-Vsn srcn 0 dc {parameters['cm']:.6g}
+* quiet source, stepped only in the gain and fine cycles and at two operating points
+{source_input("sp", 1, parameters["cm"])}
+{source_input("sn", -1, parameters["cm"])}
 Rsp srcp inp 50
 Rsn srcn inn 50
 
-* 200 MHz clock, high is track
-Vclk clk 0 pulse(0 {{vdd}} 0.985n 30p 30p 2.47n 5n)
+* 200 MHz clock, high is track and held high in the DC sweep
+Vclk clk 0 dc {{vdd}} pulse(0 {{vdd}} 0.985n 30p 30p 2.47n 5n)
+
+* operating point index, parked at {IDLE_POINT} outside the DC sweep
+Vpoint point 0 dc {IDLE_POINT}
 
 * logic inputs through kit inverters, set at each rising edge by the control lines
 {chr(10).join(logic_input(node, source) for node, source in zip(LOGIC_INPUTS, sources))}

@@ -71,7 +71,7 @@ def test_trim_yield_deck_takes_ibias_and_cm(tmp_path, kit):
     trim_yield.write_deck(str(deck), "header.spice", "cells.spice", kit, other_ibias())
     text = deck.read_text()
     assert "Ibias vdd ibias dc 0.00011\n" in text
-    assert "Vsp srcp 0 dc 0.925\n" in text and "Vsn srcn 0 dc 0.925\n" in text
+    assert "Vsp srcp srcp_point dc 0.925\n" in text and "Vsn srcn srcn_point dc 0.925\n" in text
     assert "let level = 0.925 + source / 2" in text
     assert "0.9 " not in text and "100u" not in text
 

@@ -112,10 +112,33 @@ def test_plan_steps_one_cycle_per_clock_edge():
 
 def test_operating_points_come_before_the_stops():
     lines, _ = trim_yield.control_script()
-    last_point = max(number for number, line in enumerate(lines) if line == "op")
+    sweep = lines.index("dc vpoint 0 8 1")
     first_stop = min(number for number, line in enumerate(lines) if line.startswith("stop when"))
-    assert lines.count("op") == len(trim_yield.operating_points()) == 9
-    assert last_point < first_stop
+    assert len(trim_yield.operating_points()) == 9
+    assert "op" not in lines
+    assert sweep < lines.index("alter vpoint dc = -1") < first_stop
+
+
+def test_point_sources_step_one_input_at_a_time():
+    print("checking the level changes of the operating point sweep")
+    assert trim_yield.point_levels("code5") == [0, 0, 0, 0, 0, 0, 1, 0, 0]
+    assert trim_yield.point_levels("code0") == [0, -1, 0, 0, 0, 0, 0, 0, 0]
+    assert trim_yield.point_levels("code3") == [0, 0, 0, 0, -1, 0, 0, 0, 0]
+    assert trim_yield.point_levels("short_en") == [0, 0, 0, 0, 0, 0, 0, -1, 0]
+    assert trim_yield.point_levels("swap") == [0] * 9
+    steps = [float(value) for value in trim_yield.point_steps([0, 2, 0]).split(", ")]
+    pairs = list(zip(steps[::2], steps[1::2]))
+    assert pairs[:2] == [(-1.5, 0.0), (-0.5, 0.0)]
+    assert pairs[2:] == [(-0.25, 0.0), (0.25, 0.0), (0.75, 2.0), (1.25, 2.0), (1.75, 0.0), (2.25, 0.0)]
+
+
+def test_source_steps_split_the_differential_source():
+    print("checking the source steps of the shorted and open points")
+    positive = trim_yield.source_input("sp", 1, 0.9)
+    negative = trim_yield.source_input("sn", -1, 0.9)
+    assert positive.startswith("Vsp srcp srcp_point dc 0.9\nBsp srcp_point 0 V = pwl(v(point), ")
+    assert "6.75, 0.064, 7.25, 0.064, 7.75, 0.005" in positive
+    assert "6.75, -0.064, 7.25, -0.064, 7.75, -0.005" in negative
 
 
 def test_weight_codes_flip_one_bit_of_mid_code():
