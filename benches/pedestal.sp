@@ -45,7 +45,7 @@ set num_threads=1
 * start from a transient of the powered circuit, not from the DC solver
 optran 0 0 0 10n 1u 0
 save v(outp) v(outn)
-tran 2p 121n
+tran 5p 121n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -52,7 +52,7 @@ optran 0 0 0 10n 1u 0
 save v(outp) v(outn) v(vdd) v(xdut.bufp) v(xdut.bufn) v(xdut.track) v(xdut.track_b)
 + v(xdut.xsam.boostp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(xdut.xsam.gatepp) v(xdut.xsam.midp) v(xdut.xsam.releasep)
 + v(xdut.xsam.boostn) v(xdut.xsam.topn) v(xdut.xsam.botn) v(xdut.xsam.gatepn) v(xdut.xsam.midn) v(xdut.xsam.releasen)
-tran 2p 70n
+tran 5p 70n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
