@@ -391,3 +391,31 @@ edge, where the ``trim_yield`` bench reads each decision, and both arrival rows 
 half period before it (4.75 ns). In CI's run of commit bdf5cc6 the worst setup path at the slow
 flow corner is still a code output (0.046 ns), and the worst hold path is the cmp_out input
 (0.165 ns, ``flow`` bench).
+
+No operating point at fs, -40 C and 1.32 V
+------------------------------------------
+
+With wcs passives at fs, -40 C and 1.32 V, the DC solver found no operating point for the
+``track`` and ``step`` benches (gmin and source stepping failed and every node came out as nan),
+although the ``startup`` bench brings the circuit up there. The solver converged once the sampler,
+the clock generator or the cross switch was taken out, or with the clock high, or with a 100 Gohm
+shunt on every node instead of 1 Tohm, so the held outputs and the comparator inputs, which have
+no DC path while the clock is low, defeated it. Nodesets on those nodes did not help. Every
+whole-circuit deck and the model bench now start with ``optran 0 0 0 10n 1u 0``, which takes the
+starting state from a 1 us transient of the powered circuit with no Newton, gmin or source stepping
+before it. The figures at the four corners moved by less than their printed digits (``track``,
+``calibrate``, ``pedestal`` and ``sfdr`` at typical, ``calibrate`` at slow_cold), except the
+model's agreement at typical (0.08 to 0.11 dB). The transient start failed whenever another
+analysis had run before it in the same ngspice run, so ``trim_yield``, which weighs the DAC bits
+from operating points first, holds the clock source at a DC value of vdd instead. The track
+switches then tie the hold nodes to the buffer, the solver converges at that crossing, and the
+clocked cycles at slow_cold came out equal to those of the old start in every printed digit.
+
+Trim yield operating points as one sweep
+----------------------------------------
+
+The nine operating points of a ``trim_yield`` sample took about 5 s, because each one started the
+DC solver from zero. They now form one DC sweep of a point source, which steps each logic source
+and the input source through a piecewise-linear controlled source in series with it, so every
+point starts from the one before it. The sweep takes about 1 s and gives the same bit weights and
+gains in every printed digit (slow_cold, two samples).
