@@ -69,14 +69,15 @@ XMAM amp_mirror amp_mirror vss vss sg13_lv_nmos w=20u l=2u ng=4  $ low V_GS, nea
 XMAO tail_gate amp_mirror vss vss sg13_lv_nmos w=20u l=2u ng=4
 
 * input short switch
-* Size the PMOS for about 4 ohm at the slow corners with the gates at 0.90 V, so
-* 10 mV of driver DC across the 100 ohm source, plus the kick of each clock edge
-* through the input pair, leaves under 0.5 mV between the gates.
-XMSH inp short_b inn vdd sg13_lv_pmos w=1040u l=0.13u ng=208  $ about 4.1 ohm at slow_hot
+* Tie the well to input_cm, not vdd. On vdd the body bias rose with the supply, and
+* the switch reached 4.9 ohm at ss, -40 C and 1.32 V with the gates at 0.875 V.
+* Note that the well then sits at the input CM, so during track each source or drain
+* junction is forward-biased by up to the half swing, which leaks under 0.5 uA at ff, 85 C.
+XMSH inp short_b inn input_cm sg13_lv_pmos w=1160u l=0.13u ng=232  $ 3.6 ohm at slow_hot and 0.875 V CM, under 0.45 mV with the clock kick
 
 * short enable inverter
-XMIN short_b short_en vss vss sg13_lv_nmos w=4u l=0.13u
-XMIP short_b short_en vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMIN short_b short_en vss vss sg13_lv_nmos w=4u l=0.13u  $ switch on within 1.5 ns at the slow corners
+XMIP short_b short_en vdd vdd sg13_lv_pmos w=8u l=0.13u  $ switch off within 1.8 ns at the slow corners
 
 * wire loads
 XCWP bufp vss cparasitic c=10f
