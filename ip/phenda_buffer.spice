@@ -71,8 +71,8 @@ XMAO tail_gate amp_mirror vss vss sg13_lv_nmos w=20u l=2u ng=4
 * input short switch
 * Tie the well to input_cm, not vdd. On vdd the body bias rose with the supply, and
 * the switch reached 4.9 ohm at ss, -40 C and 1.32 V with the gates at 0.875 V.
-* Note that the well then sits at the input CM, so during track each source or drain
-* junction is forward-biased by up to the half swing, which leaks under 0.5 uA at ff, 85 C.
+* Note that during track each source or drain junction is then forward-biased by up to
+* the half swing, which adds under 0.5 uA of input current at full scale, ff, 85 C.
 XMSH inp short_b inn input_cm sg13_lv_pmos w=1160u l=0.13u ng=232  $ 3.6 ohm at slow_hot and 0.875 V CM, under 0.45 mV with the clock kick
 
 * short enable inverter
