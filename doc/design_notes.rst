@@ -419,3 +419,22 @@ DC solver from zero. They now form one DC sweep of a point source, which steps e
 and the input source through a piecewise-linear controlled source in series with it, so every
 point starts from the one before it. The sweep takes about 1 s and gives the same bit weights and
 gains in every printed digit (slow_cold, two samples).
+
+Input short at the high supply
+------------------------------
+
+At ss, -40 C and 1.32 V with bcs passives, ibias 90 uA and an input common mode of 0.875 V, the
+input short left 0.523 mV between the buffer gates (``calibrate``), against the 0.5 mV of the own
+row ``input_short``. With its well on vdd, the PMOS switch carried 0.445 V of body bias there and
+reached 4.9 ohm, and each clock edge kicks about 0.06 mV more through the input pair. An NMOS of
+400 um in parallel changed nothing, because it has only 0.445 V of gate drive at the slow corners
+with its body on vss, and it cost 9 % of the buffer's bandwidth. Width alone (1300 um) gave
+0.375 mV of settled DC for 5.6 % of the bandwidth (operating points of the buffer alone, not
+kept). The well now sits on input_cm, the node between the two 10 kohm resistors that the replica
+input device reads, so the switch's resistance no longer depends on the supply, and the switch is
+1160 um wide. It gives 2.2 to 3.6 ohm at a common mode of 0.875 V and 0.370 mV on the row at that
+crossing. The source and drain junctions are forward-biased by up to the half swing during track,
+which adds 0.41 uA of input current at full scale at ff, 85 C and 1.08 V (0.94 uA at 1.3 x
+over-range). The n-well to substrate junction is not in the device model, so its capacitance on
+input_cm is not simulated, and the drawn buffer must give the switch an n-well of its own on
+input_cm.
