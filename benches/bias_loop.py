@@ -26,7 +26,8 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Vshort short_en 0 0
 
-Xbuf inp inn bufp bufn short_en ibias vdd vss replica replica_tap phenda_buffer_open
+* DAC feed copy drawn from vdd
+Xbuf inp inn bufp bufn short_en ibias vdd vss vdd replica replica_tap phenda_buffer_open
 
 * loop broken between the replica node and the sense divider
 Lbreak replica replica_tap 1k

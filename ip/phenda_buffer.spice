@@ -1,5 +1,5 @@
 * Phenda input buffer
-.subckt phenda_buffer inp inn bufp bufn short_en ibias vdd vss
+.subckt phenda_buffer inp inn bufp bufn short_en ibias vdd vss dac_feed
 
 * bias reference for the trim DAC and the comparator
 XMREF ibias ibias vss vss sg13_lv_nmos w=50u l=0.5u ng=10  $ 2 uA per um of mirror width
@@ -32,6 +32,13 @@ XRR3 replica2 replica3 vss rppd w=1.6u l=4.97u b=0
 XRR4 replica3 replica vss rppd w=1.6u l=4.97u b=0  $ 20 x R_L, the sense divider takes the rest
 XM1R replica input_cm replica_source vss sg13_lv_nmos w=9.6u l=0.13u ng=2  $ input device at 1/25
 XMTR replica_source tail_gate vss vss sg13_lv_nmos w=25u l=0.5u ng=5  $ tail at 1/25
+
+* trim DAC reference
+* Copy the replica branch for the DAC, whose LSB must then follow vdd / R_L alone. The
+* input device copy holds the tail copy at the replica tail's V_DS, because the tails
+* change current by about 7 % per 100 mV of drain voltage.
+XMTD dac_source tail_gate vss vss sg13_lv_nmos w=25u l=0.5u ng=5  $ replica tail geometry, 45 to 68 uA
+XM1D dac_feed input_cm dac_source vss sg13_lv_nmos w=9.6u l=0.13u ng=2  $ replica input geometry
 
 * sense and target dividers
 * Both taps are ratios of vdd, so the load drop holds near 0.2 vdd whatever
@@ -87,6 +94,7 @@ XCWIP inp vss cparasitic c=10f
 XCWIN inn vss cparasitic c=10f
 XCWB ibias vss cparasitic c=10f
 XCWG tail_gate vss cparasitic c=10f
+XCWD dac_feed vss cparasitic c=10f
 XCWR replica vss cparasitic c=5f
 XCWS short_b vss cparasitic c=5f
 

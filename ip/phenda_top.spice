@@ -14,8 +14,8 @@ Xshort short_int short_en vdd vss sg13g2_buf_1
 Xenable enable_int cmp_en vdd vss sg13g2_buf_1
 
 * signal path
-Xbuf inp inn bufp bufn short_int ibias vdd vss phenda_buffer
-Xdac code0_int code1_int code2_int code3_int code4_int code5_int bufp bufn ibias vdd vss phenda_trimdac
+Xbuf inp inn bufp bufn short_int ibias vdd vss dac_feed phenda_buffer
+Xdac code0_int code1_int code2_int code3_int code4_int code5_int bufp bufn vdd vss dac_feed phenda_trimdac
 Xsam bufp bufn outp outn track track_b vdd vss phenda_sampler
 
 * calibration path

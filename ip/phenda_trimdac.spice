@@ -1,5 +1,5 @@
 * Phenda offset trim DAC
-.subckt phenda_trimdac code0 code1 code2 code3 code4 code5 bufp bufn ibias vdd vss
+.subckt phenda_trimdac code0 code1 code2 code3 code4 code5 bufp bufn vdd vss feed
 
 * invert the code
 XMI0N code0_b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -15,25 +15,19 @@ XMI4P code4_b code4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 XMI5N code5_b code5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMI5P code5_b code5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
-* feed from the buffer reference
-* Copy ibias on the 5 um fingers of the buffer's diode and pin their drains to the diode's voltage,
-* because the l = 0.5 um fingers change current by about 8 % per 100 mV of drain voltage.
-XMF drop ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 4 reference fingers at 40 uA, since one finger let the LSB spread by 7.5 % under mismatch
-XMFC feed casc drop vss sg13_lv_nmos w=16u l=0.5u ng=8  $ cascode, same fingers and current per um as XMCC
-XMFP feed feed vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8  $ wide, so feed stays above drop at slow_cold
-XMRP ref feed vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ half of XMFP, 20 uA into the local diode
-
-* cascode bias
-* Take it from ibias alone. Mirrored from feed, it closed a loop through XMFC with a second,
-* dead state at zero current that the operating point found only by source stepping.
-XMCF cbias ibias vss vss sg13_lv_nmos w=5u l=0.5u  $ one reference finger, 10 uA
-XMCD cbias cbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMCP casc cbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ 10 uA into the replica stack
-XMCS stack stack vss vss sg13_lv_nmos w=5u l=0.5u  $ one reference finger at 2 uA/um, so stack sits at the ibias voltage
-XMCC casc casc stack vss sg13_lv_nmos w=4u l=0.5u ng=2  $ replica of XMFC at its current per um
+* feed from the buffer's replica branch
+* The buffer sinks a copy of its replica tail current from feed, 0.2 vdd / (20 R_L) less the
+* sense divider, so the unit current follows vdd / R_L and not ibias or the rppd corner.
+* Long PMOS keep the mirror ratio within about 1 % while feed and ref move apart with vdd.
+XMFP feed feed vdd vdd sg13_lv_pmos w=128u l=2u ng=8  $ weak inversion, so feed stays 0.16 V above the copy's source
+XMRP ref feed vdd vdd sg13_lv_pmos w=48u l=2u ng=3  $ 3 of 8 fingers, 17 to 26 uA into the local diode
 
 * local reference
-XMR ref ref vss vss sg13_lv_nmos w=7u l=4u ng=7  $ 7 units, 2.86 uA a unit
+* The diode's drain sits behind a replica of a steering switch, so it sees the units' V_DS
+* where that lies below the gate voltage. Tied as a plain diode it ran the units 4 % low
+* at slow_cold.
+XMRS ref vdd rtail vss sg13_lv_nmos w=0.875u l=0.13u  $ 7 units at the switches' current per square
+XMR rtail ref vss vss sg13_lv_nmos w=7u l=4u ng=7  $ 7 units
 
 * unit sources
 * A 1/4 um unit runs 0.2 to 0.3 V above threshold (gm/ID of 6 to 10), and its 4 um2 give a
@@ -68,6 +62,6 @@ XMN5 bufn code5_b tail5 vss sg13_lv_nmos w=4u l=0.13u ng=4
 * wire load
 XCP bufp vss cparasitic c=5f
 XCN bufn vss cparasitic c=5f
-XCB ibias vss cparasitic c=10f
+XCF feed vss cparasitic c=10f
 XCR ref vss cparasitic c=20f
 .ends
