@@ -18,8 +18,9 @@ XMI5P code5_b code5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 * feed from the buffer's replica branch
 * The buffer sinks a copy of its replica tail current from feed, 0.2 vdd / (20 R_L) less the
 * sense divider, so the unit current follows vdd / R_L and not ibias or the rppd corner.
-* Long PMOS keep the mirror ratio within about 1 % while feed and ref move apart with vdd.
-XMFP feed feed vdd vdd sg13_lv_pmos w=128u l=2u ng=8  $ weak inversion, so feed stays 0.16 V above the copy's source
+* Long PMOS hold the mirror ratio within 2 % over the corners, although feed and ref move
+* apart with vdd.
+XMFP feed feed vdd vdd sg13_lv_pmos w=128u l=2u ng=8  $ weak inversion, so feed stays 0.17 V above the copy's source
 XMRP ref feed vdd vdd sg13_lv_pmos w=48u l=2u ng=3  $ 3 of 8 fingers, 17 to 26 uA into the local diode
 
 * local reference
