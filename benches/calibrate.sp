@@ -54,10 +54,25 @@ echo "own_delvto_mv = $&own_delvto_mv"
 echo "injected_delvto_mv = $&injected_delvto_mv"
 
 save v(outp) v(outn) v(done) v(vdd) v(inp) v(inn) v(short_en) v(clk) v(cmp_out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(cmp_en) @n.xdut.xcmp.xmp1.nsg13_lv_nmos[vds] @n.xdut.xcmp.xmp1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcmp.xmp2.nsg13_lv_nmos[vds] @n.xdut.xcmp.xmp2.nsg13_lv_nmos[vdss]
+save @n.xdut.xcmp.xmc1.nsg13_lv_nmos[vds] @n.xdut.xcmp.xmc1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcmp.xmc2.nsg13_lv_nmos[vds] @n.xdut.xcmp.xmc2.nsg13_lv_nmos[vdss]
 tran 20p 222n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata calibrate.dat v(outp,outn) v(done) v(vdd) v(inp,inn) v(short_en) v(clk) v(cmp_out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+
+* write the preamplifier pair and cascodes for the saturation margin
+let vds_pair_n = @n.xdut.xcmp.xmp1.nsg13_lv_nmos[vds]
+let vdsat_pair_n = @n.xdut.xcmp.xmp1.nsg13_lv_nmos[vdss]
+let vds_pair_p = @n.xdut.xcmp.xmp2.nsg13_lv_nmos[vds]
+let vdsat_pair_p = @n.xdut.xcmp.xmp2.nsg13_lv_nmos[vdss]
+let vds_cascode_n = @n.xdut.xcmp.xmc1.nsg13_lv_nmos[vds]
+let vdsat_cascode_n = @n.xdut.xcmp.xmc1.nsg13_lv_nmos[vdss]
+let vds_cascode_p = @n.xdut.xcmp.xmc2.nsg13_lv_nmos[vds]
+let vdsat_cascode_p = @n.xdut.xcmp.xmc2.nsg13_lv_nmos[vdss]
+wrdata preamp.dat v(cmp_en) vds_pair_n vdsat_pair_n vds_pair_p vdsat_pair_p vds_cascode_n vdsat_cascode_n vds_cascode_p vdsat_cascode_p
 .endc
 .end

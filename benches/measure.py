@@ -364,6 +364,29 @@ def decision_timing(time, columns, done_time, hold_lead=20e-12, held_delay=0.5e-
             settling_error(time, columns["v(outp,outn)"], code, hold_edges, RELEASE, done_time))
 
 
+PREAMP_DEVICES = ["pair_n", "pair_p", "cascode_n", "cascode_p"]
+PREAMP_COLUMNS = ["v(cmp_en)"] + [f"{name}_{device}" for device in PREAMP_DEVICES for name in ("vds", "vdsat")]
+
+
+def saturation_margin(time, columns, start, stop):
+    """Least V_DS - V_DSAT over the preamplifier pair and cascodes from start to stop."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("the preamplifier record has no points in the search")
+    return float(min((columns[f"vds_{device}"][window] - columns[f"vdsat_{device}"][window]).min()
+                     for device in PREAMP_DEVICES))
+
+
+def search_window(time, enable, threshold, settle=5 * PERIOD):
+    """From settle after cmp_en rises to the moment it falls again."""
+    high = np.nonzero(enable > threshold)[0]
+    if len(high) == 0:
+        raise MeasurementError("cmp_en never rises")
+    low_after = np.nonzero(enable[high[0]:] <= threshold)[0]
+    stop = time[high[0] + low_after[0]] if len(low_after) else time[-1]
+    return time[high[0]] + settle, stop
+
+
 def measure_calibrate(folder):
     names = ["v(outp,outn)", "v(inp,inn)", "v(short_en)", "v(clk)", "v(cmp_out)"] + CALIBRATION_COLUMNS
     time, columns = read_table(os.path.join(folder, "calibrate.dat"), names)
@@ -376,6 +399,12 @@ def measure_calibrate(folder):
     report("cmp_arrival_any_ns", latest * 1e9)
     report("cmp_earliest_ns", earliest * 1e9)
     report("settle_error_mv", settling * 1e3)
+
+    # Start five periods after cmp_en rises. The preamplifier bias starts with cmp_en,
+    # and the search uses no decision before the sixth rising edge.
+    preamp_time, preamp = read_table(os.path.join(folder, "preamp.dat"), PREAMP_COLUMNS)
+    start, stop = search_window(preamp_time, preamp["v(cmp_en)"], logic_threshold(columns))
+    report("preamp_margin_mv", saturation_margin(preamp_time, preamp, start, stop) * 1e3)
 
     shorted = (columns["v(short_en)"] > logic_threshold(columns)) & (time > RELEASE + 2 * PERIOD)
     if not np.any(shorted):

@@ -428,6 +428,7 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
         decision,
     ] + [np.where(code >> bit & 1, vdd, 0.0) for bit in range(6)]
     write_table(tmp_path / "calibrate.dat", names, columns)
+    write_preamp_record(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["calibrate"]) == 0
     printed = capsys.readouterr().out
@@ -440,6 +441,7 @@ def test_calibrate_command_on_known_record(tmp_path, capsys, monkeypatch, sign):
     assert float(figures["cmp_arrival_any_ns"]) == pytest.approx(4.3, abs=0.01)
     assert float(figures["cmp_earliest_ns"]) == pytest.approx(3.3, abs=0.01)
     assert float(figures["settle_error_mv"]) == pytest.approx(expected_error(5, 0.8, 2.48 - 0.1, 7.48 - 0.1), rel=1e-2)
+    assert float(figures["preamp_margin_mv"]) == pytest.approx(25.0)
 
 
 def test_calibrate_command_without_comparator_column(tmp_path, monkeypatch):
@@ -546,3 +548,102 @@ def test_settling_error_without_a_held_code_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(measure.MeasurementError):
         measure.settling_error(time, np.zeros_like(time), np.full(time.size, 32), [5e-9], 0.0, 10e-9)
+
+
+# preamplifier saturation margin
+
+def preamp_columns(time, dips, enable_rise=17e-9, enable_fall=180e-9, vdd=1.2):
+    """V_DS of 0.30 V over V_DSAT of 0.12 V on every device, with V_DS dips as {device: (time, volts)}."""
+    columns = {"v(cmp_en)": np.where((time >= enable_rise) & (time < enable_fall), vdd, 0.0)}
+    for device in measure.PREAMP_DEVICES:
+        columns[f"vds_{device}"] = np.full_like(time, 0.30)
+        columns[f"vdsat_{device}"] = np.full_like(time, 0.12)
+    for device, (start, volts) in dips.items():
+        columns[f"vds_{device}"][(time >= start) & (time < start + 1e-9)] = volts
+    return columns
+
+
+def test_preamp_margin_of_known_record():
+    time = np.linspace(0, 200e-9, 20001)
+    columns = preamp_columns(time, {"cascode_p": (90e-9, 0.16)})
+    assert measure.saturation_margin(time, columns, 42e-9, 180e-9) == pytest.approx(0.04)
+
+
+def test_preamp_margin_is_negative_in_triode():
+    time = np.linspace(0, 200e-9, 20001)
+    columns = preamp_columns(time, {"pair_n": (120e-9, 0.09)})
+    assert measure.saturation_margin(time, columns, 42e-9, 180e-9) == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("low, high", [("pair_p", "cascode_n"), ("cascode_n", "pair_p")])
+def test_preamp_margin_takes_the_worse_device_in_either_order(low, high):
+    time = np.linspace(0, 200e-9, 20001)
+    columns = preamp_columns(time, {low: (60e-9, 0.17), high: (150e-9, 0.19)})
+    assert measure.saturation_margin(time, columns, 42e-9, 180e-9) == pytest.approx(0.05)
+
+
+def test_search_window_leaves_out_the_start_and_the_end():
+    time = np.linspace(0, 200e-9, 20001)
+    columns = preamp_columns(time, {"pair_n": (20e-9, 0.0), "cascode_p": (185e-9, 0.0)})
+    start, stop = measure.search_window(time, columns["v(cmp_en)"], 0.6)
+    assert start == pytest.approx(42e-9, abs=0.02e-9)
+    assert stop == pytest.approx(180e-9, abs=0.02e-9)
+    assert measure.saturation_margin(time, columns, start, stop) == pytest.approx(0.18)
+
+
+def test_search_window_without_cmp_en_fails():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(measure.MeasurementError):
+        measure.search_window(time, np.zeros_like(time), 0.6)
+
+
+def write_preamp_record(folder, names=measure.PREAMP_COLUMNS, dips=None):
+    time = np.linspace(0, 180e-9, 18001)
+    columns = preamp_columns(time, dips or {"cascode_n": (80e-9, 0.145)}, enable_rise=5e-9, enable_fall=111e-9)
+    write_table(folder / "preamp.dat", list(names), [time] + [columns[name] for name in measure.PREAMP_COLUMNS])
+
+
+def preamp_calibrate_record(folder):
+    """The known calibrate record of test_calibrate_command_on_known_record, with a preamplifier record."""
+    vdd = 1.2
+    time = np.linspace(0, 180e-9, 18001)
+    done = np.where(time >= 111e-9, vdd, 0.0)
+    code = np.where(time >= 51.1e-9, 41, 32)
+    held = np.where(time >= 51.1e-9, 2e-3, 5e-3)
+    decision = np.where((time >= 44.3e-9) & (time < 60.3e-9), vdd, 0.0)
+    names = (["v(outp,outn)", "v(done)", "v(vdd)", "v(inp,inn)", "v(short_en)", "v(clk)", "v(cmp_out)"]
+             + [f"v(code{bit})" for bit in range(6)])
+    columns = [time, held, done, np.full_like(time, vdd), np.zeros_like(time), vdd - done,
+               clock_wave(time, vdd), decision] + [np.where(code >> bit & 1, vdd, 0.0) for bit in range(6)]
+    write_table(folder / "calibrate.dat", names, columns)
+
+
+def test_calibrate_command_prints_the_preamp_margin(tmp_path, capsys, monkeypatch):
+    preamp_calibrate_record(tmp_path)
+    write_preamp_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 0
+    assert figure(capsys.readouterr().out, "preamp_margin_mv") == pytest.approx(25.0)
+
+
+def test_calibrate_command_without_preamp_record_fails(tmp_path, monkeypatch):
+    preamp_calibrate_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+
+
+def test_calibrate_command_with_a_renamed_preamp_column_fails(tmp_path, monkeypatch):
+    preamp_calibrate_record(tmp_path)
+    names = [name.replace("vdsat_cascode_p", "vdsat_cascode") for name in measure.PREAMP_COLUMNS]
+    write_preamp_record(tmp_path, names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+
+
+def test_calibrate_command_on_garbled_preamp_record_fails(tmp_path, monkeypatch):
+    preamp_calibrate_record(tmp_path)
+    write_preamp_record(tmp_path)
+    with open(tmp_path / "preamp.dat", "a") as handle:
+        handle.write("1.81e-07 1.2 0.3 0.12 0.3 0.12 0.3 0.12 0.3 vdss?\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
