@@ -68,10 +68,13 @@ def operating_points():
 
 # Deck
 
-# The operating points form one DC sweep, so each point after the first starts from the one before
-# it. The clock source holds its DC value high there and at the start of the transient, so the track
-# switches tie the hold nodes to the buffer and no node is left without a DC path. A transient start
-# (optran) failed after the sweep at fs, -40 C and 1.32 V.
+# A sample is two ngspice runs of one netlist with one seed, so both draw the same mismatch. The
+# first weighs the DAC bits in one DC sweep, where each point starts from the one before it and
+# the clock source holds its DC value high, so the track switches give the hold nodes a DC path.
+# The second clocks the chain from a transient start of the powered circuit. A transient start
+# after the sweep in the same run failed at fs, -40 C and 1.32 V, and so did the DC solver there
+# with the clock low.
+POWERED_START = "optran 0 0 0 10n 1u 0"
 IDLE_POINT = -1
 
 
@@ -124,7 +127,7 @@ class Script:
                  f"let level = {self.common_mode} - source / 2", "alter vsn dc = $&level")
 
     def operating_points(self):
-        # Sweep the point source over every operating point from code 32, then park it
+        # Sweep the point source over every operating point from code 32
         self.set(code=MID_CODE, short=0, source=0, enable=0, swap=0)
         self.apply_inputs()
         planned = operating_points()
@@ -132,10 +135,8 @@ class Script:
                  "let output = v(xdut.bufp) - v(xdut.bufn)")
         for index, (label, code, short, source) in enumerate(planned):
             self.add(f"let value = output[{index}]",
-                     f'echo "trim_op {label} {index} {code} {short} {source:g} $&value"',
-                     f'set point{index} = "$&value"')
+                     f'echo "trim_op {label} {index} {code} {short} {source:g} $&value"')
         self.points = len(planned)
-        self.add(f"alter vpoint dc = {IDLE_POINT}")
 
     def run_cycle(self, label):
         # Apply this cycle's inputs at its rising edge, run to the next edge, then read the
@@ -150,16 +151,11 @@ class Script:
                  f'$&swap $&held $&decision"')
         self.cycles += 1
 
-    def dac_figures(self):
-        # Keep the bit weights, the LSB and the shorted gain as vectors for the fine windows
-        point = [f"($point{index})" for index in range(self.points)]
-        self.add("setplot const")
-        for bit in range(SEARCH_BITS):
-            change = f"{point[bit + 1]} - {point[0]}"
-            self.add(f"let weight{bit} = -({change})" if (MID_CODE >> bit) & 1 else f"let weight{bit} = {change}")
-        total = " + ".join(f"weight{bit}" for bit in range(SEARCH_BITS))
-        self.add(f"let lsb = -({total}) / {(1 << SEARCH_BITS) - 1}",
-                 f"let shorted = ({point[SEARCH_BITS + 1]} - {point[0]}) / {SHORTED_SOURCE}")
+    def dac_figures(self, weights, lsb, shorted):
+        # Keep the bit weights, the LSB and the shorted gain of the sweep for the fine windows
+        for bit, weight in enumerate(weights):
+            self.add(f"let weight{bit} = {weight:.9g}")
+        self.add(f"let lsb = {lsb:.9g}", f"let shorted = {shorted:.9g}")
 
     def fine_window(self, prefix):
         # Span the step below the search result, at least one LSB, with half an LSB either side,
@@ -202,26 +198,41 @@ class Script:
                      "if keep eq 1", "let upper = source", "else", "let lower = source", "end")
 
 
-def control_script(common_mode=NOMINAL_COMMON_MODE):
-    script = Script(common_mode)
+@dataclass(frozen=True)
+class DacFigures:
+    """Bit weights and LSB in V at the buffer output, and the gain of the shorted input."""
+    weights: tuple
+    lsb: float
+    shorted: float
 
-    # Weigh the bits at the buffer output from operating points, clock low. The held weights of a
-    # clocked run at slow_cold followed them within 0.3 %, because the sampler's pedestal is common
-    # to every code, and an operating point costs about half a clock cycle.
+
+IDEAL_DAC = DacFigures(tuple(-0.001 * (1 << bit) for bit in range(SEARCH_BITS)), 0.001, 0.03)
+
+
+def sweep_script(common_mode=NOMINAL_COMMON_MODE):
+    # Weigh the bits at the buffer output from operating points. The held weights of a clocked run
+    # at slow_cold followed them within 0.3 %, because the sampler's pedestal is common to every code.
+    script = Script(common_mode)
+    script.add("set num_threads=1", "save v(xdut.bufp) v(xdut.bufn)", "let vhigh = @vsupply[dc]")
     script.operating_points()
-    script.dac_figures()
-    points_end = len(script.lines)
+    return script.lines
+
+
+def control_script(common_mode=NOMINAL_COMMON_MODE, dac=IDEAL_DAC):
+    script = Script(common_mode)
+    script.dac_figures(dac.weights, dac.lsb, dac.shorted)
+    figures_end = len(script.lines)
+
+    # clocked chain, straight then crossed, with the comparator on from the start as after reset
+    script.set(code=MID_CODE, source=0, short=1, enable=1, swap=0)
+    script.search(crossed=False, result="search_a")
+    script.search(crossed=True, result="search_b")
 
     # normal mode at code 32 for the held offset
     script.set(code=MID_CODE, source=0, short=0, enable=0, swap=0)
     for _ in range(NORMAL_WARM_CYCLES):
         script.run_cycle("warm")
     script.run_cycle("offset")
-
-    # clocked chain, straight then crossed
-    script.set(short=1, enable=1)
-    script.search(crossed=False, result="search_a")
-    script.search(crossed=True, result="search_b")
 
     # normal mode at the rounded mean of the chain's own searches
     script.set(code="floor((search_a + search_b + 1) / 2)", source=0, short=0, enable=0, swap=0)
@@ -230,13 +241,12 @@ def control_script(common_mode=NOMINAL_COMMON_MODE):
 
     stop_times = [FIRST_EDGE + PERIOD * (cycle + 1) for cycle in range(script.cycles)]
     head = ["set num_threads=1",
-            "save v(outp) v(outn) v(cmp_out) v(xdut.bufp) v(xdut.bufn)",
-            "let vhigh = @vsupply[dc]"]
-
-    # Set the stops after the operating points, which would otherwise test them for a time
+            "save v(outp) v(outn) v(cmp_out)",
+            "let vhigh = @vsupply[dc]",
+            POWERED_START]
     stops = [f"let stop_time = {stop_times[-1] + PERIOD / 10:.6g}"]
     stops += [f"stop when time = {time:.6g}" for time in stop_times]
-    lines = head + script.lines[:points_end] + stops + script.lines[points_end:]
+    lines = head + script.lines[:figures_end] + stops + script.lines[figures_end:]
     return lines, script.cycles
 
 
@@ -257,8 +267,8 @@ def source_input(name, sign, common_mode):
             f"B{name} src{name[1]}_point 0 V = pwl(v(point), {steps})")
 
 
-def write_deck(path, header_path, netlist_path, kit, parameters):
-    lines, cycles = control_script(parameters["cm"])
+def write_deck(path, header_path, netlist_path, kit, parameters, lines):
+    """A deck of the sample's netlist with these control lines. Both runs of a sample use it."""
     sources = [f"vcode{bit}" for bit in range(SEARCH_BITS)] + ["vshort", "venable", "vswap"]
     deck = f"""* Phenda trim yield sample
 .include {header_path}
@@ -308,7 +318,6 @@ XCroute cmp_out vss cparasitic c=20f
 """
     with open(path, "w") as handle:
         handle.write(deck)
-    return cycles
 
 
 # Log
@@ -361,6 +370,25 @@ def parse_cycle(fields, number, line, index):
     if code != int(code) or not 0 <= code < 1 << SEARCH_BITS or any(flag not in (0, 1) for flag in flags):
         raise BenchError(f"log line {number}: garbled code or logic level: {line.strip()}")
     return Cycle(label, index, time, int(code), source, int(short), int(enable), int(swap), held, int(decision))
+
+
+def parse_points(text):
+    """Operating points of the sweep run's log, checked against the plan."""
+    check_failures(text, "ngspice, sweep run")
+    points = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("trim_op"):
+            points.append(parse_point(line.split(), number, line, len(points)))
+    if len(points) != len(operating_points()):
+        raise BenchError(f"{len(points)} operating points in the sweep log, {len(operating_points())} planned")
+    return points
+
+
+def dac_figures(points):
+    """Bit weights, LSB and shorted gain of the sweep, as the chain's fine windows take them."""
+    weights_mv = bit_weights(points)
+    return DacFigures(tuple(weight * 1e-3 for weight in weights_mv), trim.lsb_mv(weights_mv) * 1e-3,
+                      source_gain(points, "shorted", SHORTED_SOURCE))
 
 
 def parse_log(text, cycles):
@@ -540,18 +568,33 @@ def figures(log):
     report("within", result.within)
 
 
+def run_sample(folder, header, netlist, kit, parameters):
+    """Both runs of one sample, and the text of their logs in order."""
+    texts = []
+    sweep = os.path.join(folder, "trim_sweep.sp")
+    write_deck(sweep, header, netlist, kit, parameters, sweep_script(parameters["cm"]))
+    print(f"running the operating point sweep in {sweep}", flush=True)
+    run_ngspice(folder, sweep, os.path.join(folder, "trim_sweep.log"))
+    with open(os.path.join(folder, "trim_sweep.log")) as handle:
+        texts.append(handle.read())
+    dac = dac_figures(parse_points(texts[0]))
+
+    chain = os.path.join(folder, "trim_yield.sp")
+    lines, cycles = control_script(parameters["cm"], dac)
+    write_deck(chain, header, netlist, kit, parameters, lines)
+    print(f"running {cycles} clock cycles in {chain}", flush=True)
+    run_ngspice(folder, chain, os.path.join(folder, "trim_yield.log"))
+    with open(os.path.join(folder, "trim_yield.log")) as handle:
+        texts.append(handle.read())
+    return "".join(texts), cycles
+
+
 def main():
     try:
         parameters = deck_parameters()
         folder, header, netlist, kit = prepare_run()
-        deck = os.path.join(folder, "trim_yield.sp")
-        log = os.path.join(folder, "trim_yield.log")
-        cycles = write_deck(deck, header, netlist, kit, parameters)
-        print(f"running {cycles} clock cycles in {deck}", flush=True)
-        run_ngspice(folder, deck, log)
-        with open(log) as handle:
-            parsed = parse_log(handle.read(), cycles)
-        figures(parsed)
+        text, cycles = run_sample(folder, header, netlist, kit, parameters)
+        figures(parse_log(text, cycles))
     except (BenchError, ValueError, OSError) as error:
         print(f"trim_yield.py: {error}", file=sys.stderr)
         return 1

@@ -68,8 +68,11 @@ def other_ibias():
 def test_trim_yield_deck_takes_ibias_and_cm(tmp_path, kit):
     print("writing the trim_yield deck at 110 uA and 0.925 V")
     deck = tmp_path / "trim_yield.sp"
-    trim_yield.write_deck(str(deck), "header.spice", "cells.spice", kit, other_ibias())
+    parameters = other_ibias()
+    lines, _ = trim_yield.control_script(parameters["cm"])
+    trim_yield.write_deck(str(deck), "header.spice", "cells.spice", kit, parameters, lines)
     text = deck.read_text()
+    assert "let level = 0.925 + source / 2" in "\n".join(trim_yield.sweep_script(parameters["cm"]))
     assert "Ibias vdd ibias dc 0.00011\n" in text
     assert "Vsp srcp srcp_point dc 0.925\n" in text and "Vsn srcn srcn_point dc 0.925\n" in text
     assert "let level = 0.925 + source / 2" in text

@@ -110,13 +110,39 @@ def test_plan_steps_one_cycle_per_clock_edge():
     assert lines[0] == "set num_threads=1"
 
 
-def test_operating_points_come_before_the_stops():
+def test_sweep_run_weighs_every_point_and_the_chain_run_starts_powered():
+    print("checking the two runs of a sample")
+    sweep = trim_yield.sweep_script()
     lines, _ = trim_yield.control_script()
-    sweep = lines.index("dc vpoint 0 8 1")
-    first_stop = min(number for number, line in enumerate(lines) if line.startswith("stop when"))
     assert len(trim_yield.operating_points()) == 9
-    assert "op" not in lines
-    assert sweep < lines.index("alter vpoint dc = -1") < first_stop
+    assert sweep.count("dc vpoint 0 8 1") == 1
+    assert sum(line.startswith('echo "trim_op') for line in sweep) == 9
+    assert not any(line.startswith(("tran", "op", "stop")) for line in sweep)
+    first_tran = min(number for number, line in enumerate(lines) if line.startswith("tran"))
+    assert lines.index(trim_yield.POWERED_START) < first_tran
+    assert not any(line == "op" or line.startswith("dc ") for line in lines)
+
+
+def test_chain_run_takes_the_sweep_figures():
+    print("checking that the fine windows use the weights of the sweep")
+    dac = trim_yield.DacFigures((-0.0009, -0.0018, -0.0036, -0.0072, -0.0144, -0.0288), 0.000914, 0.0255)
+    lines, _ = trim_yield.control_script(0.9, dac)
+    assert "let weight5 = -0.0288" in lines
+    assert "let lsb = 0.000914" in lines and "let shorted = 0.0255" in lines
+    first_stop = min(number for number, line in enumerate(lines) if line.startswith("stop when"))
+    assert lines.index("let shorted = 0.0255") < first_stop
+
+
+def test_sweep_figures_follow_the_points():
+    print("checking the DAC figures of a known sweep")
+    outputs = [0.0, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.00128, 0.008]
+    points = [trim_yield.OperatingPoint(label, index, code, short, source, output)
+              for index, ((label, code, short, source), output)
+              in enumerate(zip(trim_yield.operating_points(), outputs))]
+    dac = trim_yield.dac_figures(points)
+    assert dac.weights == pytest.approx((0.001, 0.002, 0.004, 0.008, 0.016, -0.032))
+    assert dac.lsb == pytest.approx(-(0.031 - 0.032) / 63)
+    assert dac.shorted == pytest.approx(0.01)
 
 
 def test_point_sources_step_one_input_at_a_time():
