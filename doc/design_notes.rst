@@ -405,11 +405,13 @@ whole-circuit deck and the model bench now start with ``optran 0 0 0 10n 1u 0``,
 starting state from a 1 us transient of the powered circuit with no Newton, gmin or source stepping
 before it. The figures at the four corners moved by less than their printed digits (``track``,
 ``calibrate``, ``pedestal`` and ``sfdr`` at typical, ``calibrate`` at slow_cold), except the
-model's agreement at typical (0.08 to 0.11 dB). The transient start failed whenever another
-analysis had run before it in the same ngspice run, so ``trim_yield``, which weighs the DAC bits
-from operating points first, holds the clock source at a DC value of vdd instead. The track
-switches then tie the hold nodes to the buffer, the solver converges at that crossing, and the
-clocked cycles at slow_cold came out equal to those of the old start in every printed digit.
+model's agreement at typical (0.08 to 0.11 dB). The transient start failed at that crossing
+whenever another analysis had run before it in the same ngspice run, and so did the DC solver after
+a DC sweep at ss, 27 C, 1.08 V with bcs passives, so ``trim_yield`` now runs each sample twice on
+the same netlist and seed, which draw the same mismatch (the threshold shifts of three devices
+compared equal in both runs). The first run weighs the DAC bits with the clock source held at a DC
+value of vdd, so the track switches tie the hold nodes to the buffer and the solver converges at
+every crossing tried. The second run clocks the chain from the transient start.
 
 Trim yield operating points as one sweep
 ----------------------------------------
@@ -418,7 +420,17 @@ The nine operating points of a ``trim_yield`` sample took about 5 s, because eac
 DC solver from zero. They now form one DC sweep of a point source, which steps each logic source
 and the input source through a piecewise-linear controlled source in series with it, so every
 point starts from the one before it. The sweep takes about 1 s and gives the same bit weights and
-gains in every printed digit (slow_cold, two samples).
+gains in every printed digit (slow_cold, two samples). The second ngspice run and its transient
+start cost about as much again, so a sample still takes about 30 s on an idle machine.
+
+Preamplifier bias started too slowly for the trim bench
+-------------------------------------------------------
+
+The new preamplifier bias starts from zero current when cmp_en rises and comes within 1 % of its
+tail current about 35 ns later. ``trim_yield`` raised cmp_en one cycle before search A, while the
+logic holds it high from reset, so every sample at slow_cold failed with a trip point beyond the
+fine window. The chain run now starts with the comparator on, as after reset, and runs both
+searches before the normal-mode cycles.
 
 Input short at the high supply
 ------------------------------
@@ -438,3 +450,36 @@ which adds 0.41 uA of input current at full scale at ff, 85 C and 1.08 V (0.94 u
 over-range). The n-well to substrate junction is not in the device model, so its capacitance on
 input_cm is not simulated, and the drawn buffer must give the switch an n-well of its own on
 input_cm.
+
+Trim DAC feed from the replica branch
+-------------------------------------
+
+The DAC is now fed from a copy of the buffer's replica tail, so that its LSB follows vdd / R_L. On
+the old feed cascode the copy's drain sat 0.14 V below to 0.17 V above the replica tail's, and at
+about 7 % per 100 mV of drain voltage the LSB varied by a factor of 1.62 over the windows and
+supplies. A copy of the replica input device as the cascode, with its gate on input_cm, holds the
+copy within 9 to 22 mV of the replica tail and brought the factor to 1.45. The short PMOS mirror
+moved 3.5 % over process, and the units ran 4 % below the diode at ss and 3 % above at ff, because
+their drain voltages differ from the diode's, so the mirror is now 2 um long and the diode sits
+behind a replica of a steering switch, which gives a factor of 1.37 (DC sweep of the buffer and
+DAC, schematic, not kept). Of that, vdd accounts for 1.22. The copy's tail and the replica tail
+each draw about 1.1 mV of threshold mismatch in weak inversion, so the LSB spread over the 40
+``trim_yield`` samples at slow_cold rose from 3.2 to 5.2 %. Ten fingers on the copy would cut its
+share by about 13 % for 50 uA of supply current, and were not tried.
+
+Preamplifier headroom at fast process and 85 C
+----------------------------------------------
+
+With the tail mirrored from ibias, the pair and cascode had 0.13 to 0.15 V of V_DS together at ff,
+85 C and 110 uA, against about 0.28 V of PSP saturation voltage, and the saturation voltage stays
+above about 0.135 V a device at 85 C even in weak inversion, so no cascode gate voltage could
+help. The tail now follows a load-drop reference whose drop falls at fast process and high
+temperature. The 8/0.13 um cascodes needed a gate at or above vdd at slow_hot because of their body
+effect, so they are now 32/0.5 um. When the StrongARM fires it pulls both preamplifier outputs down
+by 0.17 to 0.2 V for about 0.3 ns, which took the cascodes 160 to 200 mV below their DC margin, and
+two 3 fF capacitors from cmp_clk put most of that charge back. They add a smaller dip on the
+falling edge of cmp_clk, which limits their size. 10 fF from each output to vss made both searches
+end two codes high at ff, 85 C, 1.32 V, wcs (offset -2.19 mV), because each wrong decision repeated
+the one before it, and was removed. The least margin over the search is 5.8 to 38.9 mV at the
+four corners (``calibrate``), short of the 50 mV that was hoped for. The preamplifier gain is now
+2.3 to 6.1 over the corners, against 3.5 to 6.5 before (DC testbench, not kept).

@@ -10,8 +10,11 @@ the calibration sequence. R24 and the 1 mV bound of R12 came from a review of th
 read the logic, the benches and the constraints and traced a recorded ``calibrate`` run. A third
 round, R25 to R38, read every subcircuit, bench, script and document of the project with every
 row met and the sampler drawn, together with the 40 ``trim_yield`` samples of a CI run and the
-crossing records. Each finding below is kept with the run or test that exercises it, and a finding
-is closed only where that run meets its limit. Rows that still miss are listed in
+crossing records. A fourth round, R39 to R45, read the robust front end and ran it at the crossings
+that the specification's ranges allow and at the edges of the ibias and common-mode windows
+(``trim_yield`` with 40 samples, ``calibrate``, ``sfdr``, and the V_DS - V_DSAT of the
+preamplifier during the search). Each finding below is kept with the run or test that exercises
+it, and a finding is closed only where that run meets its limit. Rows that still miss are listed in
 ``signoff/pending``, and so are the findings that belong to later work (R25 and R31 to R33).
 
 .. list-table::
@@ -119,7 +122,7 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - 1.5 mA a side still clipped in simulation, so the buffer ran 1.25 mA a side with wider
        input devices, R_deg of 320 ohm and an input common mode of 0.90 V. Since R26 a loop sets
        the tail current.
-     - ``signoff/phenda_headroom.toml`` (R26, R35), which replaced the ``sfdr_fast_low_supply`` row
+     - ``signoff/phenda_windows.toml`` (first named ``phenda_headroom.toml``) (R26, R35), which replaced the ``sfdr_fast_low_supply`` row
        at bcs passives, and the input-device margin printed by the ``track`` bench
    * - R14
      - Every row passes with an input-short switch that never closes, because the injected offset
@@ -229,7 +232,7 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        datasheet states ibias within +-10 % and the input common mode within +-25 mV. At the high
        edges of both, at ff, 85 C, 1.08 V with wcs passives, SFDR is 58.2 dBc and the input pair
        keeps 50.0 mV from triode over the settled part of each track phase.
-     - ``sfdr_headroom_edge`` and ``headroom_edge`` rows of ``signoff/phenda_headroom.toml``,
+     - ``sfdr_headroom_edge`` and ``headroom_edge`` rows of ``signoff/phenda_windows.toml`` (first named ``phenda_headroom.toml``),
        ``doc/crossings.rst``
    * - R27
      - The DAC units sat near weak inversion at another drain voltage than their reference, so the
@@ -306,7 +309,7 @@ is closed only where that run meets its limit. Rows that still miss are listed i
      - A row's ``at`` cannot move the passive corners, and a fifth corner in
        ``signoff/phenda.toml`` would run every row there.
      - serious
-     - ``signoff/phenda_headroom.toml`` has the one corner ff, 85 C, 1.08 V with wcs passives and
+     - ``signoff/phenda_windows.toml`` (first named ``phenda_headroom.toml``) has the one corner ff, 85 C, 1.08 V with wcs passives and
        only the ``sfdr`` bench.
      - that configuration in CI
    * - R36
@@ -335,3 +338,61 @@ is closed only where that run meets its limit. Rows that still miss are listed i
        step at 20 ps, and the configurations run at once. ``.ci/run`` prints the time of each
        phase.
      - ``.ci/run``
+   * - R39
+     - The trim range follows ibias times R_L, because the unit current was a MOS ratio of ibias.
+       At ss, -40 C, 1.08 V, bcs with 90 uA the 40 samples gave a half range of 21.1 to 23.9 mV
+       and a margin whose mean less 4 sigma was about -1 mV. At ff, 85 C, 1.32 V, wcs with 110 uA
+       the LSB reached 1.30 mV and the residual +1.59 mV.
+     - serious
+     - The DAC is fed from a copy of the buffer's replica branch (tail and input device at the
+       replica's geometry and drain voltage), whose current is 0.2 vdd over 20 R_L less the sense
+       divider, so the LSB follows vdd and not ibias or the rppd corner. ibias moves the LSB by
+       under 1 % and the rppd corner by 1 to 2 %. The smallest LSB inside the windows lies at ss,
+       -40 C, 1.08 V, bcs, the largest at ff, -40 C, 1.32 V, wcs.
+     - ``trim_range_margin_edge``, ``trim_range_margin_spread`` and ``trim_residual_edge`` rows
+       of ``signoff/phenda_windows.toml``
+   * - R40
+     - ``trim_yield`` and the model bench wrote 100 uA and 0.90 V into their decks, so an ``at``
+       on them ran the nominal case under the edge's label.
+     - serious
+     - Every command bench takes ibias and cm from signoff's environment through
+       ``benches/runs.py`` and fails on any other parameter.
+     - ``tests/test_deck_parameters.py``
+   * - R41
+     - At ss, -40 C, 1.32 V, bcs, 90 uA and 0.875 V the input short left 0.523 mV between the
+       gates, because its well on vdd gave it 0.445 V of body bias.
+     - serious
+     - The switch's well sits on input_cm, and the switch is 1160 um wide.
+     - ``input_short_edge`` row of ``signoff/phenda_windows.toml``
+   * - R42
+     - The crossing record predated the replica loop, the new DAC and the cascoded preamplifier.
+     - serious
+     - The crossing benches were run again on the blocks of this change, and
+       ``doc/crossings.rst`` names the commit.
+     - ``doc/crossings.rst``
+   * - R43
+     - With their gates on vdd, the preamplifier cascodes ran up to 114 mV into triode during the
+       search at ff, 85 C, 1.32 V, wcs, 110 uA, and the pair sat at -4 mV at typical.
+     - serious
+     - The preamplifier tail follows a load-drop reference (a weak-inversion V_GS across an rppd,
+       mirrored 4:1), so the drop falls at fast process and high temperature and ignores ibias and
+       the rppd corner. The cascode gates sit a replica V_GS and a resistor drop above the pair's
+       source, and two 3 fF capacitors from cmp_clk cancel most of the dip that the firing latch
+       puts on the preamplifier outputs. The bias runs only while cmp_en is high.
+     - ``preamp_saturation`` row at the four corners, ``preamp_saturation_edge`` row of
+       ``signoff/phenda_windows.toml``
+   * - R44
+     - A clean clone ran ``.ci/run`` in 31 min 25 s, and the window rows add to it.
+     - minor
+     - A ``trim_yield`` sample weighs the DAC in one DC sweep, and the pedestal and step benches
+       step at 5 ps. ``.ci/run`` prints its time.
+     - ``.ci/run``
+   * - R45
+     - At fs, -40 C, 1.32 V with wcs passives the DC solver found no operating point for the
+       ``track`` and ``step`` benches.
+     - serious
+     - Every whole-circuit deck and the model bench start from ``optran``, a 1 us transient of the
+       powered circuit with no Newton, gmin or source stepping before it. ``trim_yield`` weighs the
+       DAC in a run of its own with the clock held high, and starts its clocked run the same way.
+       The crossings include fs and sf at both temperature ends and both supplies.
+     - ``track_bandwidth_fs_cold`` row of ``signoff/phenda_windows.toml``, ``doc/crossings.rst``
