@@ -44,7 +44,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 
 * start from a transient of the powered circuit, not from the DC solver
-optran 0 0 0 10n 1u 0
+optran 0 0 0 1n 1u 0
 
 * inject the input offset on one input transistor
 * Add the 15 mV to the sample's own threshold shift, because alter replaces the mismatch draw.

@@ -91,7 +91,7 @@ XCroute cmp_out vss cparasitic c=20f
 """
 
 # Start from a transient of the powered circuit, not from the DC solver
-POWERED_START = "optran 0 0 0 10n 1u 0"
+POWERED_START = "optran 0 0 0 1n 1u 0"
 
 HELD_CLOCK = "Vclk clk 0 pulse(0 {vdd} 0.985n 30p 30p 2.47n 5n)"
 

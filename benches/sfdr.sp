@@ -43,7 +43,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 
 * start from a transient of the powered circuit, not from the DC solver
-optran 0 0 0 10n 1u 0
+optran 0 0 0 1n 1u 0
 save v(outp) v(outn) v(xdut.bufp) v(xdut.bufn) v(xdut.xbuf.sp) v(xdut.xbuf.sn)
 + @n.xdut.xbuf.xm1.nsg13_lv_nmos[vdss] @n.xdut.xbuf.xm2.nsg13_lv_nmos[vdss]
 tran 20p 692n

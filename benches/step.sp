@@ -48,7 +48,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 
 * start from a transient of the powered circuit, not from the DC solver
-optran 0 0 0 10n 1u 0
+optran 0 0 0 1n 1u 0
 save v(outp) v(outn) v(vdd) v(xdut.bufp) v(xdut.bufn) v(xdut.track) v(xdut.track_b)
 + v(xdut.xsam.boostp) v(xdut.xsam.topp) v(xdut.xsam.botp) v(xdut.xsam.gatepp) v(xdut.xsam.midp) v(xdut.xsam.releasep)
 + v(xdut.xsam.boostn) v(xdut.xsam.topn) v(xdut.xsam.botn) v(xdut.xsam.gatepn) v(xdut.xsam.midn) v(xdut.xsam.releasen)

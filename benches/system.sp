@@ -44,7 +44,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 
 * start from a transient of the powered circuit, not from the DC solver
-optran 0 0 0 10n 1u 0
+optran 0 0 0 1n 1u 0
 
 save v(outp) v(outn) v(done) v(vdd) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 20p 892n

@@ -46,7 +46,7 @@ XCroute cmp_out vss cparasitic c=20f
 set num_threads=1
 
 * start from a transient of the powered circuit, not from the DC solver
-optran 0 0 0 10n 1u 0
+optran 0 0 0 1n 1u 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

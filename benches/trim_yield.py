@@ -74,7 +74,7 @@ def operating_points():
 # The second clocks the chain from a transient start of the powered circuit. A transient start
 # after the sweep in the same run failed at fs, -40 C and 1.32 V, and so did the DC solver there
 # with the clock low.
-POWERED_START = "optran 0 0 0 10n 1u 0"
+POWERED_START = "optran 0 0 0 1n 1u 0"
 IDLE_POINT = -1
 
 

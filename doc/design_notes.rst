@@ -401,9 +401,12 @@ although the ``startup`` bench brings the circuit up there. The solver converged
 the clock generator or the cross switch was taken out, or with the clock high, or with a 100 Gohm
 shunt on every node instead of 1 Tohm, so the held outputs and the comparator inputs, which have
 no DC path while the clock is low, defeated it. Nodesets on those nodes did not help. Every
-whole-circuit deck and the model bench now start with ``optran 0 0 0 10n 1u 0``, which takes the
+whole-circuit deck and the model bench now start with ``optran 0 0 0 1n 1u 0``, which takes the
 starting state from a 1 us transient of the powered circuit with no Newton, gmin or source stepping
-before it. The figures at the four corners moved by less than their printed digits (``track``,
+before it. A first step of 10 ns worked at that crossing with the old comparator, but once the new
+preamplifier bias was in, that transient failed (timestep too small) at the same crossing, at ff,
+85 C, 1.32 V with wcs passives and in a ``trim_yield`` sample at slow_cold, and a 1 ns step brought
+all three up. A supply ramp in the transient start failed in all three. The figures at the four corners moved by less than their printed digits (``track``,
 ``calibrate``, ``pedestal`` and ``sfdr`` at typical, ``calibrate`` at slow_cold), except the
 model's agreement at typical (0.08 to 0.11 dB). The transient start failed at that crossing
 whenever another analysis had run before it in the same ngspice run, and so did the DC solver after

@@ -393,6 +393,7 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - serious
      - Every whole-circuit deck and the model bench start from ``optran``, a 1 us transient of the
        powered circuit with no Newton, gmin or source stepping before it. ``trim_yield`` weighs the
-       DAC in a run of its own with the clock held high, and starts its clocked run the same way.
+       DAC in a run of its own with the clock held high, which gives the hold nodes a DC path, and
+       starts its clocked run from the same transient.
        The crossings include fs and sf at both temperature ends and both supplies.
      - ``track_bandwidth_fs_cold`` row of ``signoff/phenda_windows.toml``, ``doc/crossings.rst``
