@@ -22,6 +22,7 @@ INJECTED_OFFSET_MV = 15.0  # the input offset of the calibration case, either si
 FINE_MARGIN_LSB = (0.5, 0.5)  # fine window beyond the step below a search result, and above it
 FINE_STEPS = 4
 NORMAL_WARM_CYCLES = 1
+START_WARM_CYCLES = 5  # cycles from reset release to search A in phenda_cal
 SEARCH_WARM_CYCLES = 1  # one evaluation at code 32 leaves the comparator as the logic's repeats do
 CHECK_CYCLES = 1
 SEARCH_BITS = trim.BITS
@@ -177,7 +178,7 @@ class Script:
         # which repeats the same residue, so one cycle a trial leaves the comparator as the logic does.
         prefix = "crossed" if crossed else "straight"
         self.set(code=MID_CODE, source=0, swap=int(crossed))
-        for _ in range(SEARCH_WARM_CYCLES):
+        for _ in range(SEARCH_WARM_CYCLES if crossed else START_WARM_CYCLES):
             self.run_cycle(f"{prefix}_warm")
         trial = MID_CODE
         while trial:
@@ -309,8 +310,9 @@ Xdecision decision decision_b vss cmp_out vdd vdd vss sg13g2_dfrbp_1
 XCroute cmp_out vss cparasitic c=20f
 
 * A looser reltol and trtol than the other benches take 45 % fewer iterations a sample and
-* move the held figures by under 5 uV.
-.options method=gear reltol=3e-4 trtol=30 rshunt=1e12
+* move the held figures by under 5 uV. With the default itl4 of 10, 3 of 34 samples at ff, -40 C,
+* 1.32 V stopped on a time step too small.
+.options method=gear reltol=3e-4 trtol=30 itl4=50 rshunt=1e12
 .control
 {chr(10).join(lines)}
 .endc
