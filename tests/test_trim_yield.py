@@ -18,12 +18,16 @@ def read_case(name):
         return handle.read()
 
 
+# The recorded log of slow_cold sample 1 comes from a plan with one warm cycle before each search
+CASE_CYCLES = 25
+
+
 def planned_cycles():
     return trim_yield.control_script()[1]
 
 
-def printed_figures(text, capsys):
-    log = trim_yield.parse_log(text, planned_cycles())
+def printed_figures(text, capsys, cycles=None):
+    log = trim_yield.parse_log(text, planned_cycles() if cycles is None else cycles)
     trim_yield.figures(log)
     figures = {}
     for line in capsys.readouterr().out.splitlines():
@@ -66,7 +70,7 @@ class Chain:
 
     def search(self, crossed):
         prefix = "crossed" if crossed else "straight"
-        for _ in range(trim_yield.SEARCH_WARM_CYCLES):
+        for _ in range(trim_yield.SEARCH_WARM_CYCLES if crossed else trim_yield.START_WARM_CYCLES):
             self.cycle(f"{prefix}_warm", 32, short=1, enable=1, swap=int(crossed))
         code = trial = 32
         while trial:
@@ -103,10 +107,10 @@ class Chain:
 def test_plan_steps_one_cycle_per_clock_edge():
     lines, cycles = trim_yield.control_script()
     stops = [line for line in lines if line.startswith("stop when time")]
-    assert cycles == 25
+    assert cycles == 29
     assert len(stops) == cycles
     assert stops[0] == "stop when time = 6e-09"
-    assert stops[-1] == "stop when time = 1.26e-07"
+    assert stops[-1] == "stop when time = 1.46e-07"
     assert lines[0] == "set num_threads=1"
 
 
@@ -235,7 +239,7 @@ def test_trip_beyond_the_rail_stands_at_the_window_end(capsys):
 # ngspice log of slow_cold sample 1
 
 def test_ngspice_log_gives_known_figures(capsys):
-    figures = printed_figures(read_case("trim_yield_slow_cold.log"), capsys)
+    figures = printed_figures(read_case("trim_yield_slow_cold.log"), capsys, CASE_CYCLES)
     mid = -2.61072
     flipped = [-3.60577, -4.62289, -6.61915, -10.6904, -18.7435]
     weights = [value - mid for value in flipped] + [mid - 29.6092]
@@ -268,13 +272,13 @@ def test_truncated_log_fails():
     lines = read_case("trim_yield_slow_cold.log").splitlines()
     last = max(number for number, line in enumerate(lines) if line.startswith("trim_cycle"))
     with pytest.raises(trim_yield.BenchError, match="24 cycles"):
-        trim_yield.parse_log("\n".join(lines[:last]), planned_cycles())
+        trim_yield.parse_log("\n".join(lines[:last]), CASE_CYCLES)
 
 
 def test_missing_operating_point_fails():
     text = read_case("trim_yield_slow_cold.log").replace("trim_op open 8 32 0 0.01 0.00566972\n", "")
     with pytest.raises(trim_yield.BenchError, match="operating points"):
-        trim_yield.parse_log(text, planned_cycles())
+        trim_yield.parse_log(text, CASE_CYCLES)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -298,7 +302,7 @@ def test_garbled_line_fails(old, new):
     text = read_case("trim_yield_slow_cold.log")
     assert old in text
     with pytest.raises(trim_yield.BenchError):
-        log = trim_yield.parse_log(text.replace(old, new), planned_cycles())
+        log = trim_yield.parse_log(text.replace(old, new), CASE_CYCLES)
         trim_yield.figures(log)
 
 
@@ -310,14 +314,14 @@ def test_garbled_line_fails(old, new):
 def test_ngspice_failure_fails(message):
     text = read_case("trim_yield_slow_cold.log") + message + "\n"
     with pytest.raises(trim_yield.BenchError):
-        trim_yield.parse_log(text, planned_cycles())
+        trim_yield.parse_log(text, CASE_CYCLES)
 
 
 def test_decision_against_the_search_fails():
     text = read_case("trim_yield_slow_cold.log")
     old = "straight_search 5 3.1E-08 24 0 1 1 0 0.00514238 1"
     assert old in text
-    log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), planned_cycles())
+    log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), CASE_CYCLES)
     with pytest.raises(trim_yield.BenchError, match="expected"):
         trim_yield.figures(log)
 
@@ -326,7 +330,7 @@ def test_fine_decisions_against_the_source_fail():
     text = read_case("trim_yield_slow_cold.log")
     old = "straight_fine 10 5.6E-08 25 -8.07755E-05 1 1 0 0.00409965 1"
     assert old in text
-    log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), planned_cycles())
+    log = trim_yield.parse_log(text.replace(old, old[:-1] + "0"), CASE_CYCLES)
     with pytest.raises(trim_yield.BenchError, match="do not follow"):
         trim_yield.figures(log)
 
