@@ -62,18 +62,19 @@ logic-gates: $(GATES)
 	$(PYTHON) benches/logic.py logic --gates $(GATES) --check
 	$(PYTHON) benches/logic.py reset --gates $(GATES) --check
 
-# Run the whole sign-off on every configuration at once. phenda.toml takes every core and the
-# small configurations two each, so they use the cores that the fault phase of phenda.toml leaves
-# idle. Each log is printed whole once its run ends.
+# Run the whole sign-off on every configuration at once. phenda.toml runs twice as many jobs as
+# there are cores, because signoff gives each of its four faults a quarter of them and the DAC
+# fault reruns 40 trim_yield samples. The window and sampler configurations take three and two,
+# and fill the cores that the fault phase leaves idle. The logs are printed once every run ends.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SMALL_CONFIG_CORES := 2
+MAIN_CONFIG_JOBS := $(shell expr 2 \* $$(nproc))
 
 signoff: requirements all
 	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build/logs
 	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		cores=""; test "$$name" = phenda || cores="-j $(SMALL_CONFIG_CORES)"; \
+		case $$name in phenda) cores="-j $(MAIN_CONFIG_JOBS)";; phenda_windows) cores="-j 3";; *) cores="-j 2";; esac; \
 		echo "signoff run $$config $$cores"; \
 		( begin=$$(date +%s); signoff run $$config $$cores; done_status=$$?; \
 		  echo "signoff run $$config took $$(($$(date +%s) - begin)) s"; exit $$done_status ) \
