@@ -483,6 +483,19 @@ by 0.17 to 0.2 V for about 0.3 ns, which took the cascodes 160 to 200 mV below t
 two 3 fF capacitors from cmp_clk put most of that charge back. They add a smaller dip on the
 falling edge of cmp_clk, which limits their size. 10 fF from each output to vss made both searches
 end two codes high at ff, 85 C, 1.32 V, wcs (offset -2.19 mV), because each wrong decision repeated
-the one before it, and was removed. The least margin over the search is 5.8 to 38.9 mV at the
-four corners (``calibrate``), short of the 50 mV that was hoped for. The preamplifier gain is now
+the one before it, and was removed. The least margin over the search is 4.9 to 38.3 mV at the
+four corners (``calibrate`` at commit 9cd0c04), short of the 50 mV that was hoped for. The preamplifier gain is now
 2.3 to 6.1 over the corners, against 3.5 to 6.5 before (DC testbench, not kept).
+
+Preamplifier margin under mismatch at slow_hot
+----------------------------------------------
+
+The own row ``preamp_saturation`` judges the nominal circuit at the four corners, and slow_hot
+keeps the least margin there (4.9 mV). Eight mismatch samples at slow_hot, run outside CI with
+``signoff sim signoff/phenda.toml calibrate --corner typical,slow_cold,slow_hot --samples 8`` at
+commit 9cd0c04 (the comparator and the bench are unchanged since), spread it from -9.2 to +11.5 mV, so in four of the eight samples
+a cascode or pair device leaves saturation briefly during the search, at the falling edge of
+cmp_clk. The calibrated offsets of those samples stay within -0.34 to +0.72 mV, and the arrival
+rows hold (3.65 to 3.92 ns). The same run at typical gives 7.6 to 34.5 mV and at slow_cold 13.4
+to 43.1 mV. The margin hoped for was 50 mV, and a larger one needs more headroom than the
+preamplifier has at slow process and 85 C with its present gain.
