@@ -64,7 +64,7 @@ logic-gates: $(GATES)
 
 # Run the whole sign-off on every configuration at once. phenda.toml runs twice as many jobs as
 # there are cores, because signoff gives each of its four faults a quarter of them and the DAC
-# fault reruns 40 trim_yield samples. The window and sampler configurations take three and two,
+# fault reruns 40 trim_yield samples. The window and sampler configurations take four and two,
 # and fill the cores that the fault phase leaves idle. The logs are printed once every run ends.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_CONFIG_JOBS := $(shell expr 2 \* $$(nproc))
@@ -74,7 +74,7 @@ signoff: requirements all
 	@mkdir -p build/logs
 	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in phenda) cores="-j $(MAIN_CONFIG_JOBS)";; phenda_windows) cores="-j 3";; *) cores="-j 2";; esac; \
+		case $$name in phenda) cores="-j $(MAIN_CONFIG_JOBS)";; phenda_windows) cores="-j 4";; *) cores="-j 2";; esac; \
 		echo "signoff run $$config $$cores"; \
 		( begin=$$(date +%s); signoff run $$config $$cores; done_status=$$?; \
 		  echo "signoff run $$config took $$(($$(date +%s) - begin)) s"; exit $$done_status ) \
