@@ -3,289 +3,136 @@ Crossings
 
 The four signed corners pair slow process with the low supply and wcs passives, and fast process
 with the high supply and bcs passives. The specification's ranges also allow the crossings below,
-and each block's shortest bench was run once at each of them. The crossings are corners of
+and the crossing benches were run at each of them on the blocks of commit 9322f37 (the DAC fed from
+the buffer's replica branch, the input short with its well on the input common mode, and the
+preamplifier with its load-drop reference). The crossings are corners of
 ``benches/crossings.toml``, which includes ``signoff/phenda.toml`` and lies outside ``signoff/``,
-so CI does not run it. Every figure below comes from the commit that added this page, with the
-sampler extracted from its drawn layout and the other blocks as schematics, in the runs
+so CI does not run it. The cases that a row must hold at a crossing or a window edge are corners
+of ``signoff/phenda_windows.toml``, which CI runs. Every figure below comes from these runs, with
+the sampler extracted from its drawn layout and the other blocks as schematics, and no mismatch:
 
 .. code-block:: text
 
-   signoff sim benches/crossings.toml BENCH --corner slow_cold_high,fast_hot_low,slow_bcs,fast_wcs,sf,fs --samples 0
+   signoff sim benches/crossings.toml track step pedestal calibrate sfdr --samples 0 \
+       --corner slow_cold_high,fast_hot_low,slow_bcs,fast_wcs,sf,fs,fs_cold_low,fs_cold_high,\
+   fs_hot_low,fs_hot_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
 
-for BENCH in ``track``, ``step``, ``pedestal`` and ``calibrate``. The ``track`` and ``step``
-benches cover the buffer and the sampler, ``pedestal`` the sampler, and ``calibrate`` the DAC,
-clock generator, cross switch, comparator and logic. No mismatch was drawn.
+The ``track`` runs at fs_cold_high, fs_hot_low, fs_hot_high, sf_cold_low and sf_cold_high ran
+out of time in that run, because it shared the machine with a CI run at a lower priority, and
+were run again alone with the same command and ``track`` only. The ``track`` and ``step``
+benches cover the buffer and the sampler, ``pedestal`` and ``sfdr`` the sampler, and
+``calibrate`` the DAC, clock generator, cross switch, comparator and logic.
 
-.. list-table:: Crossings
-   :header-rows: 1
+.. csv-table:: Crossings
+   :header: Crossing, Process, Supply (V), Temperature (C), Passives
 
-   * - Crossing
-     - Process
-     - Supply (V)
-     - Temperature (C)
-     - Passives
-   * - slow_cold_high
-     - ss
-     - 1.32
-     - -40
-     - bcs
-   * - fast_hot_low
-     - ff
-     - 1.08
-     - 85
-     - wcs
-   * - slow_bcs
-     - ss
-     - 1.08
-     - -40
-     - bcs
-   * - fast_wcs
-     - ff
-     - 1.32
-     - 85
-     - wcs
-   * - sf
-     - sf
-     - 1.2
-     - 27
-     - typical
-   * - fs
-     - fs
-     - 1.2
-     - 27
-     - typical
+   slow_cold_high, ss, 1.32, -40, bcs
+   fast_hot_low, ff, 1.08, 85, wcs
+   slow_bcs, ss, 1.08, -40, bcs
+   fast_wcs, ff, 1.32, 85, wcs
+   sf, sf, 1.2, 27, typical
+   fs, fs, 1.2, 27, typical
+   fs_cold_low, fs, 1.08, -40, wcs
+   fs_cold_high, fs, 1.32, -40, wcs
+   fs_hot_low, fs, 1.08, 85, wcs
+   fs_hot_high, fs, 1.32, 85, wcs
+   sf_cold_low, sf, 1.08, -40, bcs
+   sf_cold_high, sf, 1.32, -40, bcs
+   sf_hot_low, sf, 1.08, 85, bcs
+   sf_hot_high, sf, 1.32, 85, bcs
 
-Results
--------
+fs is paired with wcs passives and sf with bcs, because the DC solver failed at fs, -40 C and
+1.32 V with wcs passives before every transient started from ``optran``.
 
-.. list-table:: Figures at the crossings (extracted sampler)
-   :header-rows: 1
+Signal path
+-----------
 
-   * - Figure
-     - Limit
-     - slow_cold_high
-     - fast_hot_low
-     - slow_bcs
-     - fast_wcs
-     - sf
-     - fs
-   * - Track bandwidth (MHz)
-     - at least 700
-     - 1266
-     - 971
-     - 927
-     - 1057
-     - 1100
-     - 1124
-   * - Track noise, estimate (uVrms)
-     - at most 250 (stretch)
-     - 221
-     - 269
-     - 202
-     - 278
-     - 247
-     - 251
-   * - Buffer input margin at the peaks (V)
-     - above 0
-     - 0.55
-     - 0.022
-     - 0.32
-     - 0.24
-     - 0.31
-     - 0.25
-   * - Settling of a 0.4 V step (ns)
-     - at most 2.0
-     - 1.01
-     - 1.13
-     - 1.70
-     - 0.96
-     - 1.09
-     - 1.06
-   * - Largest sampler device voltage (V)
-     - at most 1.65
-     - 1.56
-     - 1.24
-     - 1.32
-     - 1.49
-     - 1.40
-     - 1.39
-   * - Same, supply at 1.32 V (V)
-     - at most 1.65
-     - 1.56
-     - 1.49
-     - 1.56
-     - 1.49
-     - 1.52
-     - 1.51
-   * - Pedestal spread (mV)
-     - at most 2
-     - 0.18
-     - 0.020
-     - 0.11
-     - 0.019
-     - 0.064
-     - 0.10
-   * - Offset after calibration (mV)
-     - within +-2
-     - -0.31
-     - 0.14
-     - 0.10
-     - -0.05
-     - 0.77
-     - -0.18
-   * - Clock periods from reset release to done
-     - at most 64
-     - 35
-     - 35
-     - 35
-     - 35
-     - 35
-     - 35
-   * - Final trim code
-     - 1 to 62
-     - 19
-     - 23
-     - 16
-     - 24
-     - 20
-     - 22
-   * - Gate-to-gate voltage with the short on (mV)
-     - at most 0.5
-     - 0.46
-     - 0.27
-     - 0.42
-     - 0.30
-     - 0.32
-     - 0.40
-   * - Latest cmp_out arrival, residues of 1 mV or more (ns)
-     - at most 4.3 (own)
-     - 3.36
-     - 3.63
-     - 3.97
-     - 3.20
-     - 3.51
-     - 3.49
-   * - DAC settling error at the judging hold edge (mV)
-     - at most 0.2 (own)
-     - 0.003
-     - 0.014
-     - 0.041
-     - 0.006
-     - 0.007
-     - 0.007
+.. csv-table:: Buffer and sampler at the crossings (extracted sampler)
+   :header: Crossing, Track bandwidth (MHz), Track noise estimate (uVrms), Settling (ns), Largest device voltage (V), Same at 1.32 V (V), Pedestal spread (mV), SFDR (dBc), Held gain (dB), Settled headroom (mV)
 
-The ``calibrate`` rows were run again after the logic gained its decision flop and its outputs the
-routed 0.95 ns delay, with the commit that records them here (run folder ``build/runs/xcal``, same
-command with ``-j 6``). The offsets and codes are those of the earlier logic, because both searches
-judge the same codes.
+   Limit, at least 700, at most 250 (stretch), at most 2.0, at most 1.65, at most 1.65, at most 2, at least 48, -4 to 1, above 0
+   slow_cold_high, 1258, 231, 0.98, 1.55, 1.55, 0.338, 61.2, -1.47, 463
+   fast_hot_low, 952, 258, 1.16, 1.24, 1.48, 0.015, 59.2, -2.98, 76
+   slow_bcs, 946, 207, 1.64, 1.32, 1.55, 0.015, 57.1, -2.03, 281
+   fast_wcs, 1040, 273, 0.96, 1.48, 1.48, 0.068, 64.9, -2.32, 254
+   sf, 1087, 247, 1.08, 1.40, 1.51, 0.117, 62.9, -2.14, 296
+   fs, 1106, 248, 1.06, 1.39, 1.51, 0.135, 63.5, -2.30, 242
+   fs_cold_low, 911, 216, 1.40, 1.29, 1.53, 0.338, 59.7, -2.15, 195
+   fs_cold_high, 1044, 234, 1.03, 1.53, 1.53, 0.184, 64.8, -1.58, 375
+   fs_hot_low, 923, 255, 1.33, 1.25, 1.49, 0.160, 60.2, -2.93, 103
+   fs_hot_high, 1028, 272, 1.05, 1.49, 1.49, 0.053, 64.7, -2.27, 281
+   sf_cold_low, 1031, 211, 1.32, 1.29, 1.53, 0.130, 57.7, -2.15, 255
+   sf_cold_high, 1290, 233, 0.86, 1.53, 1.53, 0.451, 62.0, -1.59, 437
+   sf_hot_low, 1078, 252, 1.21, 1.26, 1.50, 0.342, 59.9, -2.93, 169
+   sf_hot_high, 1279, 271, 0.87, 1.50, 1.50, 0.600, 65.1, -2.31, 350
 
-Every block works at every crossing, and every binding row is met there. The track noise
-estimate misses its stretch limit at fast_hot_low, fast_wcs and fs, as it does at the signed
-corners, and gates nothing.
+Calibration
+-----------
 
-Two crossings keep little margin. At fast_hot_low the input device of the buffer was 22 mV from
-triode at the input peaks, before the tails were set by the replica loop described under
-Buffer bias windows below. The input short leaves 0.46 mV between the gates at slow_cold_high,
-against 0.5 mV.
+.. csv-table:: Calibration at the crossings (extracted sampler, logic in the co-simulation)
+   :header: Crossing, Offset after calibration (mV), Final code, Gate-to-gate voltage with the short on (mV), Latest cmp_out arrival (ns), DAC settling error (mV), Preamplifier margin (mV)
+
+   Limit, within +-2, 1 to 62, at most 0.5 (own), at most 4.75 (own), at most 0.2 (own), at least 0 (own)
+   slow_cold_high, 0.78, 19, 0.340, 3.40, 0.012, 53.9
+   fast_hot_low, 0.53, 19, 0.221, 3.34, 0.036, -9.6
+   slow_bcs, 0.42, 17, 0.343, 4.81, 0.076, 60.9
+   fast_wcs, 0.44, 21, 0.226, 3.10, 0.039, 22.7
+   sf, 0.48, 19, 0.250, 3.46, 0.026, 33.8
+   fs, 0.80, 19, 0.313, 3.30, 0.025, 22.3
+   fs_cold_low, 0.12, 18, 0.294, 3.55, 0.048, 12.6
+   fs_cold_high, 0.41, 20, 0.303, 3.26, 0.019, 17.4
+   fs_hot_low, 0.22, 19, 0.311, 3.56, 0.041, -10.9
+   fs_hot_high, 0.14, 21, 0.319, 3.22, 0.042, 19.0
+   sf_cold_low, 0.74, 17, 0.244, 3.94, 0.032, 56.3
+   sf_cold_high, 1.13, 19, 0.247, 3.22, 0.012, 42.2
+   sf_hot_low, -0.05, 19, 0.254, 3.49, 0.023, 12.7
+   sf_hot_high, 0.92, 20, 0.259, 3.19, 0.023, 31.0
+
+Every block works at every crossing, and every binding row of the specification is met there.
+Three own rows miss:
+
+- ``comparator_arrival`` at slow_bcs, 4.81 ns against 4.75 ns. With bcs passives the
+  preamplifier's loads and its load-drop reference are both low, and at -40 C and 1.08 V the
+  decision comes 0.87 ns later than at slow_cold (3.94 ns in CI).
+- ``preamp_saturation`` at fast_hot_low (-9.6 mV) and fs_hot_low (-10.9 mV). At 85 C and 1.08 V
+  with wcs passives a cascode or pair device leaves saturation briefly during the search.
+
+These cases are not mended in this commit and are not yet rows of
+``signoff/phenda_windows.toml``. They are listed in ``signoff/pending``. The calibrated offsets
+stay within -0.05 to +1.13 mV at every crossing, and the track noise estimate misses its stretch
+limit at every crossing at 85 C (252 to 273 uVrms), as it does at slow_hot and fast_hot.
 
 Device stress
 -------------
 
 The ``step`` bench samples a 1.3 x over-range input after the step and prints the largest
-``|V_DS|``, ``|V_GS|`` or ``|V_GD|`` of each sampler device over both halves. The bound of 1.65 V follows the
-IHP SG13G2 Process Specification (sections 2.1 and 2.2), which states the thin-oxide devices at
-V_GS up to 1.65 V. The same bound on V_DS keeps 0.35 V below the least drain breakdown of 2.0 V
-given there for a 10 x 0.13 um NMOS.
+``|V_DS|``, ``|V_GS|`` or ``|V_GD|`` of each sampler device over both halves. The bound of 1.65 V
+follows the IHP SG13G2 Process Specification (sections 2.1 and 2.2), which states the thin-oxide
+devices at V_GS up to 1.65 V. The same bound on V_DS keeps 0.35 V below the least drain breakdown
+of 2.0 V given there for a 10 x 0.13 um NMOS. The largest voltage at the crossings is 1.55 V, at
+slow_cold_high. The rows ``sampler_stress`` (every corner) and ``sampler_stress_high_supply``
+(slow_cold at 1.32 V) keep this bound in CI.
 
-At slow_cold_high the largest voltage is 1.56 V, across the PMOS of the bottom-plate release
-(``stress_release_p_v``). The pull-down cascode, which spiked to 1.73 V there on the schematic
-before it was widened (see the design notes), reaches 1.51 V. The rows ``sampler_stress`` (every corner) and
-``sampler_stress_high_supply`` (slow_cold at 1.32 V, which differs from slow_cold_high only in
-its passives) keep this bound in CI.
+Window edges
+------------
 
-Buffer bias windows
--------------------
+The buffer tails are set by a loop that holds the load drop near 0.2 of vdd, and the DAC follows
+the loop's replica current, so ibias moves only the error amplifier, the comparator's reference
+copies and the LSB by under 1 %. You can move ibias and the input common mode of every bench with
+``--at ibias=110u`` and ``--at cm=0.925``, and a command bench fails on any other parameter.
 
-The buffer tails are set by a loop, not by a mirror of ibias. A replica half circuit at 1/25 of a
-side (rppd load of the load's geometry at a fifth of its width, input device with its gate at the
-input common mode, tail device on the tails' gate) carries the replica current, and an error
-amplifier with a PMOS pair moves the tail gates until a tap at 3/8 of the replica node equals a
-tap at 3/10 of vdd. Both taps are rppd ratios, so the drop across each load is held near 0.2 of
-vdd whatever ibias, the rppd corner and the tail mirror do. ibias still feeds its reference diode,
-which biases the trim DAC, the comparator and the error amplifier.
-
-You can move ibias and the input common mode of the transistor benches with ``--at ibias=110u``
-and ``--at cm=0.925``. The high edges are judged in CI by ``signoff/phenda_headroom.toml``, whose
-one corner is ff, 85 C and 1.08 V with wcs passives. The other figures of the table come from
-runs of commit bdf5cc6 outside CI:
+The low edges (ibias 90 uA, common mode 0.875 V) squeeze the input short and the tails, and were
+run with ``calibrate`` at the cold crossings. The high edges (110 uA, 0.925 V) squeeze the input
+pair, and were run with ``sfdr`` at the hot crossings:
 
 .. code-block:: text
 
-   signoff sim benches/crossings.toml track step --corner fast_hot_low --at ibias=110u --at cm=0.925 --samples 0
-   signoff sim signoff/phenda.toml calibrate sfdr --corner slow_cold --at ibias=90u --at cm=0.875 --samples 0
+   signoff sim benches/crossings.toml calibrate --samples 0 --at ibias=9e-5 --at cm=0.875 \
+       --corner slow_cold_high,slow_bcs,fs_cold_low,fs_cold_high,sf_cold_low,sf_cold_high
+   signoff sim benches/crossings.toml sfdr --samples 0 --at ibias=1.1e-4 --at cm=0.925 \
+       --corner fast_hot_low,fast_wcs,fs_hot_low,fs_hot_high,sf_hot_low,sf_hot_high
 
-The sfdr bench prints ``headroom_mv``, the least V_DS - V_DSAT of the two input devices over the
-record, and ``headroom_settled_mv``, the same over the last 1.5 ns of every track phase. The first
-includes the dip of about 0.5 ns after each track edge, while the hold capacitors load the outputs.
+EDGES
 
-.. list-table:: Buffer at the edges of the bias windows (schematic buffer, extracted sampler)
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - High edges
-     - Low edges
-   * - Corner
-     -
-     - ff, 85 C, 1.08 V, wcs
-     - slow_cold
-   * - ibias (uA), input common mode (V)
-     -
-     - 110, 0.925
-     - 90, 0.875
-   * - SFDR (dBc)
-     - at least 48
-     - 58.2 (CI)
-     - 58.3
-   * - Held-sample gain (dB)
-     - -4 to 1
-     - -3.03 (CI)
-     - -1.81
-   * - Input device headroom over the record (mV)
-     - printed
-     - -19.4 (CI)
-     - 241
-   * - Same, last 1.5 ns of each track phase (mV)
-     - above 0
-     - 50.0 (CI)
-     - 295
-   * - Track bandwidth (MHz)
-     - at least 700
-     - 964
-     -
-   * - Settling of a 0.4 V step to 1 mV (ns)
-     - at most 2.0
-     - 1.15
-     -
-   * - Gate-to-gate voltage with the short on (mV)
-     - at most 0.5
-     -
-     - 0.443
-   * - Offset after calibration (mV)
-     - within +-2
-     -
-     - 0.29
-   * - Final trim code
-     - 1 to 62
-     -
-     - 17
-   * - Latest cmp_out arrival, residues of 1 mV or more (ns)
-     - at most 4.75 (own)
-     -
-     - 3.91
-
-On these runs the buffer holds ibias within +-10 % of 100 uA and the input common mode within
-+-25 mV of 0.90 V. The input short is the tightest figure at the low edges, at 0.443 of 0.5 mV.
-At the high edges the pair is driven briefly into triode after each track edge (headroom over the
-record of -19.4 mV), and it is 50 mV from triode while the sample settles. The pedestal bench was
-not run at the window edges, and the track and step benches were not run at the low edges.
+The tightest cases are judged in CI by ``signoff/phenda_windows.toml``, whose figures are in the
+README.

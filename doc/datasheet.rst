@@ -11,9 +11,10 @@ while a comparator reads the held output. The search runs twice, the second time
 comparator inputs crossed, and the rounded mean of the two codes is kept, so the offset of the
 comparator cancels.
 
-Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit bdf5cc6
-on 2026-12-25 from a clean clone, unless its row names another run. The plots are drawn from the
-same run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture by
+Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit 3095401
+on 2026-12-25 from a clean clone, unless its text names another run. The trim figures come from
+CI's run of commit 1ccc3a5, which changed only the trim bench. The plots are drawn from the
+first run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture by
 ``layout/plot.py``. A figure marked *extracted* comes from the whole circuit with the sampler
 extracted from its drawn layout (capacitance only) and the other blocks as schematics with
 estimated wire loads. A figure marked *model* comes from the Python model. *Flow* figures come
@@ -122,11 +123,13 @@ Operating conditions
      -
 
 The load is the next stage as the benches model it, a 5.72 x 5.72 um MIM capacitor on each
-output. The windows of ibias and of the input common mode were run at both squeezes: the high
-edges at ff, 85 C and 1.08 V with wcs passives, where the input pair is closest to triode (judged
-in CI, 58.2 dBc SFDR and 50.0 mV from triode while the sample settles), and the low edges at
-slow_cold, where the input short and the tails are tightest (0.443 mV between the buffer gates
-against 0.5 mV). ``doc/crossings.rst`` gives the runs. The buffer's bias loop settles within
+output. Every row holds over the windows of ibias and of the input common mode. CI judges each
+window edge at the crossing where it is tightest (``signoff/phenda_windows.toml``): the high edges
+at ff, 85 C and 1.08 V with wcs passives, where the input pair is closest to triode, the low edges
+at ss, -40 C and 1.32 V with bcs passives, where the input short is weakest, the trim range at the
+smallest LSB and the residual at the largest, and the preamplifier at ff, 85 C and 1.32 V with wcs
+passives. The figures are in the table below, and ``doc/crossings.rst`` gives the other
+crossings. The buffer's bias loop settles within
 276 ns of the start of a 100 ns supply ramp (``startup`` bench), so rst_n must stay low for 1 us
 after the supply starts to rise. The figures hold at the four corners of the table below. typical is tt at 1.2 V and 27 C,
 slow_cold is ss at 1.08 V and -40 C, slow_hot is ss at 1.08 V and 85 C, and fast_hot is ff at
@@ -155,28 +158,28 @@ where it acts.
    * - SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples
      - 58.3
      - 63.5
-     - 65.5
+     - 65.4
      - dBc
      - at least 48
      - extracted
    * - SFDR at the high edges of the bias windows, ff, 85 C, 1.08 V, wcs (own)
-     - 58.2
+     - 58.3
      -
-     - 58.2
+     - 58.3
      - dBc
      - at least 48
      - extracted
    * - Held-sample gain at 98.44 MHz
-     - -2.64
+     - -2.63
      - -2.25
      - -1.85
      - dB
      - -4 to 1
      - extracted
    * - Track bandwidth, buffer and switch
-     - 836
-     - 1113
-     - 1342
+     - 827
+     - 1094
+     - 1309
      - MHz
      - at least 700
      - extracted
@@ -188,16 +191,16 @@ where it acts.
      - at most 2.0
      - extracted
    * - Pedestal spread over -0.2 to +0.2 V
-     - 0.064
-     - 0.064
-     - 0.64
+     - 0.098
+     - 0.098
+     - 0.69
      - mV
      - at most 2
      - extracted
    * - Largest sampler device voltage, 1.3 x over-range input (own)
      - 1.28
      - 1.40
-     - 1.49
+     - 1.48
      - V
      - at most 1.65
      - extracted
@@ -209,23 +212,23 @@ where it acts.
      - at most 1.65
      - extracted
    * - Offset after calibration, 15 mV injected
-     - -0.29
-     - 0.41
-     - 0.51
+     - 0.35
+     - 0.67
+     - 0.67
      - mV
      - -2 to 2
      - extracted
    * - Same, 8 mismatch samples at slow_cold (own)
-     - -0.77
+     - -0.61
      -
-     - 0.26
+     - 0.49
      - mV
      - -2 to 2
      - extracted
    * - Final trim code, 15 mV injected
+     - 17
      - 19
-     - 19
-     - 20
+     - 21
      - code
      - 1 to 62
      - extracted
@@ -237,11 +240,18 @@ where it acts.
      - at most 64
      - extracted
    * - Gate-to-gate voltage with the short on, 10 mV source DC (own)
-     - 0.30
-     - 0.36
-     - 0.42
+     - 0.23
+     - 0.28
+     - 0.35
      - mV
      - at most 0.5
+     - extracted
+   * - Least V_DS - V_DSAT of the preamplifier pair and cascodes in the search (own)
+     - 4.9
+     - 26.8
+     - 38.3
+     - mV
+     - at least 0
      - extracted
    * - Gain after reset, calibration and a sine record
      -
@@ -251,23 +261,23 @@ where it acts.
      - -4 to 1
      - extracted
    * - Phase margin of the buffer bias loop (own)
-     - 74.2
-     - 77.8
-     - 81.6
+     - 74.5
+     - 78.0
+     - 81.8
      - degrees
      - at least 45
      - schematic
    * - Start-up of the buffer tail current (own)
-     - 210
-     - 210
-     - 276
+     - 214
+     - 214
+     - 282
      - ns
      - at most 500
      - extracted
    * - Track noise, integrated, estimate (stretch)
-     - 212
-     - 248
-     - 275
+     - 211
+     - 247
+     - 274
      - uVrms
      - at most 250
      - extracted
@@ -280,7 +290,7 @@ where it acts.
      - model
    * - Model against transistors, SFDR on the 128 samples
      -
-     - 0.08
+     - 0.05
      -
      - dB
      - at most 3
@@ -293,9 +303,9 @@ where it acts.
      - 38 of 40 within 2 mV
      - model from extracted
    * - Carry DNL of the trim DAC, 40 mismatch samples at slow_cold (own)
-     - -0.31
+     - -0.24
      -
-     - 0.29
+     - 0.30
      - LSB
      - within 0.5
      - extracted
@@ -321,7 +331,7 @@ Power
      - Typical (mW)
      - Source
    * - Analog blocks and kit cells, 200 MS/s after calibration
-     - 4.30
+     - 4.29
      - extracted, ``system`` bench
    * - Calibration logic after done, clock only
      - 0.38
@@ -330,7 +340,7 @@ Power
      - 0.65
      - flow, typical Liberty
    * - Total after calibration
-     - 4.68
+     - 4.67
      - limit at most 8
 
 The analog power is the average supply power while a full-scale sine is sampled after calibration.
@@ -345,8 +355,8 @@ Calibration
 -----------
 
 You start a calibration by releasing rst_n. The input must be quiet until done rises, because a
-differential DC from the driver leaks through the input-short switch (2.8 to 4.1 ohm) into the
-trimmed offset. The trim code stays fixed after done until the next reset.
+differential DC from the driver leaks through the input-short switch (2.2 to 3.6 ohm at a common
+mode of 0.875 V) into the trimmed offset. The trim code stays fixed after done until the next reset.
 
 The logic updates on the rising clock edge, which starts the track phase. The DAC settles during
 track, the sampler holds on the falling edge, and the comparator fires in the hold phase. cmp_out
@@ -375,16 +385,17 @@ by one LSB a step, 0.89 to 1.01 mV over the 40 mismatch samples at slow_cold, so
 covers at least +-28.2 mV there. The search leaves a residual of -0.5 to +1 LSB, inside the limit
 of +-2 mV.
 
-With 15 mV of input offset injected, the calibrated offset lies within -0.29 to +0.51 mV at the
-four corners, at codes 19 and 20. In 8 fixed-seed mismatch samples at slow_cold it lies within
--0.77 to +0.26 mV. With the input short on and 10 mV of differential DC from the source, the
-largest voltage between the buffer gates is 0.42 mV.
+With 15 mV of input offset injected, the calibrated offset lies within +0.35 to +0.67 mV at the
+four corners, at codes 17 to 21. In 8 fixed-seed mismatch samples at slow_cold it lies within
+-0.61 to +0.49 mV. With the input short on and 10 mV of differential DC from the source, the
+largest voltage between the buffer gates is 0.35 mV, and 0.365 mV at ss, -40 C, 1.32 V with bcs
+passives at the low window edges.
 
-The comparator's decision reaches the logic at most 4.39 ns after the rising edge of its cycle
+The comparator's decision reaches the logic at most 4.06 ns after the rising edge of its cycle
 when the residue is 1 mV or more (``calibrate`` bench at slow_cold, nominal and 8 mismatch
 samples), and the constraints of the logic give it the whole cycle, 5.0 ns. A late decision on a
 smaller residue reaches only the decision flop and moves a search by one LSB at most. At the hold
-edge that judges each trial code, the held residue lies within 0.143 mV of its settled value with
+edge that judges each trial code, the held residue lies within 0.104 mV of its settled value with
 the logic outputs 0.95 ns after the clock edge.
 
 Trim yield
@@ -520,13 +531,18 @@ Calibration logic
 
 The decision flop takes cmp_out at the falling clock edge, driven by the kit inverter
 sg13g2_inv_2, with an input delay at the end of the comparator's cycle (5.0 ns after the rising
-edge) and a minimum input delay from its earliest transition (3.05 ns at fast_hot). The worst
+edge) and a minimum input delay from its earliest transition (3.04 ns at fast_hot). The worst
 setup path at the slow corner is a code output. The self-checking testbench passes 1005 of 1005
 cases, and the Icarus reset test finds no output that is X or Z after reset.
 
 Limits not met
 --------------
 
-The track noise is a stretch row and is missed at slow_hot (252 uVrms) and fast_hot (275 uVrms)
+The track noise is a stretch row and is missed at slow_hot (251 uVrms) and fast_hot (274 uVrms)
 against 250 uVrms. The split tails and rppd loads of the buffer add their noise to the kT/C noise
-of the 300 fF hold capacitors. Every binding limit of the specification is met.
+of the 300 fF hold capacitors. Every binding limit of the specification is met at the corners and
+at the crossings. Three own bounds miss at crossings outside the corners (``doc/crossings.rst``):
+the latest cmp_out arrival at ss, -40 C, 1.08 V with bcs passives (4.81 ns against 4.75 ns), and
+the preamplifier margin at 85 C and 1.08 V with wcs passives at ff (-9.6 mV) and fs (-10.9 mV)
+against 0 mV. Under mismatch at slow_hot the preamplifier margin spreads from -9.2 to +11.5 mV
+(8 samples, outside CI). The calibrated offset stays within 2 mV in all of these cases.

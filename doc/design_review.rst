@@ -367,8 +367,9 @@ it, and a finding is closed only where that run meets its limit. Rows that still
    * - R42
      - The crossing record predated the replica loop, the new DAC and the cascoded preamplifier.
      - serious
-     - The crossing benches were run again on the blocks of this change, and
-       ``doc/crossings.rst`` names the commit.
+     - The crossing benches were run again on the blocks of this change at 14 crossings and the
+       window edges, and ``doc/crossings.rst`` names the commit. The cmp_out arrival misses its
+       own bound at ss, -40 C, 1.08 V, bcs (4.81 ns), which is listed in ``signoff/pending``.
      - ``doc/crossings.rst``
    * - R43
      - With their gates on vdd, the preamplifier cascodes ran up to 114 mV into triode during the
@@ -378,9 +379,12 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        mirrored 4:1), so the drop falls at fast process and high temperature and ignores ibias and
        the rppd corner. The cascode gates sit a replica V_GS and a resistor drop above the pair's
        source, and two 3 fF capacitors from cmp_clk cancel most of the dip that the firing latch
-       puts on the preamplifier outputs. The bias runs only while cmp_en is high.
+       puts on the preamplifier outputs. The bias runs only while cmp_en is high. The margin is
+       4.9 to 38.3 mV at the four corners and 19.7 mV at that crossing, but -9.6 and -10.9 mV at
+       ff and fs, 85 C, 1.08 V, wcs, and -9.2 to +11.5 mV over 8 mismatch samples at slow_hot, so
+       the finding stays open there (``signoff/pending``).
      - ``preamp_saturation`` row at the four corners, ``preamp_saturation_edge`` row of
-       ``signoff/phenda_windows.toml``
+       ``signoff/phenda_windows.toml``, ``doc/crossings.rst``
    * - R44
      - A clean clone ran ``.ci/run`` in 31 min 25 s, and the window rows add to it.
      - minor
