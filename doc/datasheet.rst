@@ -11,10 +11,9 @@ while a comparator reads the held output. The search runs twice, the second time
 comparator inputs crossed, and the rounded mean of the two codes is kept, so the offset of the
 comparator cancels.
 
-Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit 3095401
-on 2026-12-25 from a clean clone, unless its text names another run. The trim figures come from
-CI's run of commit 1ccc3a5, which changed only the trim bench. The plots are drawn from the
-first run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture by
+Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit 1ccc3a5
+on 2026-12-25 from a clean clone, unless its text names another run. The plots are drawn from the
+same run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture by
 ``layout/plot.py``. A figure marked *extracted* comes from the whole circuit with the sampler
 extracted from its drawn layout (capacitance only) and the other blocks as schematics with
 estimated wire loads. A figure marked *model* comes from the Python model. *Flow* figures come
@@ -296,9 +295,9 @@ where it acts.
      - at most 3
      - model, extracted
    * - Residual offset after trim, 40 mismatch samples at slow_cold
-     - -0.38
+     - -0.48
      -
-     - 0.90
+     - 1.07
      - mV
      - 38 of 40 within 2 mV
      - model from extracted
@@ -381,9 +380,10 @@ following rising edge, so each trial code stays on the DAC for two cycles.
      - code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high
 
 Calibration ends at most 170 ns after reset release at 200 MHz. Raising the code lowers outp - outn
-by one LSB a step, 0.89 to 1.01 mV over the 40 mismatch samples at slow_cold, so the code range
-covers at least +-28.2 mV there. The search leaves a residual of -0.5 to +1 LSB, inside the limit
-of +-2 mV.
+by one LSB a step, 0.75 to 0.95 mV over the 40 mismatch samples at slow_cold. The DAC is fed from a
+copy of the buffer's replica branch, so the LSB follows vdd and not ibias or the rppd corner, and
+it is 0.75 to 1.26 mV over every combination inside the windows. The search leaves a residual of
+-0.5 to +1 LSB, inside the limit of +-2 mV.
 
 With 15 mV of input offset injected, the calibrated offset lies within +0.35 to +0.67 mV at the
 four corners, at codes 17 to 21. In 8 fixed-seed mismatch samples at slow_cold it lies within
@@ -401,19 +401,23 @@ the logic outputs 0.95 ns after the clock edge.
 Trim yield
 ----------
 
-Offsets before trim come from 40 fixed-seed mismatch samples at slow_cold, one simulation of the
-whole circuit each (``trim_yield`` bench), and spread from -6.0 to +2.8 mV (sigma 2.30 mV). In each
-sample the bench measures the held offset at code 32, the weight of every DAC bit and the trip
-points of the clocked comparator chain, straight and crossed, and the trim search of
-``model/trim.py`` finds the code and the offset left there. All 40 samples end within 2 mV, from
--0.38 to +0.90 mV. The bench trims the mismatch alone, without the 15 mV injected in the
+Offsets before trim come from 40 fixed-seed mismatch samples at slow_cold, two simulations of the
+whole circuit each on one netlist and seed (``trim_yield`` bench), and spread from -5.8 to +3.6 mV
+(sigma 2.22 mV). In each sample the bench measures the weight of every DAC bit, the trip points of
+the clocked comparator chain, straight and crossed, and the held offset at code 32, and the trim
+search of ``model/trim.py`` finds the code and the offset left there. All 40 samples end within
+2 mV, from -0.48 to +1.07 mV. The bench trims the mismatch alone, without the 15 mV injected in the
 ``calibrate`` bench.
 
-The comparator's own offset, half the difference of its trip points, has a sigma of 2.28 mV at
+The comparator's own offset, half the difference of its trip points, has a sigma of 1.89 mV at
 the held output, and the offset that search A trims, the buffer's and the comparator's together,
-a sigma of 3.46 mV. The 15 mV case (12.2 mV at the output) plus 4 sigma of it comes to 26.1 mV,
-inside the half range of at least 28.2 mV. With 15 mV added either way, every trip point stays at
-least 9.7 mV from an end of the range. The DNL of the major carry lies within -0.31 to +0.29 LSB.
+a sigma of 2.99 mV. With 15 mV added either way, every trip point stays at least 7.0 mV from an
+end of the range. The DNL of the major carry lies within -0.24 to +0.30 LSB.
+
+The range is judged where the LSB is smallest, at ss, -40 C, 1.08 V with bcs passives, 90 uA and
+0.925 V: there the margin has a mean less 4 sigma of 4.0 mV over 40 samples. The residual is
+judged where the LSB is largest, at ff, -40 C, 1.32 V with wcs passives, 110 uA and 0.875 V: there
+all 40 samples end within -0.73 to +1.02 mV.
 
 .. image:: phenda_trim.png
 

@@ -339,7 +339,7 @@ wcs passives) the least V_DS - V_DSAT of the input pair over the whole sine reco
 dip lasts about 0.5 ns after each rising clock edge, while the discharged hold capacitors pull the
 buffer outputs down, and the pair has 45 mV of margin over the last 1.5 ns of every track phase,
 which is where the sample is taken. SFDR there is 57.8 dBc (``sfdr`` bench of
-``signoff/phenda_headroom.toml``, extracted sampler). The ``sfdr`` bench prints both figures, and
+``signoff/phenda_windows.toml``, then named ``phenda_headroom.toml``, extracted sampler). The ``sfdr`` bench prints both figures, and
 the own row ``headroom_edge`` judges the settled one. A load drop about 10 % smaller would keep the
 whole record out of triode, at a cost in gain and settling at the slow corners.
 

@@ -388,10 +388,13 @@ it, and a finding is closed only where that run meets its limit. Rows that still
    * - R44
      - A clean clone ran ``.ci/run`` in 31 min 25 s, and the window rows add to it.
      - minor
-     - Not yet. A ``trim_yield`` sample weighs the DAC in one DC sweep, and the pedestal and step
-       benches step at 5 ps, but the second ngspice run of a sample, its transient start and the
-       five warm cycles of the logic bring a sample to about 30 s, and CI runs 160 of them. A clean
-       clone of commit 3095401 ran ``.ci/run`` in 39 min 17 s, which ``signoff/pending`` lists.
+     - A ``trim_yield`` sample weighs the DAC in one DC sweep, and the pedestal and step benches
+       step at 5 ps. The second ngspice run of a sample, its transient start and the five warm
+       cycles of the logic bring a sample to about 30 s, against the 20 s planned, and CI runs 160
+       of them. ``signoff/phenda.toml`` runs twice as many jobs as cores, so that the DAC fault
+       gets four, and the window configuration runs on four cores beside it. A clean clone of
+       commit 1ccc3a5 ran ``.ci/run`` in 27 min 30 s, and one of commit 3095401, with the window
+       configuration on three cores and crossing runs beside it, in 39 min 17 s.
      - ``.ci/run``
    * - R45
      - At fs, -40 C, 1.32 V with wcs passives the DC solver found no operating point for the

@@ -6,7 +6,8 @@ SG13G2. It samples at 200 MS/s from one supply of 1.08 to 1.32 V, on sg13_lv dev
 capacitors. A loop sets the buffer's tail current so that the drop across its loads is a fixed
 share of vdd, whatever ibias, the resistor corner and the tail mirror do. After reset, a SAR search
 trims the offset of the buffer with a 6-bit current DAC while a comparator (a switched
-preamplifier and a StrongARM latch) reads the held output. The search runs
+preamplifier and a StrongARM latch) reads the held output. The DAC is fed from a copy of the
+loop's replica branch, so its range follows vdd and the load, not ibias. The search runs
 twice, the second time with the comparator inputs crossed and its decisions inverted, and the
 rounded mean of the two codes is kept, so the offset of the comparator cancels. The sampler is
 drawn, and every whole-circuit bench simulates its extracted layout.
@@ -23,8 +24,8 @@ inp --50R--+--[ phenda_buffer ]--bufp--+--[ phenda_sampler ]--+-- outp --+--[ ph
            |  [ CS pair, rppd  ]       |  [ 2 bootstrapped ]  |  C_H     |  straight/crossed/open  [ preamp, StrongARM ]
         [short][ split tails,   ]--bufn-+--[ switches, C_H, ]--+-- outn --+                          cmp_clk, cmp_en
 inn --50R--+  [ R_deg, bias loop]  ^      [ C_B, dummies    ]
-                                   |      [ drawn, extracted]
-                          [ phenda_trimdac ] <-- code[5:0]
+               |                   |      [ drawn, extracted]
+               +--- dac_feed --->[ phenda_trimdac ] <-- code[5:0]
 clk --> [ phenda_clockgen ] --> track, track_b to the sampler, cmp_clk = delayed hold AND cmp_en
 [ phenda_cal (SystemVerilog) ]  clk, rst_n, cmp_out  -->  code[5:0], swap, short_en, cmp_en, done
 ```
@@ -35,14 +36,16 @@ inverter (sg13g2_inv_2). The calibration logic is `rtl/phenda_cal.sv`.
 
 ## Results
 
-The figures below come from CI's run of commit bdf5cc6 on 2026-12-25, from a clean clone with an
-empty HOME, which ended with exit 0 in 23 min 52 s (spec phase of `signoff/phenda.toml` 953 s, its
-fault phase 433 s). All 32 rows of `signoff/phenda.toml` passed, and `signoff/phenda_sampler.toml`
-and `signoff/phenda_headroom.toml` ended SIGNOFF PASS. The spec figures equal those of CI's run of
-commit da3ba64 (values.csv compared), whose only failure was the arrival row that bdf5cc6 mended
-by moving the input delay of cmp_out (see Logic flow), and those of CI's run of commit 9091f9f,
-which changed only documents and a comment and ended with exit 0 in 22 min 12 s (spec phase 854 s,
-fault phase 437 s).
+The figures below come from CI's run of commit 1ccc3a5 on 2026-12-25, from a clean clone with an
+empty HOME and nothing beside it, which ended with exit 0 in 27 min 30 s on 8 cores
+(`signoff/phenda.toml` 1576 s, `signoff/phenda_windows.toml` 1614 s, run at once). Every row of
+`signoff/phenda.toml` and `signoff/phenda_windows.toml` passed, `signoff/phenda_windows.toml` and
+`signoff/phenda_sampler.toml` ended SIGNOFF PASS, and `signoff/phenda.toml` ended SIGNOFF OPEN on
+its one listed miss, the bootstrap fault on the pedestal bench. The figures of
+`signoff/phenda.toml` equal those of CI's run of commit 3095401 (values.csv compared), which took
+39 min 17 s while crossing runs shared the machine, and in which the DAC fault stopped one
+trim sample instead of failing it and one sample of the residual row stopped on a time step.
+Commit 1ccc3a5 mended both in the trim bench.
 
 In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
@@ -52,30 +55,31 @@ marked own, which are the project's. A row that is not met is listed in `signoff
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 63.5 | 58.3 | 60.1 | 65.5 | extracted sampler | sfdr |
-| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.25 | -1.85 | -2.64 | -2.50 | extracted sampler | sfdr |
-| Track bandwidth | at least 700 MHz | 1113 | 836 | 862 | 1342 | extracted sampler | track |
+| SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 63.5 | 58.3 | 60.2 | 65.4 | extracted sampler | sfdr |
+| Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.25 | -1.85 | -2.63 | -2.50 | extracted sampler | sfdr |
+| Track bandwidth | at least 700 MHz | 1094 | 827 | 853 | 1309 | extracted sampler | track |
 | Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 1.07 | 1.72 | 1.62 | 0.77 | extracted sampler | step |
-| Largest sampler device voltage, 1.3 x over-range (own) | at most 1.65 V | 1.40 | 1.32 | 1.28 | 1.49 | extracted sampler | step |
+| Largest sampler device voltage, 1.3 x over-range (own) | at most 1.65 V | 1.40 | 1.32 | 1.28 | 1.48 | extracted sampler | step |
 | Same at 1.32 V (own) | at most 1.65 V | | 1.55 | | | extracted sampler | step |
-| Pedestal spread over +-0.2 V | at most 2 mV | 0.064 | 0.59 | 0.36 | 0.64 | extracted sampler | pedestal |
-| Offset after calibration, 15 mV injected | within +-2 mV | 0.41 | -0.29 | 0.19 | 0.51 | extracted sampler and logic | calibrate |
-| Same, 8 mismatch samples (own) | within +-2 mV | | -0.77 to 0.26 | | | extracted sampler and logic | calibrate |
+| Pedestal spread over +-0.2 V | at most 2 mV | 0.098 | 0.57 | 0.34 | 0.69 | extracted sampler | pedestal |
+| Offset after calibration, 15 mV injected | within +-2 mV | 0.67 | 0.35 | 0.45 | 0.39 | extracted sampler and logic | calibrate |
+| Same, 8 mismatch samples (own) | within +-2 mV | | -0.61 to 0.49 | | | extracted sampler and logic | calibrate |
 | Clock periods from reset release to done | at most 64 | 35 | 35 | 35 | 35 | extracted sampler and logic | calibrate |
-| Final trim code, 15 mV injected | 1 to 62 | 19 | 19 | 20 | 19 | extracted sampler and logic | calibrate |
-| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.36 | 0.40 | 0.42 | 0.30 | extracted sampler and logic | calibrate |
-| Latest cmp_out arrival, residues of 1 mV or more (own) | at most 4.75 ns | 3.35 | 3.86 | 3.91 | 3.11 | extracted sampler and logic | calibrate |
-| Same, 8 mismatch samples (own) | at most 4.75 ns | | 3.88 to 4.39 | | | extracted sampler and logic | calibrate |
-| Earliest cmp_out transition (own) | at least 2.9 ns | 3.27 | 3.74 | 3.76 | 3.05 | extracted sampler and logic | calibrate |
-| DAC settling error at the judging hold edge (own) | at most 0.2 mV | 0.020 | 0.143 | 0.120 | 0.006 | extracted sampler and logic | calibrate |
+| Final trim code, 15 mV injected | 1 to 62 | 19 | 17 | 18 | 21 | extracted sampler and logic | calibrate |
+| Gate-to-gate voltage with the short on, 10 mV source DC (own) | at most 0.5 mV | 0.28 | 0.33 | 0.35 | 0.23 | extracted sampler and logic | calibrate |
+| Latest cmp_out arrival, residues of 1 mV or more (own) | at most 4.75 ns | 3.29 | 3.94 | 3.79 | 3.09 | extracted sampler and logic | calibrate |
+| Same, 8 mismatch samples (own) | at most 4.75 ns | | 3.77 to 4.06 | | | extracted sampler and logic | calibrate |
+| Earliest cmp_out transition (own) | at least 2.9 ns | 3.21 | 3.60 | 3.60 | 3.04 | extracted sampler and logic | calibrate |
+| Least V_DS - V_DSAT of the preamplifier pair and cascodes in the search (own) | at least 0 mV | 26.8 | 38.3 | 4.9 | 10.9 | extracted sampler and logic | calibrate |
+| DAC settling error at the judging hold edge (own) | at most 0.2 mV | 0.026 | 0.104 | 0.075 | 0.021 | extracted sampler and logic | calibrate |
 | Gain after reset and calibration (whole system) | -4 to 1 dB | -2.25 | | | | extracted sampler and logic | system |
-| Power after calibration | at most 8 mW | 4.30 | | | | extracted sampler | system |
-| Phase margin of the buffer bias loop (own) | at least 45 degrees | 77.8 | 74.2 | 81.6 | 80.7 | schematic buffer | bias_loop |
-| Start-up of the buffer tail current (own) | at most 500 ns | 210 | 217 | 276 | 212 | extracted sampler | startup |
+| Power after calibration | at most 8 mW | 4.29 | | | | extracted sampler | system |
+| Phase margin of the buffer bias loop (own) | at least 45 degrees | 78.0 | 74.5 | 81.8 | 81.0 | schematic buffer | bias_loop |
+| Start-up of the buffer tail current (own) | at most 500 ns | 214 | 221 | 282 | 217 | extracted sampler | startup |
 | Residual within 2 mV after trim, share of 40 mismatch samples | at least 0.95 | | 1.00 | | | extracted sampler, trim search | trim_yield |
-| Carry DNL of the trim DAC, 40 mismatch samples (own) | within +-0.5 LSB | | -0.31 to 0.29 | | | extracted sampler | trim_yield |
-| Trim range margin with 15 mV either way, mean less 3 sigma of 40 samples (own) | at least 0 mV | | 8.5 | | | extracted sampler, trim search | trim_yield |
-| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.08 | | | | model, extracted sampler | model |
+| Carry DNL of the trim DAC, 40 mismatch samples (own) | within +-0.5 LSB | | -0.24 to 0.30 | | | extracted sampler | trim_yield |
+| Trim range margin with 15 mV either way, mean less 3 sigma of 40 samples (own) | at least 0 mV | | 5.6 | | | extracted sampler, trim search | trim_yield |
+| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.05 | | | | model, extracted sampler | model |
 | SFDR of the model, 4096 points, 98.49 MHz (stretch) | at least 55 dBc | 63.7 | 58.0 | 59.7 | 65.8 | model | model |
 | Failed checks of the logic testbench | 0 | 0 | | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | reset |
@@ -83,24 +87,46 @@ marked own, which are the project's. A row that is not met is listed in `signoff
 | Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.58, 0.18 | | | | flow | flow |
 | Detailed route violations | 0 | 0 | | | | flow | flow |
 | Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.90 | | | | flow | flow |
-| SFDR at the high edges of the bias windows, ff, 85 C, 1.08 V, wcs (own) | at least 48 dBc | 58.2 | | | | extracted sampler | sfdr (headroom) |
-| Input pair headroom there, settled part of each track phase (own) | above 0 mV | 50.0 | | | | extracted sampler | sfdr (headroom) |
 | Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
 | LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
-| Track noise, estimate (stretch) | at most 250 uVrms | 248 | 212 | 252 | 275 | extracted sampler | track |
+| Track noise, estimate (stretch) | at most 250 uVrms | 247 | 211 | 251 | 274 | extracted sampler | track |
 
-The headroom rows sit in `signoff/phenda_headroom.toml`, whose one corner is ff, 85 C and 1.08 V
-with wcs passives, with ibias at 110 uA and the input common mode at 0.925 V, the high edges of
-the windows that the datasheet states. The `sampler` and `rules` rows come from
-`signoff/phenda_sampler.toml`. The drawn sampler passes the kit's DRC and matches its schematic in
-LVS. Of the planted faults, the DAC MSB on bufn brings the trim yield down to 0.6, the bootstrap
-bottom plate on vss brings the track bandwidth down to 73 MHz at slow_cold, the via dropped from a
+The window configuration gives these figures, each at its own corner and window edge:
+
+| Row (windows, own) | Limit | Figure | Corner, ibias, common mode | Source | Bench |
+|---|---|---|---|---|---|
+| SFDR at the high edges | at least 48 dBc | 58.3 | ff, 1.08 V, 85 C, wcs, 110 uA, 0.925 V | extracted sampler | sfdr |
+| Input pair headroom there, settled part of each track phase | above 0 mV | 54.0 | same | extracted sampler | sfdr |
+| Gate-to-gate voltage with the short on | at most 0.5 mV | 0.365 | ss, 1.32 V, -40 C, bcs, 90 uA, 0.875 V | extracted sampler and logic | calibrate |
+| Least V_DS - V_DSAT of the preamplifier | at least 0 mV | 19.7 | ff, 1.32 V, 85 C, wcs, 110 uA, 0.925 V | extracted sampler and logic | calibrate |
+| Track bandwidth | at least 700 MHz | 1044 | fs, 1.32 V, -40 C, wcs | extracted sampler | track |
+| Trim range margin with 15 mV either way, mean less 3 sigma of 40 samples | at least 3.5 mV | 5.80 | ss, 1.08 V, -40 C, bcs, 90 uA, 0.925 V | extracted sampler, trim search | trim_yield |
+| Same, sigma of the 40 samples | at most 3.5 mV | 1.91 | same | extracted sampler, trim search | trim_yield |
+| Residual after trim, each of 40 samples | within +-2 mV | -0.73 to 1.02 | ff, 1.32 V, -40 C, wcs, 110 uA, 0.875 V | extracted sampler, trim search | trim_yield |
+
+The rows marked (windows) sit in `signoff/phenda_windows.toml`, whose corners are the crossings
+where a row is tightest at an edge of the ibias window (90 to 110 uA) or the input common-mode
+window (0.875 to 0.925 V) that the datasheet states. Each row names its corner and its edge:
+
+| Corner | Process, supply, temperature, passives | Rows | ibias, common mode |
+|---|---|---|---|
+| fast_hot_low_wcs | ff, 1.08 V, 85 C, wcs | SFDR and input pair headroom | 110 uA, 0.925 V |
+| slow_cold_high_bcs | ss, 1.32 V, -40 C, bcs | input short | 90 uA, 0.875 V |
+| trim_lsb_smallest | ss, 1.08 V, -40 C, bcs | trim range margin, 40 samples | 90 uA, 0.925 V |
+| trim_lsb_largest | ff, 1.32 V, -40 C, wcs | residual after trim, 40 samples | 110 uA, 0.875 V |
+| fast_hot_high_wcs | ff, 1.32 V, 85 C, wcs | preamplifier saturation | 110 uA, 0.925 V |
+| fs_cold_high_wcs | fs, 1.32 V, -40 C, wcs | track bandwidth | 100 uA, 0.90 V |
+
+The `sampler` and `rules` rows come from `signoff/phenda_sampler.toml`. The drawn sampler passes
+the kit's DRC and matches its schematic in LVS. Of the planted faults, the DAC MSB on bufn brings
+the trim yield down to 0.55, the bootstrap
+bottom plate on vss brings the track bandwidth down to 71 to 73 MHz, the via dropped from a
 bootstrap top plate fails LVS, and search B keeping a bit on a high decision gives 2950 failed
 checks in the logic testbench. The same bootstrap fault is listed as a miss of the pedestal bench.
 The logic draws 0.38 mW after done and 0.65 mW during the search (flow, typical Liberty), on top
-of the 4.30 mW of the analog blocks. `doc/crossings.rst` gives the figures of the shortest benches
+of the 4.29 mW of the analog blocks. `doc/crossings.rst` gives the figures of the crossing benches
 at the crossings of process, supply, temperature and passives that the corners leave out, and at
-the edges of the bias windows.
+the edges of the bias windows. Three own rows miss there (listed in `signoff/pending`).
 
 The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the
 output noise density of the buffer from `.noise` at 100 MHz, above its flicker corner, integrates
@@ -123,9 +149,9 @@ make signoff
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/` at once:
-`signoff/phenda.toml` on every core, and the small `signoff/phenda_sampler.toml` and
-`signoff/phenda_headroom.toml` on two cores each, so they fill the cores that the fault phase of
-the first leaves idle. Each log is printed whole once its run ends, with its run time. `.ci/run`
+`signoff/phenda.toml` with twice as many jobs as cores, because signoff gives each of its four
+faults a quarter of them, and `signoff/phenda_windows.toml` and `signoff/phenda_sampler.toml` on
+four and two cores. The logs are printed whole, each with its run time, once every run ends. `.ci/run`
 installs what the project uses, builds, runs the tests and the sign-off, prints the pending list
 and the time of each phase, and aims at 30 minutes on 8 cores.
 
@@ -150,7 +176,10 @@ signoff sim signoff/phenda.toml calibrate --corner typical
 
 `make all` builds the co-simulation library and draws the sampler into
 `build/gds/phenda_sampler.gds`, which every bench of `signoff/phenda.toml` extracts. Add
-`--schematic` to simulate the sampler's schematic instead. `make plot` redraws the layout picture
+`--schematic` to simulate the sampler's schematic instead. `--at ibias=9e-5 --at cm=0.875` moves
+the bias current and the input common mode of every bench, and a command bench fails on any other
+parameter. Every transient starts from `optran`, a 1 us transient of the powered circuit, rather
+than from the DC solver, which found no operating point at fs, -40 C and 1.32 V with wcs passives. `make plot` redraws the layout picture
 in `doc/`.
 
 ## Ports
@@ -218,17 +247,22 @@ counts 35 clock periods from the release to done, because the logic outputs foll
 0.95 ns there. The last decision of a search tests a residue within one LSB of the trip point,
 where the comparator is slowest. A late decision can reach only the decision flop, and a wrong
 decision on an input that small moves a search result by one LSB at most. On residues of 1 mV or
-more cmp_out settles at most 4.39 ns after the rising edge of its cycle (CI run of the `calibrate`
+more cmp_out settles at most 4.06 ns after the rising edge of its cycle (CI run of the `calibrate`
 bench at slow_cold, nominal and 8 mismatch samples), and the constraints of the logic give it the
 whole cycle, 5.0 ns.
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
-on-resistance of the input-short switch (2.8 to 4.1 ohm over the corners, from the settled
-gate-to-gate voltage in the `calibrate` runs, schematic) into the trimmed offset.
+on-resistance of the input-short switch (2.2 to 3.6 ohm over the corners at a common mode of
+0.875 V, from DC operating points of the buffer alone that are not kept) into the trimmed offset.
+The switch's n-well sits on the input common mode, so its resistance does not rise with vdd.
 
 The comparator has a resistor-loaded preamplifier in front of the StrongARM latch, a 24/0.5 um
-pair under a cascode on each side. It draws its 40 uA tail from ibias only while cmp_en is high, so
-it costs no power after calibration. It keeps the latch's kickback off the cross switch, whose two
+pair under a 32/0.5 um cascode on each side. Its tail follows a load-drop reference, the V_GS of a
+weak-inversion device across an rppd, so the drop across its loads falls at fast process and high
+temperature, where the pair and cascodes need the headroom, and ignores ibias and the rppd corner.
+The cascode gates sit a replica V_GS and a resistor drop above the pair's source. The bias draws
+current only while cmp_en is high, so it costs no power after calibration, and it comes within 1 %
+of its tail current about 35 ns after cmp_en rises, which the logic raises at reset. It keeps the latch's kickback off the cross switch, whose two
 switch pairs do not match, so the chopped search cancels the offset of both stages. The pair is
 sized so that the 15 mV case plus 4 sigma of the buffer's and comparator's offsets stays inside
 the trim range (see Trim yield).
@@ -281,9 +315,9 @@ the routed design at each corner in its own OpenROAD session, with the routed pa
 derate. `flow/constraints.sdc` takes its budgets from the circuit. cmp_out is driven by the kit
 inverter sg13g2_inv_2 and timed against the falling edge at which the decision flop takes it, with
 an input delay at the end of the comparator's cycle (5.0 ns after the rising edge). Its latest
-arrival on residues of 1 mV or more in the `calibrate` bench at slow_cold is 4.39 ns, and the own
+arrival on residues of 1 mV or more in the `calibrate` bench at slow_cold is 4.06 ns, and the own
 rows `comparator_arrival` and `comparator_arrival_mismatch` keep a tenth of the half period before
-the input delay. The earliest arrival, 3.05 ns at fast_hot, bounds the hold check. The code
+the input delay. The earliest arrival, 3.04 ns at fast_hot, bounds the hold check. The code
 outputs and swap must arrive 0.95 ns after the rising edge, because the DAC took 1.55 ns to settle within 0.25 mV before the hold edge at 2.5 ns. The `calibrate` and
 `system` benches delay every logic output by those 0.95 ns, and the own row `logic_clock_to_output`
 bounds the routed delay by the same figure. The script prints the slack at both corners, the
@@ -308,39 +342,47 @@ the model needs it, so it is not installed.
 
 ## Trim yield
 
-The `trim_yield` bench (`benches/trim_yield.py`) runs one ngspice simulation of the whole circuit
-for each of 40 fixed-seed mismatch samples at slow_cold, so that every figure of a sample comes
-from the same transistors. The script drives the logic inputs itself through kit inverters and
-loads cmp_out with the decision flop and its route. It first takes operating points of the buffer
-output at code 32 and at each code that flips one bit of it, which give the bit weights, the LSB
-and the DNL of the major carry, and with a differential source step the gain of the buffer with
-the input short open and closed. It then clocks 25 cycles: the held offset at code 32 in normal
-mode, and the two searches of the clocked chain, straight and crossed, each followed by a 4-step
-fine search that brackets the chain's trip point with a source step in the shorted input. The trim
-search of `model/trim.py` finds the two search codes, their rounded mean and the offset left at
-that code. The bench trims the mismatch alone, and reports the range margin with the 15 mV offset
-of the `calibrate` bench added at either sign. A sample takes 22 to 33 s in CI.
+The `trim_yield` bench (`benches/trim_yield.py`) runs each of 40 fixed-seed mismatch samples as two
+ngspice runs of one netlist with one seed, which draw the same mismatch, so that every figure of a
+sample comes from the same transistors. The script drives the logic inputs itself through kit
+inverters and loads cmp_out with the decision flop and its route. The first run is one DC sweep of
+the buffer output at code 32, at each code that flips one bit of it, and with a differential source
+step with the input short open and closed, which give the bit weights, the LSB, the DNL of the
+major carry and both gains. The second run starts from a transient of the powered circuit with the
+comparator on, as after reset, and clocks 29 cycles: five cycles at code 32 and the straight
+search, one cycle and the crossed search, each search followed by a 4-step fine search that
+brackets the chain's trip point with a source step in the shorted input, and then the held offset
+at code 32 in normal mode. The trim search of `model/trim.py` finds the two search codes, their
+rounded mean and the offset left at that code. The bench trims the mismatch alone, and reports the
+range margin with the 15 mV offset of the `calibrate` bench added at either sign.
 
-| Figure | Meaning | 40 samples at slow_cold, CI |
-|---|---|---|
-| `offset_mv` | held offset at code 32, buffer and sampler | -6.0 to 2.8 mV, sigma 2.30 mV |
-| `comparator_offset_mv` | half the difference of the trip points straight and crossed | -4.1 to 3.8 mV, sigma 2.28 mV |
-| `offset_a_mv`, `offset_b_mv` | held offset less the straight or crossed trip point, which search A or B trims | sigma 3.46 and 2.93 mV |
-| `lsb_mv`, `half_range_mv` | mean step over the code range, and 31.5 of them | 0.89 to 1.01 mV, 28.2 to 31.7 mV |
-| `carry_dnl_lsb` | DNL of the step from code 31 to 32 | -0.31 to 0.29 LSB |
-| `range_margin_mv` | least distance from a trip point to an end of the range, with 15 mV at the buffer gain added either way | 9.7 to 18.6 mV, mean less 3 sigma 8.5 mV |
-| `residual_mv`, `within` | offset left after trim, and whether it lies within 2 mV | -0.38 to 0.90 mV, 40 of 40 |
+The DAC's unit current is a copy of the replica branch of the buffer's bias loop, whose current is
+0.2 vdd over 20 R_L less the sense divider, so the LSB follows vdd. ibias moves it by under 1 % and
+the rppd corner by 1 to 2 % (DC sweeps of the buffer and DAC, schematic, not kept). CI runs the
+40 samples at three corners: slow_cold, the corner of the specification's row; ss, -40 C, 1.08 V,
+bcs with 90 uA and 0.925 V, where the LSB is smallest; and ff, -40 C, 1.32 V, wcs with 110 uA and
+0.875 V, where it is largest.
 
-The trim range holds the 15 mV case (12.2 mV at the buffer's DC gain of 0.82 at slow_cold) plus
-4 sigma of the offset that search A trims (13.8 mV), 26.1 mV, against a half range of at least
-28.2 mV in every sample at slow_cold. Two samples at each other corner (`signoff sim
-signoff/phenda.toml trim_yield --corner typical,slow_hot,fast_hot --samples 2`, commit bdf5cc6, outside
-CI) give half ranges of 29.5 to 32.4 mV with buffer gains of 0.74 to 0.79, so the smallest half
-range lies at slow_cold. The largest LSB, 1.03 mV at slow_hot, leaves a residual of at most 1 LSB
-plus 0.31 LSB of carry DNL, 1.35 mV, within 2 mV, and those runs trimmed to -0.58 to 0.44 mV.
-Sigmas were drawn at slow_cold only.
+| Figure | Meaning | slow_cold | ss, -40 C, 1.08 V, bcs, 90 uA, 0.925 V | ff, -40 C, 1.32 V, wcs, 110 uA, 0.875 V |
+|---|---|---|---|---|
+| `offset_mv` | held offset at code 32, buffer and sampler, sigma | 2.22 mV | 2.12 mV | 2.34 mV |
+| `comparator_offset_mv` | half the difference of the trip points straight and crossed, sigma | 1.89 mV | 1.97 mV | 2.32 mV |
+| `offset_a_mv` | held offset less the straight trip point, which search A trims, sigma | 2.99 mV | 2.97 mV | 3.45 mV |
+| `lsb_mv` | mean step over the code range | 0.75 to 0.95 mV | 0.75 to 0.94 mV | 1.02 to 1.26 mV |
+| `half_range_mv` | 31.5 steps | 23.7 to 30.0 mV | 23.5 to 29.5 mV | 32.1 to 39.5 mV |
+| `carry_dnl_lsb` | DNL of the step from code 31 to 32 | -0.24 to 0.30 LSB | -0.22 to 0.28 LSB | -0.24 to 0.26 LSB |
+| `range_margin_mv` | least distance from a trip point to an end of the range, with 15 mV at the buffer gain added either way | 7.0 to 14.5 mV, mean less 4 sigma 3.8 mV | 7.1 to 14.5 mV, mean less 4 sigma 4.0 mV | 13.1 to 24.5 mV |
+| `residual_mv`, `within` | offset left after trim, and whether it lies within 2 mV | -0.48 to 1.07 mV, 40 of 40 | -0.39 to 0.97 mV, 40 of 40 | -0.73 to 1.02 mV, 40 of 40 |
 
-## Repository
+The figures come from the 40 samples of each corner in CI's run of commit 1ccc3a5, with sigmas
+over the samples. The LSB spreads more than the old DAC's (sigma 5.1 % at slow_cold, against
+3.2 %), because the copy of the replica tail and the replica tail each draw their own threshold
+mismatch. At the smallest LSB the range margin keeps a mean less 4 sigma of 4.0 mV, which the two
+rows of `signoff/phenda_windows.toml` bound through a mean less 3 sigma of at least 3.5 mV and a
+sigma of at most 3.5 mV. The residual at the largest LSB stays within 1.02 mV. A sample takes
+about 30 s (two ngspice runs).
+
+## Repository## Repository
 
 | Folder | Contents |
 |---|---|
