@@ -132,7 +132,36 @@ pair, and were run with ``sfdr`` at the hot crossings:
    signoff sim benches/crossings.toml sfdr --samples 0 --at ibias=1.1e-4 --at cm=0.925 \
        --corner fast_hot_low,fast_wcs,fs_hot_low,fs_hot_high,sf_hot_low,sf_hot_high
 
-EDGES
+The first four runs of each command ran out of time beside a CI run at a lower priority, and
+were run again alone with the same commands on those four crossings.
+
+.. csv-table:: Low edges, ibias 90 uA and common mode 0.875 V (extracted sampler, logic in the co-simulation)
+   :header: Crossing, Offset after calibration (mV), Final code, Gate-to-gate voltage with the short on (mV), Latest cmp_out arrival (ns), Preamplifier margin (mV)
+
+   Limit, within +-2, 1 to 62, at most 0.5 (own), at most 4.75 (own), at least 0 (own)
+   slow_cold_high, 0.71, 19, 0.365, 3.40, 56.1
+   slow_bcs, 0.35, 17, 0.368, 4.81, 60.0
+   fs_cold_low, 0.05, 18, 0.314, 3.56, 14.9
+   fs_cold_high, 0.33, 20, 0.323, 3.26, 20.5
+   sf_cold_low, 0.68, 17, 0.257, 3.93, 56.5
+   sf_cold_high, 1.06, 19, 0.261, 3.22, 44.5
+
+.. csv-table:: High edges, ibias 110 uA and common mode 0.925 V (extracted sampler)
+   :header: Crossing, SFDR (dBc), Held gain (dB), Input pair headroom over the record (mV), Same over the settled part of each track phase (mV)
+
+   Limit, at least 48, -4 to 1, printed, above 0 (own)
+   fast_hot_low, 58.3, -3.02, -16.8, 54.0
+   fast_wcs, 65.5, -2.36, 121, 231
+   fs_hot_low, 59.8, -2.97, 15.8, 81.0
+   fs_hot_high, 65.4, -2.31, 152, 259
+   sf_hot_low, 59.9, -2.96, 95.5, 146
+   sf_hot_high, 65.6, -2.35, 239, 327
+
+The input short stays within 0.368 mV at every low edge, and the input pair keeps 54 mV or more
+while the sample settles at every high edge. At fast_hot_low it dips into triode for about 0.5 ns
+after each track edge, as described in the design notes. The cmp_out arrival at slow_bcs misses
+its own bound at the low edges as it does at the nominal bias. The pedestal, track and step
+benches were not run at the window edges.
 
 The tightest cases are judged in CI by ``signoff/phenda_windows.toml``, whose figures are in the
 README.
