@@ -388,7 +388,7 @@ about 30 s (two ngspice runs).
 |---|---|
 | `ip/` | one subcircuit a file |
 | `rtl/` | calibration logic and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield`, `model` and `bias_loop` commands, the logic testbenches with `logic.py`, and the crossing corners |
+| `benches/` | ngspice testbenches, `measure.py`, the `trim_yield`, `model` and `bias_loop` commands with their shared `runs.py`, the logic testbenches with `logic.py`, and the crossing corners |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite, test cases and planted faults |
 | `layout/` | sampler layout script, layout picture script and own rule checks |
