@@ -16,8 +16,8 @@ from model import phenda, spectrum  # noqa: E402
 from model.spectrum import MeasurementError  # noqa: E402
 import measure  # noqa: E402
 from measure import report  # noqa: E402
-from runs import (BenchError, check_failures, deck_parameters, prepare_run,  # noqa: E402
-                  standard_cells, temperature_kelvin)
+from runs import (POWERED_START, BenchError, check_failures, deck_parameters,  # noqa: E402
+                  prepare_run, standard_cells, temperature_kelvin)
 
 PERIOD = 5e-9
 SAMPLE_RATE = 1 / PERIOD
@@ -89,9 +89,6 @@ XCroute cmp_out vss cparasitic c=20f
 
 .options method=gear reltol=1e-4 rshunt=1e12
 """
-
-# Start from a transient of the powered circuit, not from the DC solver
-POWERED_START = "optran 0 0 0 1n 1u 0"
 
 HELD_CLOCK = "Vclk clk 0 pulse(0 {vdd} 0.985n 30p 30p 2.47n 5n)"
 

@@ -12,6 +12,9 @@ OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 RUN_VARIABLES = {"CAP", "CORNER", "DIR", "HBT", "HEADER", "NETLIST", "PROCESS", "RES", "SEED",
                  "TEMP", "VDD"}
 
+# Start a transient from a 1 us transient of the powered circuit, not from the DC solver
+POWERED_START = "optran 0 0 0 1n 1u 0"
+
 # Deck parameters of the whole-circuit decks, at their nominal values
 NOMINAL_PARAMETERS = {"ibias": 100e-6, "cm": 0.90}
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 
@@ -10,8 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import trim  # noqa: E402
-from runs import (NOMINAL_PARAMETERS, BenchError, check_failures, deck_parameters,  # noqa: E402
-                  prepare_run, run_ngspice, standard_cells)
+from runs import (NOMINAL_PARAMETERS, POWERED_START, BenchError, check_failures,  # noqa: E402
+                  deck_parameters, prepare_run, run_ngspice, standard_cells)
 
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9  # first rising clock edge, the start of a track phase
@@ -75,7 +74,6 @@ def operating_points():
 # The second clocks the chain from a transient start of the powered circuit. A transient start
 # after the sweep in the same run failed at fs, -40 C and 1.32 V, and so did the DC solver there
 # with the clock low.
-POWERED_START = "optran 0 0 0 1n 1u 0"
 IDLE_POINT = -1
 
 
@@ -108,7 +106,6 @@ class Script:
         self.common_mode = common_mode
         self.lines = []
         self.cycles = 0
-        self.points = 0
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -137,7 +134,6 @@ class Script:
         for index, (label, code, short, source) in enumerate(planned):
             self.add(f"let value = output[{index}]",
                      f'echo "trim_op {label} {index} {code} {short} {source:g} $&value"')
-        self.points = len(planned)
 
     def run_cycle(self, label):
         # Apply this cycle's inputs at its rising edge, run to the next edge, then read the
