@@ -499,3 +499,15 @@ cmp_clk. The calibrated offsets of those samples stay within -0.34 to +0.72 mV, 
 rows hold (3.65 to 3.92 ns). The same run at typical gives 7.6 to 34.5 mV and at slow_cold 13.4
 to 43.1 mV. The margin hoped for was 50 mV, and a larger one needs more headroom than the
 preamplifier has at slow process and 85 C with its present gain.
+
+Trim bench stopped instead of failing
+-------------------------------------
+
+In CI's run of commit 3095401 two ``trim_yield`` samples stopped with an error instead of giving a
+figure. Under the planted DAC fault, a straight search ended at code 60 where the non-monotonic DAC
+left the trip point outside the fine window, and the bench raised an error, which signoff does
+not count as a catch. A trip point beyond the window now stands at the window end at any code, as
+it did at the rails, and the trim search that follows shows what such a calibration leaves (the
+fault now gives a yield of 0.55). One sample at ff, -40 C, 1.32 V, wcs stopped on a time step too
+small just after cmp_en fell, with up to 10 or 50 Newton iterations a time point. The same sample
+ran through with 200, and the bench now allows that many.
