@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import BenchError, check_failures, deck_parameters, prepare_run, run_ngspice  # noqa: E402
-from measure import report  # noqa: E402
+from runs import (BenchError, check_failures, deck_parameters, prepare_run, read_table,  # noqa: E402
+                  report, run_ngspice)
 
 BREAK_PORTS = "replica replica_tap"
 
@@ -89,7 +89,6 @@ def loop_figures(frequency, loop):
 
 
 def read_loop(path):
-    from measure import read_table
     frequency, columns = read_table(path, ["loop_real", "loop_imag"], scale="frequency")
     return frequency, columns["loop_real"] + 1j * columns["loop_imag"]
 

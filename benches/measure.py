@@ -10,51 +10,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model.spectrum import MeasurementError, spectrum_figures  # noqa: E402
+from runs import interpolate, read_table, report, resample  # noqa: E402
 
 PERIOD = 5e-9
 BOLTZMANN = 1.380649e-23
 RELEASE = 12e-9  # reset release in the calibrate and system benches
 CALIBRATION_COLUMNS = ["v(done)", "v(vdd)"] + [f"v(code{bit})" for bit in range(6)]
-
-
-def read_table(path, names, scale="time"):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}")
-    if not header or header[0] != scale:
-        raise MeasurementError(f"{path}: no {scale} column in the header")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path}: missing columns {missing}")
-    if len(rows) < 4:
-        raise MeasurementError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return time, {name: data[:, header.index(name)] for name in names}
-
-
-def resample(time, signal, start, stop, step):
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError(f"window {start:.3e} to {stop:.3e} s lies outside the record")
-    grid = np.arange(start, stop, step)
-    return grid, np.interp(grid, time, signal)
 
 
 def bandwidth_from_step(time, response, stimulus, start, stop, step=1e-12):
@@ -112,10 +73,6 @@ def pedestal_spread(tracked, held):
 def hold_instants(first_rising_edge, count, offset=4e-9, period=PERIOD):
     """Times inside the hold phases (clk high is track, the falling edge holds)."""
     return first_rising_edge + offset + period * np.arange(count)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def measure_track(folder):

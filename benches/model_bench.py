@@ -14,10 +14,8 @@ sys.path.insert(0, ROOT)
 
 from model import phenda, spectrum  # noqa: E402
 from model.spectrum import MeasurementError  # noqa: E402
-import measure  # noqa: E402
-from measure import report  # noqa: E402
 from runs import (POWERED_START, BenchError, check_failures, deck_parameters,  # noqa: E402
-                  prepare_run, standard_cells, temperature_kelvin)
+                  prepare_run, read_table, report, resample, standard_cells, temperature_kelvin)
 
 PERIOD = 5e-9
 SAMPLE_RATE = 1 / PERIOD
@@ -237,8 +235,8 @@ def track_record(time_points, output, source):
     """Source tone, DC and the output tones at f and 3f over whole cycles of the track run."""
     check_end(time_points, TRACK_STOP, "track")
     step = TRACK_CYCLES / FREQUENCY / TRACK_POINTS
-    _, tracked = measure.resample(time_points, output, TRACK_START, TRACK_START + TRACK_POINTS * step, step)
-    _, driven = measure.resample(time_points, source, TRACK_START, TRACK_START + TRACK_POINTS * step, step)
+    _, tracked = resample(time_points, output, TRACK_START, TRACK_START + TRACK_POINTS * step, step)
+    _, driven = resample(time_points, source, TRACK_START, TRACK_START + TRACK_POINTS * step, step)
     tracked = tracked[:TRACK_POINTS]
     driven = driven[:TRACK_POINTS]
     if tracked.size != TRACK_POINTS:
@@ -255,11 +253,11 @@ def noise_density(frequency, density):
 
 
 def read_records(folder):
-    time_points, columns = measure.read_table(os.path.join(folder, "held.dat"), ["v(outp,outn)"])
+    time_points, columns = read_table(os.path.join(folder, "held.dat"), ["v(outp,outn)"])
     held = held_record(time_points, columns["v(outp,outn)"])
-    time_points, columns = measure.read_table(os.path.join(folder, "track.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
+    time_points, columns = read_table(os.path.join(folder, "track.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
     track = track_record(time_points, columns["v(outp,outn)"], columns["v(srcp,srcn)"])
-    frequency, columns = measure.read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"],
+    frequency, columns = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"],
                                             scale="frequency")
     density = noise_density(frequency, columns["onoise_spectrum"])
     return held, track, density

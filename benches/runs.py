@@ -1,8 +1,16 @@
 # Phenda command bench runs
 
+import math
 import os
 import re
 import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.spectrum import MeasurementError  # noqa: E402
 
 TIMEOUT_SECONDS = 900
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -117,3 +125,61 @@ def check_failures(text, name="ngspice"):
     for line in text.splitlines():
         if any(re.search(pattern, line, re.IGNORECASE) for pattern in FAILURE_PATTERNS):
             raise BenchError(f"{name}: {line.strip()}")
+
+
+# Records
+
+def read_table(path, names, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: no {scale} column in the header")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: missing columns {missing}")
+    if len(rows) < 4:
+        raise MeasurementError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: data[:, header.index(name)] for name in names}
+
+
+def resample(time, signal, start, stop, step):
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:.3e} to {stop:.3e} s lies outside the record")
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, signal)
+
+
+def interpolate(time, signal, at):
+    """Values of a record at given instants, failing on any instant outside the record."""
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasurementError(f"instants {at.min():.4g} to {at.max():.4g} s lie outside the record "
+                               f"of {time[0]:.4g} to {time[-1]:.4g} s")
+    return np.interp(at, time, signal)
+
+
+def report(name, value):
+    """Print one figure for signoff; a figure that is not a finite number fails."""
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number: {value}")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -53,3 +53,19 @@ def harmonic_dbc(samples, signal_bin, order):
     if power[signal_bin] <= 0:
         raise MeasurementError("no signal in the record")
     return 10 * math.log10(max(power[target], power[signal_bin] * 1e-15) / power[signal_bin])
+
+
+def integrated_noise(frequency, density):
+    """Rms of a noise density in V/sqrt(Hz) over its frequency record, trapezoids in frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("the noise record needs matching frequencies and densities, two or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasurementError("the noise record holds values that are not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("the noise record's frequencies must rise from above 0 Hz")
+    if np.any(density < 0):
+        raise MeasurementError("the noise record holds a negative density")
+    power = density ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))

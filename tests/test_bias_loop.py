@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import bias_loop  # noqa: E402
-import measure  # noqa: E402
+from runs import MeasurementError  # noqa: E402
 
 NETLIST = """.subckt phenda_buffer inp inn bufp bufn short_en ibias vdd vss
 XRR4 replica3 replica vss rppd w=1.6u l=4.97u b=0
@@ -80,5 +80,5 @@ def test_open_loop_netlist_without_buffer_fails():
 def test_garbled_loop_record_fails(tmp_path):
     with open(tmp_path / "loop.dat", "w") as handle:
         handle.write("frequency loop_real loop_imag\n1e3 100 0\n1e4 99 -1\n1e5 seventy -50\n1e6 1 -9\n")
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(MeasurementError):
         bias_loop.read_loop(str(tmp_path / "loop.dat"))
