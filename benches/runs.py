@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.spectrum import MeasurementError  # noqa: E402
 
-TIMEOUT_SECONDS = 900
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Variables that signoff sets for every run. Any other SIGNOFF_ variable is a deck parameter
@@ -105,12 +104,9 @@ def prepare_run():
 
 
 def run_ngspice(folder, deck, log):
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {TIMEOUT_SECONDS} s")
+    # Leave the time limit to signoff's minutes, so that a figure never depends on the machine's speed
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
 
