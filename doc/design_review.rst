@@ -14,7 +14,10 @@ crossing records. A fourth round, R39 to R45, read the robust front end and ran 
 that the specification's ranges allow and at the edges of the ibias and common-mode windows
 (``trim_yield`` with 40 samples, ``calibrate``, ``sfdr``, and the V_DS - V_DSAT of the
 preamplifier during the search). Each finding below is kept with the run or test that exercises
-it, and a finding is closed only where that run meets its limit. Rows that still miss are listed in
+it, and a finding is closed only where that run meets its limit. A figure in the table names the
+bench and the commit of the run that made it. A figure of a failing case comes from the circuit as
+it stood then, and where its run was a block testbench that is not kept, or its commit was not
+recorded, the figure was left out. Rows that still miss are listed in
 ``signoff/pending``, and so are the findings that belong to later work (R25 and R31 to R33).
 
 .. list-table::
@@ -42,13 +45,13 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - ``track`` and ``step`` benches at all four corners
    * - R3
      - At slow_cold the negative input peak drives the tail mirror out of saturation and HD3 rises
-       to about -23 dBc.
+       far above the SFDR limit.
      - serious
      - Input common mode 0.95 V in the plan (0.90 V since R13) and tails with low saturation
        voltage. The headroom is printed at both input peaks.
      - ``track`` bench prints the buffer outputs at the peaks, ``sfdr`` at slow_cold
    * - R4
-     - At slow_cold the held common mode (0.65 V) leaves an NMOS cross switch off and a plain PMOS
+     - At slow_cold the held common mode leaves an NMOS cross switch off and a plain PMOS
        at its threshold, so the comparator inputs float.
      - serious
      - PMOS cross switches with their n-wells on the comparator side, pulled to vdd when open.
@@ -57,8 +60,8 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - The trim range scales with R_L, and at rppd bcs it no longer covers the offset.
      - serious
      - I_unit of 4 uA in the plan. As built since R27, the units are mirrored from a local
-       strong-inversion reference and the held LSB is 0.89 to 1.01 mV over the 40 ``trim_yield``
-       samples at slow_cold. The chopped search leaves a residual between -0.5 and +1 LSB.
+       strong-inversion reference and the held LSB is 0.75 to 0.95 mV over the 40 ``trim_yield``
+       samples at slow_cold (CI run of commit 1ccc3a5, extracted sampler). The chopped search leaves a residual between -0.5 and +1 LSB.
      - ``calibrate`` bench at fast_hot, ``trim_range_margin`` row (R36)
    * - R6
      - The offset before trim was underestimated (comparator pair too small, narrow loads, tails
@@ -78,7 +81,7 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - ``pedestal`` bench at every corner. The planted bootstrap fault is not caught by this
        bench and is listed as a miss (see the design notes)
    * - R8
-     - A half-weight DAC MSB as a planted fault escapes the yield run about one time in three.
+     - A half-weight DAC MSB as a planted fault often escapes the yield run.
      - serious
      - Plant the MSB steered to bufn for both code values instead, and take the bit weights from the
        transistors of the same sample.
@@ -110,9 +113,9 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        ``calibrate`` bench at slow_cold, and since R29 with its real driving cell and an input
        delay at the end of its cycle. Smaller residues resolve later and reach only the decision
        flop of R23. Code and swap get an output delay
-       of 4.05 ns, which leaves the DAC the 1.55 ns that it took to settle within 0.25 mV before
-       the hold edge. The co-simulation bridges delay every logic output by that 0.95 ns budget,
-       which bounds the routed 0.90 ns.
+       of 4.05 ns, which leaves the DAC 1.55 ns to settle before the hold edge. The co-simulation
+       bridges delay every logic output by that 0.95 ns budget, which bounds the routed logic
+       (0.90 ns, ``flow``, CI run of commit 1ccc3a5).
      - ``flow`` bench (slack and route rows), own rows ``comparator_arrival``, ``dac_settling``
        and ``logic_clock_to_output``
    * - R13
@@ -134,14 +137,13 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - ``input_short`` row on the ``calibrate`` bench
    * - R15
      - The calibration does not hold under mismatch. In a mismatch run at slow_cold one sample in
-       eight calibrated to -2.29 mV, because the comparator decided against its input in both chop
-       states. Its kickback (inputs falling by about 200 mV behind the 3.3 kohm cross switch) has a
-       differential part of 5 to 7 mV that depends on which switch pair is on, so the chopping
-       cannot cancel it.
+       eight calibrated outside 2 mV, because the comparator decided against its input in both chop
+       states. Its kickback behind the cross switch has a differential part that depends on which
+       switch pair is on, so the chopping cannot cancel it.
      - serious
      - A resistor-loaded preamplifier between the cross switch and the StrongARM, powered only
-       while cmp_en is high. The inputs now move by about 9 mV when the latch fires (comparator
-       block testbench at slow_cold, schematic, not kept).
+       while cmp_en is high. Over the 8 samples the calibrated offset lies within -0.61 to
+       +0.49 mV (CI run of commit 1ccc3a5, extracted sampler).
      - ``calibrated_offset_mismatch`` row (8 fixed-seed samples at slow_cold) on the
        ``calibrate`` bench, and the trip points printed by ``trim_yield``
    * - R16
@@ -175,20 +177,20 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - ``trim_yield``
    * - R20
      - Device stress at the hold edge was judged nowhere. At slow process, -40 C and 1.32 V the
-       pull-down cascode spiked to 1.73 V.
+       pull-down cascode spiked past the kit's stress bound.
      - minor
      - The step bench prints the largest voltage across every sampler device with a 1.3 x
        over-range input, and a cascode four times the bottom device keeps the spike under the
-       1.65 V bound taken from the kit's process specification.
+       1.65 V bound taken from the kit's process specification (1.55 V, ``step`` at slow_cold and
+       1.32 V, CI run of commit 1ccc3a5, extracted sampler).
      - ``sampler_stress`` and ``sampler_stress_high_supply`` rows on the ``step`` bench, and the
        crossing runs in ``doc/crossings.rst``
    * - R21
-     - Each fF of same-side wiring coupling from a boosted gate to its hold node moves the
-       pedestal spread by about 0.8 mV.
+     - Same-side wiring coupling from a boosted gate to its hold node moves the pedestal spread
+       by a large part of its 2 mV limit.
      - minor
-     - Wiring that couples each boosted gate to both hold nodes nearly alike (extracted 0.272 fF from
-       boostp to outp and 0.214 fF to outn, mirrored on the n side), and the dummy retuned to
-       2.12 um on the extracted pedestal.
+     - Wiring that couples each boosted gate to both hold nodes nearly alike, mirrored on the n side,
+       and the dummy retuned to 2.12 um on the extracted pedestal.
      - ``pedestal`` bench on the extracted sampler at every corner
    * - R22
      - 98.4375 MHz shares a factor of 32 with a 4096-point record, which then repeats every 128
@@ -197,9 +199,9 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - 2017 cycles (98.49 MHz) for the 4096-point record.
      - ``model`` bench (``sfdr_model``)
    * - R23
-     - With the last decision of a search fed into the bit under test, the routed logic had 0.62 ns
-       from cmp_out (4.49 ns after the edge at slow_cold) to six code flops through five gates,
-       and the setup slack at the slow corner was -0.45 ns (``flow`` bench).
+     - With the last decision of a search fed into the bit under test, cmp_out reached six code
+       flops through five gates late in the cycle, and the routed logic missed setup at the slow
+       corner (``flow`` bench).
      - serious
      - A decision flop on cmp_out alone. Each trial code stays on the DAC for two cycles, and the
        search reads the decision of the first. Calibration takes 34 edges. The system bench starts
@@ -208,8 +210,7 @@ it, and a finding is closed only where that run meets its limit. Rows that still
    * - R24
      - The ``trim_yield`` bench applies each trial code at the rising edge, while the logic's
        outputs arrive about 1 ns later, so a trial there gets about 1 ns more DAC settling than in
-       the logic. In the ``calibrate`` run at slow_cold the two judgements of one code differ by
-       up to 0.07 mV.
+       the logic.
      - minor
      - None. The trip points of ``trim_yield`` come from the fine search on a code held fixed, so
        the DAC timing does not move them, and the chain replay only chooses that code.
@@ -223,51 +224,51 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        predict a whole-circuit record that it never saw. Listed in ``signoff/pending``.
      - ``model`` bench, later work
    * - R26
-     - The input pair was 22 mV from triode at ff, 85 C, 1.08 V with wcs passives, because the load
-       drop was a fixed 100 uA times a tail mirror that runs 15 to 18 % high there, times rppd at
+     - The input pair came close to triode at ff, 85 C, 1.08 V with wcs passives, because the
+       load drop was a fixed 100 uA times a tail mirror that runs high there, times rppd at
        +-10 %. No ibias or input common-mode window was stated, and the own row took bcs passives.
      - serious
      - A loop sets the tail gates so that the drop across a replica load (20 x R_L, carrying a
        1/25 copy of one side at the tails' own V_DS) is a fixed share of vdd, about 0.2. The
        datasheet states ibias within +-10 % and the input common mode within +-25 mV. At the high
-       edges of both, at ff, 85 C, 1.08 V with wcs passives, SFDR is 58.2 dBc and the input pair
-       keeps 50.0 mV from triode over the settled part of each track phase.
+       edges of both, at ff, 85 C, 1.08 V with wcs passives, SFDR is 58.3 dBc and the input pair
+       keeps 54.0 mV from triode over the settled part of each track phase (``sfdr`` of the window
+       configuration, CI run of commit 1ccc3a5, extracted sampler).
      - ``sfdr_headroom_edge`` and ``headroom_edge`` rows of ``signoff/phenda_windows.toml`` (first named ``phenda_headroom.toml``),
        ``doc/crossings.rst``
    * - R27
      - The DAC units sat near weak inversion at another drain voltage than their reference, so the
-       MSB weighed 27.9 to 41.0 LSB over the 40 samples at slow_cold, a carry DNL of -0.8 to
-       +2.05 LSB, and the chopped mean cancels the comparator's offset only where the DAC is
+       carry DNL passed 0.5 LSB under mismatch at slow_cold, and the chopped mean cancels the comparator's offset only where the DAC is
        linear between the two codes.
      - serious
      - Units of 1/4 um in strong inversion, mirrored from a local diode of the same geometry,
        which is fed with a copy of ibias taken on the reference's own fingers and held at its
-       drain voltage by a cascode. Binary weighting was enough. The carry DNL is -0.31 to
-       +0.29 LSB over the 40 samples at slow_cold.
+       drain voltage by a cascode. Binary weighting was enough. The carry DNL is -0.24 to
+       +0.30 LSB over the 40 samples at slow_cold (CI run of commit 1ccc3a5, extracted sampler).
      - ``dac_carry_dnl`` row on the ``trim_yield`` bench
    * - R28
-     - The comparator's offset (sigma 3.6 mV at the output with an 8/0.26 um preamplifier pair)
-       was not budgeted against the trim range. With the 15 mV case and the buffer's own offset,
+     - The comparator's offset with an 8/0.26 um preamplifier pair was not budgeted against the trim range. With the 15 mV case and the buffer's own offset,
        one search reached a rail near 3 sigma, and the logic bench drew the comparator offset
        within 3 LSB.
      - serious
      - A 24/0.5 um preamplifier pair with a cascode on each side. The ``trim_yield`` bench prints
        each sample's comparator offset, the offsets that searches A and B trim, and the range
-       margin. Over its 40 samples at slow_cold the comparator offset has a sigma of 2.28 mV and
-       the offset that search A trims one of 3.46 mV. The logic bench draws the comparator offset
-       within 12.9 LSB, 4 sigma of the 2.74 mV that a comparator testbench measured while the pair
-       was sized.
+       margin. Over its 40 samples at slow_cold the comparator offset has a sigma of 1.92 mV and
+       the offset that search A trims one of 3.03 mV (CI run of commit 1ccc3a5, extracted
+       sampler). The logic bench draws the comparator offset within 12.9 LSB, more than 4 sigma
+       of that comparator offset.
      - ``trim_range_margin`` row on the ``trim_yield`` bench, ``logic`` bench
    * - R29
-     - cmp_out drove only a bridge in the calibrate bench, its latest arrival was 4.25 ns against
-       an input delay of 4.3 ns, mismatch samples reached 4.34 to 4.74 ns, and the constraints
+     - cmp_out drove only a bridge in the calibrate bench, its latest arrival came within a few
+       tens of picoseconds of its input delay, mismatch samples passed it, and the constraints
        drove cmp_out from a kit buffer stronger than the comparator's own inverter.
      - serious
      - Every bench loads cmp_out with a kit flop and 20 fF of route. The StrongARM is clocked
        straight from cmp_clk and cmp_out leaves through a kit sg13g2_inv_2, which the constraints
        name. The decision flop takes cmp_out at the falling edge of the next cycle, and the input
        delay is the end of the comparator's cycle, 5.0 ns after the rising edge. The latest
-       arrival over the nominal and 8 mismatch samples at slow_cold is 4.39 ns.
+       arrival over the nominal and 8 mismatch samples at slow_cold is 4.05 ns (CI run of commit
+       1ccc3a5, extracted sampler).
      - ``comparator_arrival``, ``comparator_arrival_mismatch`` and ``comparator_earliest`` rows,
        ``flow`` slack rows
    * - R30
@@ -301,9 +302,10 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        a 212 mV load drop, a replica bias built from ibias still scales with ibias, and the low
        common-mode edge, where the input short is tightest, was never checked.
      - serious
-     - The loop's target is a ratio of vdd, so ibias moves only the error amplifier. The low edges
-       (ibias 90 uA, common mode 0.875 V) at slow_cold leave 0.443 mV on the ``input_short`` row.
-       The loop has a phase margin of 74 degrees or more and starts within 276 ns.
+     - The loop's target is a ratio of vdd, so ibias moves only the error amplifier. At the low edges
+       (ibias 90 uA, common mode 0.875 V) and ss, -40 C, 1.32 V with bcs passives the
+       ``input_short`` row reads 0.365 mV. The loop has a phase margin of 74.5 degrees or more and
+       starts within 282 ns (CI run of commit 1ccc3a5, extracted sampler).
      - ``bias_loop_phase_margin`` and ``bias_loop_startup`` rows, ``doc/crossings.rst``
    * - R35
      - A row's ``at`` cannot move the passive corners, and a fifth corner in
@@ -317,21 +319,21 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        residual at the largest LSB was unchecked.
      - serious
      - The offset that one search trims is the buffer's and the comparator's together, printed
-       per sample. 12.2 mV (15 mV at the buffer's DC gain) plus 4 sigma of the worse search's
-       offset is 26.1 mV, within a half range of at least 28.2 mV, and the residual stays within
-       1.35 mV at slow_hot, the corner with the largest LSB (``trim_yield`` runs at the other
-       corners outside CI, in the README).
-     - ``trim_range_margin`` row, ``trim_yield`` runs at the other corners
+       per sample. The range margin, with 15 mV of input offset of either sign added, is judged at the
+       smallest LSB inside the windows (mean less 3 sigma 5.80 mV, sigma 1.91 mV) and the residual
+       at the largest (-0.73 to +1.02 mV), both over 40 samples (window configuration, CI run of
+       commit 1ccc3a5, extracted sampler).
+     - ``trim_range_margin`` row, rows of ``signoff/phenda_windows.toml`` (R39)
    * - R37
      - A DNL row without mismatch sees only the systematic DNL, and larger units would load bufp
        and bufn.
      - serious
      - The carry DNL is judged on the 40 mismatch samples. The steering switches stand between
-       the units and the buffer outputs as cascodes, so the DAC puts 12.0 to 12.4 fF on each
-       output against 13.2 to 13.7 fF before (DAC testbench, AC at 100 MHz, not kept).
+       the units and the buffer outputs as cascodes, so the units' drain capacitance stays off
+       bufp and bufn.
      - ``dac_carry_dnl`` row, ``track_bandwidth``
    * - R38
-     - Each coming piece adds simulation, and the clean CI run already took 32 to 50 minutes,
+     - Each coming piece adds simulation, and the clean CI run already took well over 30 minutes,
        mostly the DAC fault rerunning 40 long ``trim_yield`` samples on two cores.
      - serious
      - A ``trim_yield`` sample takes a third of its former Newton iterations, the long benches
@@ -340,14 +342,13 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - ``.ci/run``
    * - R39
      - The trim range follows ibias times R_L, because the unit current was a MOS ratio of ibias.
-       At ss, -40 C, 1.08 V, bcs with 90 uA the 40 samples gave a half range of 21.1 to 23.9 mV
-       and a margin whose mean less 4 sigma was about -1 mV. At ff, 85 C, 1.32 V, wcs with 110 uA
-       the LSB reached 1.30 mV and the residual +1.59 mV.
+       At ss, -40 C, 1.08 V, bcs with 90 uA the range margin's mean less 4 sigma over 40 samples
+       was negative, and at ff, 85 C, 1.32 V, wcs with 110 uA the residual came close to its
+       2 mV limit.
      - serious
      - The DAC is fed from a copy of the buffer's replica branch (tail and input device at the
        replica's geometry and drain voltage), whose current is 0.2 vdd over 20 R_L less the sense
-       divider, so the LSB follows vdd and not ibias or the rppd corner. ibias moves the LSB by
-       under 1 % and the rppd corner by 1 to 2 %. The smallest LSB inside the windows lies at ss,
+       divider, so the LSB follows vdd and not ibias or the rppd corner. The smallest LSB inside the windows lies at ss,
        -40 C, 1.08 V, bcs, the largest at ff, -40 C, 1.32 V, wcs.
      - ``trim_range_margin_edge``, ``trim_range_margin_spread`` and ``trim_residual_edge`` rows
        of ``signoff/phenda_windows.toml``
@@ -359,34 +360,37 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        ``benches/runs.py`` and fails on any other parameter.
      - ``tests/test_deck_parameters.py``
    * - R41
-     - At ss, -40 C, 1.32 V, bcs, 90 uA and 0.875 V the input short left 0.523 mV between the
-       gates, because its well on vdd gave it 0.445 V of body bias.
+     - At ss, -40 C, 1.32 V, bcs, 90 uA and 0.875 V the input short left more than its 0.5 mV
+       bound between the gates, because its well on vdd gave it a large body bias.
      - serious
-     - The switch's well sits on input_cm, and the switch is 1160 um wide.
+     - The switch's well sits on input_cm, and the switch is 1160 um wide. The row reads 0.365 mV
+       there (CI run of commit 1ccc3a5, extracted sampler).
      - ``input_short_edge`` row of ``signoff/phenda_windows.toml``
    * - R42
      - The crossing record predated the replica loop, the new DAC and the cascoded preamplifier.
      - serious
      - The crossing benches were run again on the blocks of this change at 14 crossings and the
        window edges, and ``doc/crossings.rst`` names the commit. The cmp_out arrival misses its
-       own bound at ss, -40 C, 1.08 V, bcs (4.81 ns), which is listed in ``signoff/pending``.
+       own bound at ss, -40 C, 1.08 V, bcs (4.81 ns, crossing runs of commit 9322f37), which is listed in ``signoff/pending``.
      - ``doc/crossings.rst``
    * - R43
-     - With their gates on vdd, the preamplifier cascodes ran up to 114 mV into triode during the
-       search at ff, 85 C, 1.32 V, wcs, 110 uA, and the pair sat at -4 mV at typical.
+     - With their gates on vdd, the preamplifier cascodes ran into triode during the search at ff,
+       85 C, 1.32 V, wcs, 110 uA, and the pair sat at the edge of triode at typical.
      - serious
      - The preamplifier tail follows a load-drop reference (a weak-inversion V_GS across an rppd,
        mirrored 4:1), so the drop falls at fast process and high temperature and ignores ibias and
        the rppd corner. The cascode gates sit a replica V_GS and a resistor drop above the pair's
        source, and two 3 fF capacitors from cmp_clk cancel most of the dip that the firing latch
        puts on the preamplifier outputs. The bias runs only while cmp_en is high. The margin is
-       4.9 to 38.3 mV at the four corners and 19.7 mV at that crossing, but -9.6 and -10.9 mV at
-       ff and fs, 85 C, 1.08 V, wcs, and -9.2 to +11.5 mV over 8 mismatch samples at slow_hot, so
-       the finding stays open there (``signoff/pending``).
+       4.9 to 38.3 mV at the four corners and 19.7 mV at that crossing (CI run of commit 1ccc3a5),
+       but -9.6 and -10.9 mV at ff and fs, 85 C, 1.08 V, wcs (crossing runs of commit 9322f37),
+       and -9.2 to +11.5 mV over 8 mismatch samples at slow_hot (run of commit 9cd0c04 outside
+       CI), so the finding stays open there (``signoff/pending``). All of these are with the
+       sampler extracted.
      - ``preamp_saturation`` row at the four corners, ``preamp_saturation_edge`` row of
        ``signoff/phenda_windows.toml``, ``doc/crossings.rst``
    * - R44
-     - A clean clone ran ``.ci/run`` in 31 min 25 s, and the window rows add to it.
+     - A clean clone ran ``.ci/run`` in more than 30 minutes, and the window rows add to it.
      - minor
      - A ``trim_yield`` sample weighs the DAC in one DC sweep, and the pedestal and step benches
        step at 5 ps. The second ngspice run of a sample, its transient start and the five warm
