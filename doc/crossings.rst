@@ -117,13 +117,13 @@ Window edges
 ------------
 
 The buffer tails are set by a loop that holds the load drop near 0.2 of vdd, and the DAC follows
-the loop's replica current, so ibias moves only the error amplifier, the comparator's reference
-copies and the LSB by under 1 %. You can move ibias and the input common mode of every bench with
+the loop's replica current, so ibias moves only the error amplifier and the comparator's
+reference copies. You can move ibias and the input common mode of every bench with
 ``--at ibias=110u`` and ``--at cm=0.925``, and a command bench fails on any other parameter.
 
 The low edges (ibias 90 uA, common mode 0.875 V) squeeze the input short and the tails, and were
 run with ``calibrate`` at the cold crossings. The high edges (110 uA, 0.925 V) squeeze the input
-pair, and were run with ``sfdr`` at the hot crossings:
+pair, and were run with ``sfdr`` at the hot crossings, on the blocks of commit 9322f37:
 
 .. code-block:: text
 
