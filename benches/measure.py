@@ -9,8 +9,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.spectrum import MeasurementError, spectrum_figures  # noqa: E402
-from runs import interpolate, read_table, report, resample  # noqa: E402
+from model.spectrum import MeasurementError, integrated_noise, spectrum_figures  # noqa: E402
+from runs import BenchError, interpolate, read_table, report, resample, temperature_kelvin  # noqa: E402
 
 PERIOD = 5e-9
 BOLTZMANN = 1.380649e-23
@@ -75,20 +75,142 @@ def hold_instants(first_rising_edge, count, offset=4e-9, period=PERIOD):
     return first_rising_edge + offset + period * np.arange(count)
 
 
+def read_printed(path, names):
+    """Values that an ngspice print wrote as "name = value" lines, each name exactly once."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            fields = line.split("=")
+            if len(fields) != 2:
+                raise MeasurementError(f"{path}:{number}: not a printed value: {line.strip()}")
+            name = fields[0].strip()
+            if name in values:
+                raise MeasurementError(f"{path}:{number}: {name} is printed twice")
+            try:
+                values[name] = float(fields[1])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}")
+            if not math.isfinite(values[name]):
+                raise MeasurementError(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing values {missing}")
+    return values
+
+
+SWITCH_COLUMNS = ["supply_v", "switch_track_p", "switch_track_n", "switch_op_p", "switch_op_n"]
+SWITCH_MATCH = 0.01  # V, switch V_GS of the noise operating point against the transient
+
+
+def switch_drive(values):
+    """Least switch V_GS of the noise operating point, which must repeat the track state.
+
+    A switch that is on sees most of the supply on its gate, so a V_GS below half the supply
+    means that the bootstrap holds did not take.
+    """
+    for side in "pn":
+        track, held = values[f"switch_track_{side}"], values[f"switch_op_{side}"]
+        if abs(held - track) > SWITCH_MATCH:
+            raise MeasurementError(f"switch V_GS on side {side} is {held:.4f} V at the noise operating point "
+                                   f"against {track:.4f} V in the transient")
+    least = min(values["switch_op_p"], values["switch_op_n"])
+    if least < values["supply_v"] / 2:
+        raise MeasurementError(f"switch V_GS of {least:.4f} V at the noise operating point is below half "
+                               f"the supply, so the switch is not on")
+    return least
+
+
+CAPACITANCE_COLUMNS = ["impedance_re", "impedance_im"]
+
+
+def hold_capacitance(frequency, real, imaginary, angle_deg=1.0, spread=0.02):
+    """Differential hold node capacitance from the impedance that 0.5 A into outp and out of outn
+    meet. It is 1 / (j w C), where 1 / C is the mean of the inverse node capacitances, so 2kT/C is
+    the kT/C noise of outp - outn."""
+    if np.any(imaginary >= 0):
+        raise MeasurementError("the hold node impedance is not capacitive")
+    if np.any(np.abs(real) > math.tan(math.radians(angle_deg)) * np.abs(imaginary)):
+        raise MeasurementError(f"the hold node impedance is more than {angle_deg} degree from -90 degrees")
+    capacitance = -1 / (2 * math.pi * frequency * imaginary)
+    if capacitance.max() > capacitance.min() * (1 + spread):
+        raise MeasurementError("the hold node capacitance changes with frequency")
+    return float(capacitance.mean())
+
+
+NOISE_RANGE = (1e4, 1e11)
+NOISE_LOADS = ["onoise_n.xdut.xbuf.xrlp.nr1", "onoise_n.xdut.xbuf.xrln.nr1"]
+NOISE_COVERAGE = 0.05
+
+
+def noise_coverage(frequency, density, total, share=NOISE_COVERAGE, span=NOISE_RANGE):
+    """Check that the record spans the noise range and that the noise falls off at both ends.
+
+    The lowest decade must hold under share of the power, because flicker noise adds about as much
+    in every decade below it. A single-pole tail past the last point, density^2 * frequency, must
+    be under share of the power too.
+    """
+    if frequency[0] > span[0] * (1 + 1e-6) or frequency[-1] < span[1] * (1 - 1e-6):
+        raise MeasurementError(f"the noise record covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                               f"not {span[0]:.4g} to {span[1]:.4g} Hz")
+    lowest = frequency <= frequency[0] * 10 * (1 + 1e-6)
+    if integrated_noise(frequency[lowest], density[lowest]) ** 2 > share * total ** 2:
+        raise MeasurementError("the lowest decade of the noise record holds more than "
+                               f"{share:.0%} of the power, so the lower end decides the figure")
+    if density[-1] ** 2 * frequency[-1] > share * total ** 2:
+        raise MeasurementError("the noise density has not fallen off by the end of the record")
+
+
+def noise_parts(frequency, density, loads, capacitance, temperature):
+    """Integrated output noise, the kT/C of the hold nodes, the excess over it and the share of
+    the load resistors, all as mean squares in V^2 but the share."""
+    total = integrated_noise(frequency, density)
+    if total <= 0:
+        raise MeasurementError("the output noise is zero")
+    noise_coverage(frequency, density, total)
+    for name, load in loads.items():
+        if np.any(load <= 0):
+            raise MeasurementError(f"{name}: the load resistor gives no noise over part of the record")
+    ktc = 2 * BOLTZMANN * temperature / capacitance
+    load_power = sum(integrated_noise(frequency, load) ** 2 for load in loads.values())
+    return total ** 2, ktc, total ** 2 - ktc, load_power / total ** 2
+
+
+def signed_root(power):
+    """Root of a mean square, negative when the mean square is."""
+    return math.copysign(math.sqrt(abs(power)), power)
+
+
 def measure_track(folder):
     time, columns = read_table(os.path.join(folder, "track.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
     bandwidth = bandwidth_from_step(time, columns["v(outp,outn)"], columns["v(srcp,srcn)"],
                                     start=43.5e-9, stop=49.5e-9)
     report("bandwidth_mhz", bandwidth / 1e6)
 
-    frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"], scale="frequency")
-    density = np.interp(100e6, frequency, noise["onoise_spectrum"])
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    hold_capacitance = 300e-15
-    buffer_power = density ** 2 * math.pi / 2 * bandwidth
-    sampled_power = 2 * BOLTZMANN * temperature / hold_capacitance
-    report("buffer_noise_uvrms", math.sqrt(buffer_power) * 1e6)
-    report("noise_uvrms", math.sqrt(buffer_power + sampled_power) * 1e6)
+    # operating point of the noise analysis
+    switch = read_printed(os.path.join(folder, "switch.txt"), SWITCH_COLUMNS)
+    report("switch_vgs_v", switch_drive(switch))
+
+    # hold node capacitance in hold
+    frequency, impedance = read_table(os.path.join(folder, "capacitance.dat"), CAPACITANCE_COLUMNS,
+                                      scale="frequency")
+    capacitance = hold_capacitance(frequency, impedance["impedance_re"], impedance["impedance_im"])
+    report("hold_capacitance_ff", capacitance * 1e15)
+
+    # track noise and its parts
+    temperature = temperature_kelvin()
+    frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"] + NOISE_LOADS,
+                                  scale="frequency")
+    total, ktc, excess, load_share = noise_parts(frequency, noise["onoise_spectrum"],
+                                                 {name: noise[name] for name in NOISE_LOADS},
+                                                 capacitance, temperature)
+    report("ktc_uvrms", math.sqrt(ktc) * 1e6)
+    report("excess_uvrms", signed_root(excess) * 1e6)
+    report("load_share", load_share)
+    report("noise_uvrms", math.sqrt(total) * 1e6)
 
 
 # sampler devices as drain, gate, source, with {side} for p or n
@@ -415,11 +537,14 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in MEASUREMENTS:
         print(f"usage: measure.py {{{'|'.join(MEASUREMENTS)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR must be set", file=sys.stderr)
+        return 1
     print(f"measuring {arguments[0]} in {folder}", flush=True)
     try:
         MEASUREMENTS[arguments[0]](folder)
-    except MeasurementError as error:
+    except (MeasurementError, BenchError) as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
     return 0
