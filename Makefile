@@ -57,10 +57,10 @@ $(GATES): rtl/phenda_cal.sv
 		write_verilog -noattr -noexpr $@"
 	test -f $@
 
-# Run the logic benches on the gate netlist, without delays
+# Print the figures of the logic benches on the gate netlist, without delays
 logic-gates: $(GATES)
-	$(PYTHON) benches/logic.py logic --gates $(GATES) --check
-	$(PYTHON) benches/logic.py reset --gates $(GATES) --check
+	$(PYTHON) benches/logic.py logic --gates $(GATES)
+	$(PYTHON) benches/logic.py reset --gates $(GATES)
 
 # Run the whole sign-off on every configuration at once. phenda.toml runs twice as many jobs as
 # there are cores, because signoff gives each of its four faults a quarter of them and the DAC

@@ -48,6 +48,11 @@ def settle_time(time, response, step_time, tolerance, final=None):
     values = response[after]
     if final is None:
         final = values[-1]
+    before = response[time < step_time]
+    if len(before) == 0:
+        raise MeasurementError("the record starts after the step")
+    if abs(before[-1] - final) <= tolerance:
+        raise MeasurementError("the response before the step already lies within the tolerance of its final value")
     outside = np.nonzero(np.abs(values - final) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
@@ -230,6 +235,7 @@ SAMPLER_DEVICES = {
     "release_p": ("release{side}", "mid{side}", "vdd"),
 }
 OVER_RANGE = (53e-9, 70e-9)
+SETTLE_END = 50e-9
 
 
 def sampler_column(net):
@@ -265,13 +271,15 @@ def stress_columns():
 def measure_step(folder):
     time, columns = read_table(os.path.join(folder, "step.dat"), ["v(outp,outn)"])
     response = columns["v(outp,outn)"]
-    window = time <= 50e-9
+    if time[-1] < SETTLE_END - 1e-12:
+        raise MeasurementError("the step record ends before the settling window")
+    window = time <= SETTLE_END
     settle = settle_time(time[window], response[window], step_time=41.2e-9, tolerance=1e-3)
     report("settle_ns", settle * 1e9)
 
     time, columns = read_table(os.path.join(folder, "stress.dat"), stress_columns())
     window = (time >= OVER_RANGE[0]) & (time <= OVER_RANGE[1])
-    if time[-1] < OVER_RANGE[1] - PERIOD:
+    if time[-1] < OVER_RANGE[1] - 1e-12:
         raise MeasurementError("the stress record ends before the over-range input")
     stress = device_stress(columns, window)
     for device, value in stress.items():
@@ -283,8 +291,8 @@ def measure_pedestal(folder):
     time, columns = read_table(os.path.join(folder, "pedestal.dat"), ["v(outp,outn)"])
     output = columns["v(outp,outn)"]
     falling_edges = 3.5e-9 + PERIOD * (np.arange(5) * 4 + 7)
-    tracked = np.interp(falling_edges - 60e-12, time, output)
-    held = np.interp(falling_edges + 1.5e-9, time, output)
+    tracked = interpolate(time, output, falling_edges - 60e-12)
+    held = interpolate(time, output, falling_edges + 1.5e-9)
     spread, pedestal = pedestal_spread(tracked, held)
     for index, value in enumerate(pedestal):
         report(f"pedestal{index}_mv", value * 1e3)
@@ -293,10 +301,7 @@ def measure_pedestal(folder):
 
 def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=128, signal_bin=63):
     time, columns = read_table(os.path.join(folder, filename), ["v(outp,outn)", *extra])
-    instants = hold_instants(first_edge, count)
-    if instants[-1] > time[-1]:
-        raise MeasurementError(f"{filename}: record ends before the last held sample")
-    samples = np.interp(instants, time, columns["v(outp,outn)"])
+    samples = interpolate(time, columns["v(outp,outn)"], hold_instants(first_edge, count))
     sfdr, held_amplitude = spectrum_figures(samples, signal_bin)
     np.savetxt(os.path.join(folder, "held_samples.txt"), samples)
     return sfdr, 20 * math.log10(held_amplitude / amplitude), time, columns
@@ -304,11 +309,15 @@ def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=12
 
 HEADROOM_COLUMNS = ["vds_pos", "vdsat_pos", "vds_neg", "vdsat_neg"]
 SFDR_TRACK_EDGE = 50.985e-9  # a rising clock edge of the sfdr bench, before the first held sample
+SFDR_FIRST_EDGE = 51e-9
 
 
-def triode_margin(time, columns, start, track_window=None, period=PERIOD):
+def triode_margin(time, columns, start, last_sample, track_window=None, period=PERIOD):
     """Least V_DS - V_DSAT of the two buffer input devices from start to the end of the record,
-    or only where the time after each track edge at start + k * period lies inside track_window."""
+    which must reach last_sample, or only where the time after each track edge at
+    start + k * period lies inside track_window."""
+    if time[-1] < last_sample:
+        raise MeasurementError("the headroom record ends before the last held sample")
     window = time >= start
     if track_window is not None:
         phase = (time - start) % period
@@ -320,19 +329,20 @@ def triode_margin(time, columns, start, track_window=None, period=PERIOD):
 
 
 def measure_sfdr(folder):
-    sfdr, gain, _, _ = measure_sine(folder, "sfdr.dat", first_edge=51e-9)
+    sfdr, gain, _, _ = measure_sine(folder, "sfdr.dat", first_edge=SFDR_FIRST_EDGE)
     report("sfdr_dbc", sfdr)
     report("gain_db", gain)
 
     # V_DSAT is the PSP model's own saturation voltage (vdss), which sits well
     # above the square-law overdrive in moderate inversion.
     time, columns = read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS)
-    report("headroom_mv", triode_margin(time, columns, start=SFDR_TRACK_EDGE) * 1e3)
+    last_sample = hold_instants(SFDR_FIRST_EDGE, 128)[-1]
+    report("headroom_mv", triode_margin(time, columns, SFDR_TRACK_EDGE, last_sample) * 1e3)
 
     # Judge the last 1.5 ns of each track phase apart. The charge of the hold capacitors
     # pulls the outputs down for about 0.5 ns after each track edge, and the pair
     # leaves triode again long before the hold edge.
-    settled = triode_margin(time, columns, start=SFDR_TRACK_EDGE, track_window=(1.0e-9, 2.5e-9))
+    settled = triode_margin(time, columns, SFDR_TRACK_EDGE, last_sample, track_window=(1.0e-9, 2.5e-9))
     report("headroom_settled_mv", settled * 1e3)
 
 
@@ -414,7 +424,7 @@ def settling_error(time, tracked, code, hold_edges, start, stop, period=PERIOD):
         span = (time >= change) & (time <= repeat)
         if repeat >= stop or np.any(code[span] != code[span][0]):
             continue
-        errors.append(abs(np.interp(first, time, tracked) - np.interp(repeat, time, tracked)))
+        errors.append(abs(float(np.diff(interpolate(time, tracked, [first, repeat]))[0])))
     if not errors:
         raise MeasurementError("no code is held for two hold edges")
     return max(errors)
@@ -434,7 +444,7 @@ def decision_timing(time, columns, done_time, hold_lead=20e-12, held_delay=0.5e-
     transitions = [moment for moment, _ in crossing_times(time, columns["v(cmp_out)"], threshold)
                    if RELEASE < moment < done_time]
     arrivals = decision_arrivals(rising, falling, transitions)
-    held_at = lambda hold: np.interp(hold + held_delay, time, columns["v(outp,outn)"])
+    held_at = lambda hold: float(interpolate(time, columns["v(outp,outn)"], hold + held_delay))
     code = sum((columns[f"v(code{bit})"] > threshold) * (1 << bit) for bit in range(6))
     hold_edges = [edge - hold_lead for edge in falling]
     return (latest_arrival(arrivals, held_at, smallest_residue),
@@ -462,8 +472,9 @@ def search_window(time, enable, threshold, settle=5 * PERIOD):
     if len(high) == 0:
         raise MeasurementError("cmp_en never rises")
     low_after = np.nonzero(enable[high[0]:] <= threshold)[0]
-    stop = time[high[0] + low_after[0]] if len(low_after) else time[-1]
-    return time[high[0]] + settle, stop
+    if len(low_after) == 0:
+        raise MeasurementError("cmp_en never falls, so the record ends inside the search")
+    return time[high[0]] + settle, time[high[0] + low_after[0]]
 
 
 def measure_calibrate(folder):
@@ -491,10 +502,7 @@ def measure_calibrate(folder):
     report("short_mv", float(np.max(np.abs(columns["v(inp,inn)"][shorted]))) * 1e3)
 
     first_edge = 1e-9 + PERIOD * math.ceil((done_time - 1e-9) / PERIOD) + 2 * PERIOD
-    instants = hold_instants(first_edge, 4)
-    if instants[-1] > time[-1]:
-        raise MeasurementError("the record ends before the held samples after calibration")
-    held = np.interp(instants, time, columns["v(outp,outn)"])
+    held = interpolate(time, columns["v(outp,outn)"], hold_instants(first_edge, 4))
     report("offset_mv", float(held.mean()) * 1e3)
 
 
@@ -505,9 +513,14 @@ def measure_system(folder):
     done_time, cycles, code = calibration_figures(time, columns, RELEASE)
     if done_time > first_edge - PERIOD / 5:
         raise MeasurementError("calibration did not end before the sine record")
-    window = (time >= first_edge) & (time <= first_edge + 128 * PERIOD)
+    stop = first_edge + 128 * PERIOD
+    if time[-1] < stop - 1e-12:
+        raise MeasurementError("the system record ends before the end of the sine record")
+    window = (time >= first_edge) & (time <= stop)
     power = -columns["v(vdd)"][window] * columns["i(vdd)"][window]
     average = np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
+    if average <= 0:
+        raise MeasurementError("the supply delivers no power, so i(vdd) has the wrong sign")
     report("cycles", cycles)
     report("code", code)
     report("sfdr_dbc", sfdr)

@@ -18,6 +18,11 @@ METAL1 = (8, 0)
 METALN = {"metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0)}
 TOPMETAL2 = (134, 0)
 
+# layers that the rules measure, each of which must hold shapes
+MEASURED_LAYERS = {"Activ": ACTIV, "Cont": CONT, "Metal1": METAL1, "Metal2": METALN["metal2"],
+                   "Metal3": METALN["metal3"], "Metal4": METALN["metal4"], "Metal5": METALN["metal5"],
+                   "TopMetal2": TOPMETAL2}
+
 TIE_REACH_UM = 20.0
 CIRCLE_POINTS = 64
 
@@ -56,6 +61,13 @@ def flat_region(layout, top, layer):
     region = db.Region(top.begin_shapes_rec(index))
     region.merge()
     return region
+
+
+def check_layers(layout, top, path):
+    """Fail on a layout that lacks a measured layer, where every count would be a silent zero."""
+    missing = [name for name, layer in MEASURED_LAYERS.items() if flat_region(layout, top, layer).is_empty()]
+    if missing:
+        raise RuleError(f"{path}: no shapes on {', '.join(missing)}, which the rules measure")
 
 
 def um(layout, value):
@@ -122,6 +134,7 @@ def check(path, cells=None):
     layout, top = load_top(path)
     if cells is not None and top.name.lower() not in cells:
         raise RuleError(f"top cell {top.name} of {path} is not in the netlist")
+    check_layers(layout, top, path)
     figures = {"lu_b_violations": latchup_violations(layout, top)}
     layers = {
         "metal1": [flat_region(layout, top, METAL1)],

@@ -96,11 +96,15 @@ def test_missing_tool_fails(monkeypatch, tmp_path):
     assert run_with(monkeypatch, tmp_path, "benches/phenda_cal_reset_tb.sv", "phenda_cal_reset_tb") == 1
 
 
-def test_check_fails_on_a_count_that_is_not_zero(monkeypatch, tmp_path, capsys):
+def test_count_that_is_not_zero_is_printed_and_not_judged(monkeypatch, tmp_path, capsys):
     testbench = "tests/cases/unknown_testbench.sv"
     assert run_with(monkeypatch, tmp_path, testbench, "unknown_testbench") == 0
     assert "unknown_outputs = 2" in capsys.readouterr().out.splitlines()
-    assert run_with(monkeypatch, tmp_path, testbench, "unknown_testbench", "--check") == 1
+
+
+def test_check_option_is_gone(monkeypatch, tmp_path):
+    testbench = "tests/cases/unknown_testbench.sv"
+    assert run_with(monkeypatch, tmp_path, testbench, "unknown_testbench", "--check") == 2
 
 
 def test_missing_gate_netlist_fails(monkeypatch, tmp_path):

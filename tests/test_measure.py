@@ -161,46 +161,47 @@ def headroom_columns(time, dips):
 def test_headroom_of_known_record():
     time = np.linspace(0, 700e-9, 7001)
     columns = headroom_columns(time, {"pos": (300e-9, 0.19)})
-    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.04)
+    assert measure.triode_margin(time, columns, 51e-9, 690e-9) == pytest.approx(0.04)
 
 
 def test_headroom_is_negative_in_triode():
     time = np.linspace(0, 700e-9, 7001)
     columns = headroom_columns(time, {"neg": (300e-9, 0.12)})
-    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(-0.03)
+    assert measure.triode_margin(time, columns, 51e-9, 690e-9) == pytest.approx(-0.03)
 
 
 @pytest.mark.parametrize("low, high", [("pos", "neg"), ("neg", "pos")])
 def test_headroom_takes_the_worse_side_in_either_order(low, high):
     time = np.linspace(0, 700e-9, 7001)
     columns = headroom_columns(time, {low: (200e-9, 0.20), high: (400e-9, 0.30)})
-    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.05)
+    assert measure.triode_margin(time, columns, 51e-9, 690e-9) == pytest.approx(0.05)
 
 
 def test_headroom_ignores_the_start_before_the_record():
     time = np.linspace(0, 700e-9, 7001)
     columns = headroom_columns(time, {"pos": (10e-9, 0.0)})
-    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(0.25)
+    assert measure.triode_margin(time, columns, 51e-9, 690e-9) == pytest.approx(0.25)
 
 
 def test_settled_headroom_leaves_out_the_track_edge():
     time = np.linspace(0, 700e-9, 70001)
     columns = headroom_columns(time, {"pos": (100.0e-9, 0.10), "neg": (102.0e-9, 0.22)})
-    assert measure.triode_margin(time, columns, 51e-9) == pytest.approx(-0.05)
-    settled = measure.triode_margin(time, columns, 100e-9, track_window=(1.0e-9, 2.5e-9))
+    assert measure.triode_margin(time, columns, 51e-9, 690e-9) == pytest.approx(-0.05)
+    settled = measure.triode_margin(time, columns, 100e-9, 690e-9, track_window=(1.0e-9, 2.5e-9))
     assert settled == pytest.approx(0.07)
 
 
 def test_headroom_record_ending_early_fails():
     time = np.linspace(0, 50e-9, 501)
     with pytest.raises(measure.MeasurementError):
-        measure.triode_margin(time, headroom_columns(time, {}), 51e-9)
+        measure.triode_margin(time, headroom_columns(time, {}), 51e-9, 690e-9)
 
 
-def write_sfdr_records(folder, headroom_names=measure.HEADROOM_COLUMNS):
-    time = np.linspace(0, 700e-9, 70001)
+def write_sfdr_records(folder, headroom_names=measure.HEADROOM_COLUMNS, stop=700e-9, headroom_stop=700e-9):
+    time = np.linspace(0, stop, int(round(stop / 1e-11)) + 1)
     held = np.interp(time, measure.hold_instants(51e-9, 128), 0.77 * sine_record([(61, -55.0)]))
     write_table(folder / "sfdr.dat", ["v(outp,outn)"], [time, held])
+    time = np.linspace(0, headroom_stop, int(round(headroom_stop / 1e-11)) + 1)
     columns = headroom_columns(time, {"neg": (333e-9, 0.21), "pos": (400.9e-9, 0.17)})
     write_table(folder / "headroom.dat", list(headroom_names), [time] + [columns[name] for name in measure.HEADROOM_COLUMNS])
 
@@ -213,6 +214,7 @@ def test_sfdr_command_prints_the_headroom(tmp_path, capsys, monkeypatch):
     assert figure(printed, "headroom_mv") == pytest.approx(20.0)
     assert figure(printed, "headroom_settled_mv") == pytest.approx(60.0)
     assert figure(printed, "sfdr_dbc") == pytest.approx(55.0, abs=0.1)
+    assert figure(printed, "gain_db") == pytest.approx(20 * math.log10(0.77), abs=0.01)
 
 
 def test_sfdr_command_without_headroom_record_fails(tmp_path, monkeypatch):
@@ -597,16 +599,16 @@ def test_search_window_without_cmp_en_fails():
         measure.search_window(time, np.zeros_like(time), 0.6)
 
 
-def write_preamp_record(folder, names=measure.PREAMP_COLUMNS, dips=None):
+def write_preamp_record(folder, names=measure.PREAMP_COLUMNS, dips=None, enable_fall=111e-9):
     time = np.linspace(0, 180e-9, 18001)
-    columns = preamp_columns(time, dips or {"cascode_n": (80e-9, 0.145)}, enable_rise=5e-9, enable_fall=111e-9)
+    columns = preamp_columns(time, dips or {"cascode_n": (80e-9, 0.145)}, enable_rise=5e-9, enable_fall=enable_fall)
     write_table(folder / "preamp.dat", list(names), [time] + [columns[name] for name in measure.PREAMP_COLUMNS])
 
 
-def preamp_calibrate_record(folder):
+def preamp_calibrate_record(folder, stop=180e-9):
     """The known calibrate record of test_calibrate_command_on_known_record, with a preamplifier record."""
     vdd = 1.2
-    time = np.linspace(0, 180e-9, 18001)
+    time = np.linspace(0, stop, int(round(stop / 1e-11)) + 1)
     done = np.where(time >= 111e-9, vdd, 0.0)
     code = np.where(time >= 51.1e-9, 41, 32)
     held = np.where(time >= 51.1e-9, 2e-3, 5e-3)
@@ -647,3 +649,256 @@ def test_calibrate_command_on_garbled_preamp_record_fails(tmp_path, monkeypatch)
         handle.write("1.81e-07 1.2 0.3 0.12 0.3 0.12 0.3 0.12 0.3 vdss?\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["calibrate"]) == 1
+
+
+# step records that cannot give a settling time
+
+def write_step_records(folder, response, time):
+    write_table(folder / "step.dat", ["v(outp,outn)"], [time, response])
+    write_stress(folder, {})
+
+
+def test_settle_time_of_a_dead_output_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_time(time, np.full_like(time, 0.3), 1e-9, 1e-3)
+
+
+def test_settle_time_of_an_output_that_moved_before_the_step_fails():
+    time, response, _ = single_pole_step(100e-12, gain=0.4, step_time=1e-9, stop=10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_time(time, response, 5e-9, 1e-3)
+
+
+def test_step_command_on_a_dead_output_fails(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 70e-9, 70001)
+    write_step_records(tmp_path, np.full_like(time, -0.2), time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 1
+    assert "settle_ns" not in capsys.readouterr().out
+
+
+def test_step_command_on_a_record_ending_before_the_window_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 45e-9, 45001)
+    elapsed = np.clip(time - 41.2e-9, 0, None)
+    response = -0.2 + 0.4 * (1 - np.exp(-elapsed / 100e-12)) * (time > 41.2e-9)
+    write_step_records(tmp_path, response, time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 1
+
+
+@pytest.mark.parametrize("record", ["step.dat", "stress.dat"])
+def test_step_command_without_a_record_fails(tmp_path, monkeypatch, record):
+    time = np.linspace(0, 70e-9, 7001)
+    write_step_records(tmp_path, np.where(time > 41.2e-9, 0.2, -0.2), time)
+    os.remove(tmp_path / record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 1
+
+
+@pytest.mark.parametrize("large, small", [("v(xdut.xsam.boostp)", "v(xdut.xsam.releasen)"),
+                                          ("v(xdut.xsam.releasen)", "v(xdut.xsam.boostp)")])
+def test_stress_takes_the_worse_device_in_either_order(tmp_path, capsys, monkeypatch, large, small):
+    time = np.linspace(0, 70e-9, 7001)
+    write_table(tmp_path / "step.dat", ["v(outp,outn)"], [time, np.where(time > 41.2e-9, 0.2, -0.2)])
+    write_stress(tmp_path, {large: (60e-9, 1.61), small: (62e-9, 1.45)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step"]) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "stress_max_v") == pytest.approx(1.61)
+    release = 1.61 if large == "v(xdut.xsam.releasen)" else 1.45
+    assert figure(printed, "stress_release_n_v") == pytest.approx(release)
+
+
+# pedestal command
+
+PEDESTAL_EDGES = 3.5e-9 + 5e-9 * (np.arange(5) * 4 + 7)
+
+
+def write_pedestal_record(folder, pedestals, stop=121e-9, gain=0.8):
+    """Five DC levels from -0.2 to 0.2 V changing at 41, 61, 81 and 101 ns, each holding its
+    pedestal from its hold edge for half a period."""
+    time = np.linspace(0, stop, int(round(stop / 1e-11)) + 1)
+    level = gain * (-0.2 + 0.1 * np.searchsorted([41e-9, 61e-9, 81e-9, 101e-9], time))
+    output = level.copy()
+    for edge, pedestal in zip(PEDESTAL_EDGES, pedestals):
+        output[(time >= edge) & (time < edge + 2.5e-9)] += pedestal
+    write_table(folder / "pedestal.dat", ["v(outp,outn)"], [time, output])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pedestal_command_on_known_record(tmp_path, capsys, monkeypatch, order):
+    pedestals = [0.3e-3, -0.2e-3, 0.1e-3, 0.5e-3, -0.1e-3][::order]
+    write_pedestal_record(tmp_path, pedestals)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pedestal"]) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "spread_mv") == pytest.approx(0.7, abs=1e-6)
+    for index, pedestal in enumerate(pedestals):
+        assert figure(printed, f"pedestal{index}_mv") == pytest.approx(pedestal * 1e3, abs=1e-6)
+
+
+def test_pedestal_command_on_a_record_ending_before_the_last_level_fails(tmp_path, capsys, monkeypatch):
+    write_pedestal_record(tmp_path, [0.3e-3, -0.2e-3, 0.1e-3, 0.5e-3, -0.1e-3], stop=119.5e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pedestal"]) == 1
+    assert "spread_mv" not in capsys.readouterr().out
+
+
+def test_pedestal_command_without_a_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pedestal"]) == 1
+
+
+def test_pedestal_command_on_a_garbled_record_fails(tmp_path, monkeypatch):
+    write_pedestal_record(tmp_path, [0.0] * 5)
+    with open(tmp_path / "pedestal.dat", "a") as handle:
+        handle.write("1.2101e-07 0.16 0.16\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pedestal"]) == 1
+
+
+# sfdr command records
+
+def test_sfdr_command_without_a_sine_record_fails(tmp_path, monkeypatch):
+    write_sfdr_records(tmp_path)
+    os.remove(tmp_path / "sfdr.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+
+
+def test_sfdr_command_on_a_garbled_sine_record_fails(tmp_path, monkeypatch):
+    write_sfdr_records(tmp_path)
+    lines = (tmp_path / "sfdr.dat").read_text().splitlines()
+    lines[300] = "3.0e-09 0.1 0.2"
+    (tmp_path / "sfdr.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+
+
+def test_sfdr_command_on_a_sine_record_ending_early_fails(tmp_path, capsys, monkeypatch):
+    write_sfdr_records(tmp_path, stop=680e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+    assert "sfdr_dbc" not in capsys.readouterr().out
+
+
+def test_sfdr_command_on_a_headroom_record_ending_early_fails(tmp_path, monkeypatch):
+    write_sfdr_records(tmp_path, headroom_stop=600e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sfdr"]) == 1
+
+
+# calibrate command records
+
+def test_calibrate_command_without_a_record_fails(tmp_path, monkeypatch):
+    write_preamp_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+
+
+def test_calibrate_command_on_a_garbled_record_fails(tmp_path, monkeypatch):
+    preamp_calibrate_record(tmp_path)
+    write_preamp_record(tmp_path)
+    lines = (tmp_path / "calibrate.dat").read_text().splitlines()
+    lines[5000] = lines[5000].replace("e-", "f-", 1)
+    (tmp_path / "calibrate.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+
+
+def test_calibrate_command_on_a_record_ending_before_the_held_samples_fails(tmp_path, capsys, monkeypatch):
+    preamp_calibrate_record(tmp_path, stop=135e-9)
+    write_preamp_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+    assert "offset_mv" not in capsys.readouterr().out
+
+
+def test_calibrate_command_on_a_preamp_record_ending_inside_the_search_fails(tmp_path, monkeypatch):
+    preamp_calibrate_record(tmp_path)
+    write_preamp_record(tmp_path, enable_fall=1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["calibrate"]) == 1
+
+
+# system command
+
+SYSTEM_NAMES = ["v(outp,outn)", "i(vdd)"] + measure.CALIBRATION_COLUMNS
+
+
+def write_system_record(folder, supply_current=-3.5e-3, done_time=111e-9, code=41, stop=892e-9):
+    """Calibration to done_time, then 128 held samples of a -55 dBc spur case from 251 ns, and a
+    supply current that rises tenfold before the sine record."""
+    vdd = 1.2
+    time = np.linspace(0, stop, int(round(stop / 1e-11)) + 1)
+    instants = measure.hold_instants(251e-9, 128)
+    held = np.interp(time, instants, 0.77 * sine_record([(61, -55.0)]))
+    ripple = 1e-3 * np.sin(2 * math.pi * time / 5e-9)
+    current = np.where(time < 251e-9, 10 * supply_current, supply_current + ripple)
+    columns = {"v(outp,outn)": held, "i(vdd)": current, "v(done)": np.where(time >= done_time, vdd, 0.0),
+               "v(vdd)": np.full_like(time, vdd)}
+    for bit in range(6):
+        columns[f"v(code{bit})"] = np.full_like(time, vdd if code >> bit & 1 else 0.0)
+    write_table(folder / "system.dat", SYSTEM_NAMES, [time] + [columns[name] for name in SYSTEM_NAMES])
+
+
+def test_system_command_on_known_record(tmp_path, capsys, monkeypatch):
+    write_system_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "cycles") == 20
+    assert figure(printed, "code") == 41
+    assert figure(printed, "sfdr_dbc") == pytest.approx(55.0, abs=0.1)
+    assert figure(printed, "gain_db") == pytest.approx(20 * math.log10(0.77), abs=0.01)
+    assert figure(printed, "power_mw") == pytest.approx(4.2, rel=1e-3)
+
+
+def test_system_power_follows_the_current(tmp_path, capsys, monkeypatch):
+    write_system_record(tmp_path, supply_current=-7e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 0
+    assert figure(capsys.readouterr().out, "power_mw") == pytest.approx(8.4, rel=1e-3)
+
+
+def test_system_command_with_the_supply_current_reversed_fails(tmp_path, capsys, monkeypatch):
+    write_system_record(tmp_path, supply_current=3.5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 1
+    assert "power_mw" not in capsys.readouterr().out
+
+
+def test_system_command_with_calibration_running_into_the_sine_fails(tmp_path, monkeypatch):
+    write_system_record(tmp_path, done_time=260e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 1
+
+
+def test_system_command_on_a_record_ending_early_fails(tmp_path, capsys, monkeypatch):
+    write_system_record(tmp_path, stop=890.5e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 1
+    assert "power_mw" not in capsys.readouterr().out
+
+
+def test_system_command_without_a_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 1
+
+
+def test_system_command_on_a_garbled_record_fails(tmp_path, monkeypatch):
+    write_system_record(tmp_path)
+    with open(tmp_path / "system.dat", "a") as handle:
+        handle.write("8.93e-07 0.1 -3.5e-3 1.2 1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["system"]) == 1
+
+
+# run folder
+
+@pytest.mark.parametrize("name", sorted(measure.MEASUREMENTS))
+def test_command_without_a_run_folder_fails(tmp_path, monkeypatch, name):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main([name]) == 1

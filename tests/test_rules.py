@@ -14,10 +14,24 @@ RULES = ["lu_b_violations", "m1_e_violations", "m1_f_violations", "mn_e_violatio
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, filled=True):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("TOP")
+        if filled:
+            self.fill()
+
+    def fill(self, skip=()):
+        """A contacted tie and a 1 um square on every metal, far from the rest, so that each
+        measured layer holds shapes and no rule counts them."""
+        if "Activ" not in skip:
+            self.box(rules.ACTIV, -500, -500, -499, -499)
+            self.box(rules.PSD, -500.2, -500.2, -498.8, -498.8)
+        if "Cont" not in skip:
+            self.box(rules.CONT, -499.6, -499.6, -499.44, -499.44)
+        for name, layer in rules.MEASURED_LAYERS.items():
+            if name not in skip and name not in ("Activ", "Cont"):
+                self.box(layer, -480, -500, -479, -499)
 
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*layer)
@@ -140,3 +154,24 @@ def test_netlist_without_the_top_cell_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     layout = clean_drawing().save(tmp_path, "clean.gds")
     assert rules.main(["--netlist", str(tmp_path / "none.spice"), layout]) == 1
+
+
+# layouts without the measured layers
+
+def test_empty_layout_fails(tmp_path):
+    print("checking a drawing with no shapes")
+    path = Drawing(filled=False).save(tmp_path, "empty.gds")
+    with pytest.raises(rules.RuleError, match="no shapes"):
+        rules.check(path)
+    assert rules.main([path]) == 1
+
+
+@pytest.mark.parametrize("layer", sorted(rules.MEASURED_LAYERS))
+def test_layout_without_a_measured_layer_fails(tmp_path, capsys, layer):
+    drawing = Drawing(filled=False)
+    drawing.fill(skip=(layer,))
+    path = drawing.save(tmp_path, "partial.gds")
+    assert rules.main([path]) == 1
+    captured = capsys.readouterr()
+    assert layer in captured.err
+    assert "violations" not in captured.out
