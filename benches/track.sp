@@ -98,7 +98,7 @@ meas tran switch_track_n find gate_n at=43.9n
 print supply_v switch_track_p switch_track_n > switch.txt
 
 * operating point in track with the bootstrap capacitors held
-* A 1 mohm hold made the transient of optran fail, so the holds take 1 ohm, noiseless.
+* The DC solver finds this point by gmin stepping, so optran lets it try first.
 alter vholdp dc = bootstrap_p_v
 alter vholdn dc = bootstrap_n_v
 alter rholdp = 1

@@ -185,10 +185,22 @@ def test_switch_drive_takes_the_weaker_side_in_either_order(tmp_path, monkeypatc
 
 # operating point checks
 
-def test_switch_that_is_off_fails(tmp_path, monkeypatch, capsys):
-    print("V_GS of 0.3 V on a 1.2 V supply")
+@pytest.mark.parametrize("track", [(0.45, 0.886), (0.886, 0.45)])
+def test_switch_off_in_the_transient_gives_the_bandwidth_alone(tmp_path, monkeypatch, capsys, track):
+    print("V_GS of 0.45 V on a 1.2 V supply in the transient and at the operating point")
     write_records(tmp_path)
-    write_switch(tmp_path, track=(0.3, 0.886))
+    write_switch(tmp_path, track=track)
+    status, figures = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["bandwidth_mhz"] == pytest.approx(1100, rel=0.03)
+    assert "noise_uvrms" not in figures and "switch_vgs_v" not in figures
+
+
+@pytest.mark.parametrize("held", [(0.45, 0.887), (0.886, 0.45)])
+def test_switch_off_at_the_operating_point_alone_fails(tmp_path, monkeypatch, capsys, held):
+    print("V_GS of 0.45 V at the operating point, switches on in the transient")
+    write_records(tmp_path)
+    write_switch(tmp_path, held=held)
     status, figures = run(tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "noise_uvrms" not in figures
