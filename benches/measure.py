@@ -194,6 +194,7 @@ def signed_root(power):
 
 
 def measure_track(folder):
+    temperature = temperature_kelvin()
     time, columns = read_table(os.path.join(folder, "track.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
     bandwidth = bandwidth_from_step(time, columns["v(outp,outn)"], columns["v(srcp,srcn)"],
                                     start=43.5e-9, stop=49.5e-9)
@@ -216,7 +217,6 @@ def measure_track(folder):
     report("hold_capacitance_ff", capacitance * 1e15)
 
     # track noise and its parts
-    temperature = temperature_kelvin()
     frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"] + NOISE_LOADS,
                                   scale="frequency")
     total, ktc, excess, load_share = noise_parts(frequency, noise["onoise_spectrum"],

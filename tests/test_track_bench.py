@@ -328,11 +328,13 @@ def test_missing_record_fails(tmp_path, monkeypatch, capsys, record):
 
 
 @pytest.mark.parametrize("temperature", [None, "warm"])
-def test_missing_or_garbled_temperature_fails(tmp_path, monkeypatch, capsys, temperature):
+@pytest.mark.parametrize("track", [(0.886, 0.887), (0.45, 0.887)])
+def test_missing_or_garbled_temperature_fails(tmp_path, monkeypatch, capsys, temperature, track):
     write_records(tmp_path)
+    write_switch(tmp_path, track=track)
     status, figures = run(tmp_path, monkeypatch, capsys, temperature=temperature)
     assert status == 1
-    assert "noise_uvrms" not in figures
+    assert not figures
 
 
 def test_missing_run_folder_fails(tmp_path, monkeypatch, capsys):
