@@ -99,8 +99,12 @@ Three own rows miss:
 
 These cases are not mended in this commit and are not yet rows of
 ``signoff/phenda_windows.toml``. They are listed in ``signoff/pending``. The calibrated offsets
-stay within -0.05 to +1.13 mV at every crossing, and the track noise estimate misses its stretch
-limit at every crossing at 85 C (252 to 273 uVrms), as it does at slow_hot and fast_hot.
+stay within -0.05 to +1.13 mV at every crossing. The track noise column holds the earlier
+estimate, one density of the buffer at 100 MHz with the sampler in hold, integrated over the track
+pole and added to the kT/C of 300 fF, which counted the load resistors twice. It misses its stretch
+limit at every crossing at 85 C (252 to 273 uVrms). The crossings were not run again with the
+track-mode estimate of the datasheet (section Track noise), which gives 176 to 237 uVrms at the
+four corners.
 
 Device stress
 -------------

@@ -274,9 +274,9 @@ where it acts.
      - at most 500
      - extracted
    * - Track noise, integrated, estimate (stretch)
-     - 211
-     - 247
-     - 274
+     - 176
+     - 209
+     - 237
      - uVrms
      - at most 250
      - extracted
@@ -309,15 +309,85 @@ where it acts.
      - within 0.5
      - extracted
 
-The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the output
-noise density of the buffer from ``.noise`` at 100 MHz, integrates it over the noise bandwidth of
-the measured track pole, and adds the kT/C noise of two 300 fF hold capacitors.
-
 .. image:: phenda_spectrum_128.png
 
 .. image:: phenda_step.png
 
 .. image:: phenda_pedestal.png
+
+Track noise
+-----------
+
+The track noise is an estimate, because ngspice has no periodic noise analysis. After its track
+step, the ``track`` bench holds each bootstrap capacitor with a noiseless source at the voltage
+that it has in track, lifts the clock to vdd, and runs ``.noise`` on outp - outn at that operating
+point, where both switches are on. The integral of the output density already holds the kT/C noise
+of every resistance in series with the hold capacitors (loads and switches), so nothing is added
+to it. Beside it the bench prints the kT/C share of the hold nodes, 2kT/C with C from an ac probe
+of outp and outn with the sampler in hold (hold capacitors, next stage, wiring and switches), and
+the excess over that share, which the buffer's devices make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - slow_cold
+     - typical
+     - slow_hot
+     - fast_hot
+     - Unit
+   * - Integrated output noise, 10 kHz to 100 GHz
+     - 175.8
+     - 209.3
+     - 205.5
+     - 236.7
+     - uVrms
+   * - Hold node capacitance, C
+     - 445.1
+     - 408.9
+     - 445.4
+     - 372.7
+     - fF
+   * - kT/C share, 2kT/C
+     - 120.3
+     - 142.4
+     - 149.0
+     - 162.9
+     - uVrms
+   * - Excess over the kT/C share
+     - 128.3
+     - 153.5
+     - 141.6
+     - 171.8
+     - uVrms
+   * - Share of the noise power from the two load resistors
+     - 0.165
+     - 0.182
+     - 0.188
+     - 0.189
+     -
+   * - Switch V_GS at the noise operating point
+     - 0.823
+     - 0.886
+     - 0.820
+     - 0.944
+     - V
+
+These figures come from ``signoff sim`` runs of the ``track`` bench at each corner on commit
+fe50780 (extracted sampler), not from the CI run. The track bandwidth of those runs equals the CI
+figures. The bench fails when the switch V_GS at the noise operating point differs from the track
+transient by more than 10 mV, or when a load resistor gives no noise. When the switches are not on
+in the track transient itself (a V_GS below half the supply), it prints the bandwidth and no noise
+figure, so the noise row has no value.
+
+The density is integrated from 10 kHz to 100 GHz. Noise below 10 kHz is slower than the longest
+record that the benches take (the model's 4096 samples, 20.5 us), so it reads as a drift of the
+offset, and the lowest decade holds 0.06 to 0.12 % of the power. Above 100 GHz the single-pole tail of the switches and hold capacitors would
+add 0.7 to 1.6 % of the power over the corners (the density at 100 GHz squared, times 100 GHz),
+which the figure leaves out. Above about 300 GHz the 55 mohm series resistor of the kit's MIM
+model leaves a white floor near 20 pV/rtHz, which would grow without bound in the integral. The
+bench fails when the lowest decade or that tail holds more than 5 % of the power.
 
 Power
 -----
@@ -542,11 +612,8 @@ cases, and the Icarus reset test finds no output that is X or Z after reset.
 Limits not met
 --------------
 
-The track noise is a stretch row and is missed at slow_hot (251 uVrms) and fast_hot (274 uVrms)
-against 250 uVrms. The split tails and rppd loads of the buffer add their noise to the kT/C noise
-of the 300 fF hold capacitors. Every binding limit of the specification is met at the corners and
-at the crossings. Three own bounds miss at crossings outside the corners (``doc/crossings.rst``):
-the latest cmp_out arrival at ss, -40 C, 1.08 V with bcs passives (4.81 ns against 4.75 ns), and
-the preamplifier margin at 85 C and 1.08 V with wcs passives at ff (-9.6 mV) and fs (-10.9 mV)
-against 0 mV. Under mismatch at slow_hot the preamplifier margin spreads from -9.2 to +11.5 mV
+Every binding limit of the specification is met at the corners and at the crossings. Three own
+bounds miss at crossings outside the corners (``doc/crossings.rst``): the latest cmp_out arrival
+at ss, -40 C, 1.08 V with bcs passives (4.81 ns against 4.75 ns), and the preamplifier margin at
+85 C and 1.08 V with wcs passives at ff (-9.6 mV) and fs (-10.9 mV) against 0 mV. Under mismatch at slow_hot the preamplifier margin spreads from -9.2 to +11.5 mV
 (8 samples, outside CI). The calibrated offset stays within 2 mV in all of these cases.

@@ -511,3 +511,54 @@ it did at the rails, and the trim search that follows shows what such a calibrat
 fault now gives a yield of 0.55). One sample at ff, -40 C, 1.32 V, wcs stopped on a time step too
 small just after cmp_en fell, with up to 10 or 50 Newton iterations a time point. The same sample
 ran through with 200, and the bench now allows that many.
+
+Noise estimate with the sampler in hold
+---------------------------------------
+
+The first track-noise estimate ran ``.noise`` at the operating point of the clock low, with the
+switches off and the hold nodes floating, read the density on bufp - bufn at 100 MHz, integrated it
+over the noise bandwidth of the track pole and added 2kT/C for 300 fF. The density already held
+the thermal noise of the load resistors, whose kT/C the added term counted a second time, and the
+sum left out the next stage and the corner's capacitance. It gave 247 uVrms at typical, 251 at
+slow_hot and 273 at fast_hot (``track`` bench at commit 41ba293, extracted sampler). The bench now holds each
+bootstrap capacitor at its voltage in track, lifts the clock to vdd and integrates the spectrum of
+outp - outn, which gives 209, 206 and 237 uVrms at the same corners (``track`` bench at commit
+fe50780, extracted sampler).
+
+Noise integral that grows with its upper limit
+----------------------------------------------
+
+Integrated to 1 THz, the track noise at typical came to 211.2 uVrms, against 209.3 uVrms to
+100 GHz (``track`` bench, extracted sampler, on the deck of commit fe50780 with the upper limit
+raised). Above about 300 GHz the output density flattens at about 20 pV/rtHz instead of falling
+further. The kit's cap_cmim model puts a 55 mohm resistor in series with each MIM capacitor, and
+its thermal noise reaches the hold nodes unfiltered once the capacitors are a short, so the integral
+would grow without bound with its upper limit. The bench now stops at 100 GHz, which leaves out the
+single-pole tail of the switches and hold capacitors beyond it (0.7 to 1.6 % of the power over the
+corners), and fails when that tail would exceed 5 %.
+
+Switch record without the supply
+--------------------------------
+
+The first run of the new track measurement failed, because the deck printed the transient switch
+V_GS to its record without the supply voltage that the check compares against. The deck now prints
+the supply with it. The measurement failed on the missing value rather than skipping the check.
+
+Planted bootstrap fault stopped the track run
+---------------------------------------------
+
+With the bottom plate of the positive bootstrap capacitor on vss (the planted fault
+``bootstrap_bottom_plate_bandwidth``), the track measurement printed 73.4 MHz and then stopped,
+because the switch V_GS at the noise operating point (0.441 V) differed from the transient
+(0.453 V) by more than 10 mV (``track`` bench at slow_cold, extracted from the patched layout).
+signoff counts a fault as caught only by a run that ends normally. When the switches are not on in
+the track transient itself (a V_GS below half the supply), the measurement now prints the
+bandwidth alone and ends normally, so the bandwidth row fails on its figure and the noise row
+has no value.
+
+Settling check on an ideal step
+-------------------------------
+
+The first check for an output that never moves compared the final value with the record at the
+step instant. A test record with an ideal step already held its final value at that instant, so
+the check rejected a step that had moved. It now compares the last sample before the step.

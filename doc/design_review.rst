@@ -15,7 +15,7 @@ that the specification's ranges allow and at the edges of the ibias and common-m
 (``trim_yield`` with 40 samples, ``calibrate``, ``sfdr``, and the V_DS - V_DSAT of the
 preamplifier during the search). Each finding below is kept with the run or test that exercises
 it, and a finding is closed only where that run meets its limit. Rows that still miss are listed in
-``signoff/pending``, and so are the findings that belong to later work (R25 and R31 to R33).
+``signoff/pending``, and so are the findings that belong to later work (R25 and R33).
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        no DC path. A bandwidth from ``.ac`` measures feedthrough only.
      - serious
      - Bandwidth from the FFT of a transient step response in track. Noise is an estimate from
-       ``.noise`` of the buffer with the sampler attached, plus the kT/C of the hold capacitors.
+       ``.noise`` at an operating point in track with the bootstrap capacitors held (see R31).
      - ``track`` bench at every corner, ``test_bandwidth_*`` in ``tests/test_measure.py``
    * - R2
      - The hold capacitor charges through R_L and the switch in series, so the time constants add.
@@ -94,7 +94,8 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - Track noise comes to about 250 uVrms, above the stretch goal, because the split tails add
        noise.
      - minor
-     - None. The hold capacitor was traded for bandwidth, and the row is a stretch goal.
+     - None. The hold capacitor was traded for bandwidth, and the row is a stretch goal. The
+       track-mode estimate of R31 gives 176 to 237 uVrms over the corners.
      - ``track`` bench, stretch row
    * - R11
      - Truncating searches bias the residual by +0.25 LSB on average.
@@ -280,16 +281,32 @@ it, and a finding is closed only where that run meets its limit. Rows that still
      - The noise estimate runs ``.noise`` with the sampler in hold, reads one density and counts
        the load resistors twice.
      - minor
-     - Not yet. Listed with the ``track_noise`` stretch row in ``signoff/pending``.
-     - ``track`` bench, later work
+     - The ``track`` bench holds each bootstrap capacitor with a noiseless source at its voltage in
+       track, lifts the clock to vdd and runs ``.noise`` on outp - outn with both switches on. The
+       figure is the integral of that spectrum from 10 kHz to 100 GHz, which holds the kT/C of the
+       loads and switches once. Beside it the bench prints 2kT/C of the hold nodes, with C from an
+       ac probe in hold, and the excess. It fails when the switch V_GS there is 10 mV away from
+       the transient, when a load resistor gives no noise, or when the record does not cover the
+       noise, and it prints no noise figure when the switches are off in the transient itself.
+       176 to 237 uVrms over the corners (commit fe50780).
+     - ``track`` bench at every corner, ``tests/test_track_bench.py``
    * - R32
      - Some measurements pass where they cannot measure (a settling time of 0 on a dead output, a
        pedestal past the end of a record, zero rule violations on an empty layout).
      - serious
-     - Not yet for those commands. The ``trim_yield`` and ``bias_loop`` commands fail on a missing
-       or garbled record and have known-answer tests, and the ``startup`` bench prints no figure
-       when the tail current ends below 0.5 mA, so a loop that never came up cannot pass.
-     - pytest, later work
+     - The settling time fails on an output that does not move at the step. Every measurement
+       reads a record through a checked interpolation that fails outside the record, and a record
+       that ends before its settling window, over-range input, sine record or search fails.
+       ``layout/rules.py`` fails on a layout without shapes on a layer that it measures.
+       ``benches/measure.py`` fails without SIGNOFF_DIR, the track command without SIGNOFF_TEMP,
+       and the system command on a supply that delivers no power. The ``trim_yield`` and
+       ``bias_loop`` commands fail on a missing or garbled record, and the ``startup`` bench prints
+       no figure when the tail current ends below 0.5 mA. ``make signoff`` fails without a
+       configuration, and ``benches/logic.py`` prints its figures and judges none.
+     - known-answer, missing and garbled record tests of every command of ``benches/measure.py``
+       in ``tests/test_measure.py``, ``tests/test_track_bench.py`` and
+       ``tests/test_sampler_bench.py``, layer tests in ``tests/test_rules.py``,
+       ``tests/test_makefile.py``
    * - R33
      - The logic keeps clocking after done, and the power row leaves the logic out.
      - minor

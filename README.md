@@ -89,7 +89,7 @@ marked own, which are the project's. A row that is not met is listed in `signoff
 | Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.90 | | | | flow | flow |
 | Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
 | LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
-| Track noise, estimate (stretch) | at most 250 uVrms | 247 | 211 | 251 | 274 | extracted sampler | track |
+| Track noise, estimate (stretch) | at most 250 uVrms | 209 | 176 | 206 | 237 | extracted sampler | track |
 
 The window configuration gives these figures, each at its own corner and window edge:
 
@@ -128,10 +128,13 @@ of the 4.29 mW of the analog blocks. `doc/crossings.rst` gives the figures of th
 at the crossings of process, supply, temperature and passives that the corners leave out, and at
 the edges of the bias windows. Three own rows miss there (listed in `signoff/pending`).
 
-The track noise is an estimate, because ngspice has no periodic noise analysis. It takes the
-output noise density of the buffer from `.noise` at 100 MHz, above its flicker corner, integrates
-it over the noise bandwidth of the measured track pole, and adds that to the kT/C noise of two
-300 fF hold capacitors. The power is the average supply power of the analog blocks and the kit
+The track noise is an estimate, because ngspice has no periodic noise analysis. After its track
+step the `track` bench holds each bootstrap capacitor at its voltage in track, lifts the clock to
+vdd and runs `.noise` on outp - outn at that operating point, with both switches on. The density
+is integrated from 10 kHz to 100 GHz, and the integral already holds the kT/C noise of the loads
+and switches in series with the hold capacitors. The figures of that row come from `signoff sim`
+runs of the `track` bench at each corner on commit fe50780, not from the CI run, and the datasheet
+gives their parts. The power is the average supply power of the analog blocks and the kit
 cells while a full-scale sine is sampled after calibration. The calibration logic runs in the
 XSPICE co-simulation and is not counted in that figure.
 
@@ -222,7 +225,9 @@ the 2.12 x 2.12 um MIM dummies were tuned on the extracted pedestal.
 bandwidth of the sampler alone from 2 x 170 ohm into a 50 fF next stage (`sampler` bench), and the
 own rule checks of `layout/rules.py`. That script counts the N+ areas outside a well that lie more
 than 20 um from a contacted substrate tie (LU.b), and the spaces beside wide lines on Metal1 to
-Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
+Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It fails on a layout that holds no shape on
+one of the layers that it measures (Activ, Cont, Metal1 to Metal5 and TopMetal2), so an empty
+layout cannot pass.
 
 ## Calibration
 
@@ -305,7 +310,8 @@ The RTL hands every flop the same cmp_out, so only a timed gate-level run could 
 `benches/phenda_cal_reset_tb.sv` holds reset for three cycles with cmp_out unknown, releases it in
 the hold phase, resets again in the middle of the calibration and runs to done. It counts every
 output bit that is X or Z after each clock edge and prints `unknown_outputs`. `make logic-gates`
-runs both testbenches on a Yosys netlist of the kit's cells, without delays, outside the sign-off.
+runs both testbenches on a Yosys netlist of the kit's cells, without delays, outside the sign-off,
+and prints their figures without judging them.
 
 ## Logic flow
 
