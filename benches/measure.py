@@ -9,8 +9,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.spectrum import MeasurementError, spectrum_figures  # noqa: E402
-from runs import interpolate, read_table, report, resample  # noqa: E402
+from model.spectrum import MeasurementError, integrated_noise, spectrum_figures  # noqa: E402
+from runs import BenchError, interpolate, read_table, report, resample, temperature_kelvin  # noqa: E402
 
 PERIOD = 5e-9
 BOLTZMANN = 1.380649e-23
@@ -48,6 +48,11 @@ def settle_time(time, response, step_time, tolerance, final=None):
     values = response[after]
     if final is None:
         final = values[-1]
+    before = response[time < step_time]
+    if len(before) == 0:
+        raise MeasurementError("the record starts after the step")
+    if abs(before[-1] - final) <= tolerance:
+        raise MeasurementError("the response before the step already lies within the tolerance of its final value")
     outside = np.nonzero(np.abs(values - final) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
@@ -75,20 +80,152 @@ def hold_instants(first_rising_edge, count, offset=4e-9, period=PERIOD):
     return first_rising_edge + offset + period * np.arange(count)
 
 
+def read_printed(path, names):
+    """Values that an ngspice print wrote as "name = value" lines, each name exactly once."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            fields = line.split("=")
+            if len(fields) != 2:
+                raise MeasurementError(f"{path}:{number}: not a printed value: {line.strip()}")
+            name = fields[0].strip()
+            if name in values:
+                raise MeasurementError(f"{path}:{number}: {name} is printed twice")
+            try:
+                values[name] = float(fields[1])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}")
+            if not math.isfinite(values[name]):
+                raise MeasurementError(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing values {missing}")
+    return values
+
+
+SWITCH_COLUMNS = ["supply_v", "switch_track_p", "switch_track_n", "switch_op_p", "switch_op_n"]
+SWITCH_MATCH = 0.01  # V, switch V_GS of the noise operating point against the transient
+
+
+def switch_drive(values):
+    """Least switch V_GS of the noise operating point, or None when the switches are not on in the
+    track transient itself.
+
+    A switch that is on sees most of the supply on its gate, so half the supply is the floor. The
+    operating point must repeat the transient on both sides.
+    """
+    supply = values["supply_v"]
+    if min(values["switch_track_p"], values["switch_track_n"]) < supply / 2:
+        return None
+    for side in "pn":
+        track, held = values[f"switch_track_{side}"], values[f"switch_op_{side}"]
+        if abs(held - track) > SWITCH_MATCH:
+            raise MeasurementError(f"switch V_GS on side {side} is {held:.4f} V at the noise operating point "
+                                   f"against {track:.4f} V in the transient")
+    least = min(values["switch_op_p"], values["switch_op_n"])
+    if least < supply / 2:
+        raise MeasurementError(f"switch V_GS of {least:.4f} V at the noise operating point is below half "
+                               f"the supply, so the switch is not on")
+    return least
+
+
+CAPACITANCE_COLUMNS = ["impedance_re", "impedance_im"]
+
+
+def hold_capacitance(frequency, real, imaginary, angle_deg=1.0, spread=0.02):
+    """Differential hold node capacitance from the impedance that 0.5 A into outp and out of outn
+    meet. It is 1 / (j w C), where 1 / C is the mean of the inverse node capacitances, so 2kT/C is
+    the kT/C noise of outp - outn."""
+    if np.any(imaginary >= 0):
+        raise MeasurementError("the hold node impedance is not capacitive")
+    if np.any(np.abs(real) > math.tan(math.radians(angle_deg)) * np.abs(imaginary)):
+        raise MeasurementError(f"the hold node impedance is more than {angle_deg} degree from -90 degrees")
+    capacitance = -1 / (2 * math.pi * frequency * imaginary)
+    if capacitance.max() > capacitance.min() * (1 + spread):
+        raise MeasurementError("the hold node capacitance changes with frequency")
+    return float(capacitance.mean())
+
+
+NOISE_RANGE = (1e4, 1e11)
+NOISE_LOADS = ["onoise_n.xdut.xbuf.xrlp.nr1", "onoise_n.xdut.xbuf.xrln.nr1"]
+NOISE_COVERAGE = 0.05
+
+
+def noise_coverage(frequency, density, total, share=NOISE_COVERAGE, span=NOISE_RANGE):
+    """Check that the record spans the noise range and that the noise falls off at both ends.
+
+    The lowest decade must hold under share of the power, because flicker noise adds about as much
+    in every decade below it. A single-pole tail past the last point, density^2 * frequency, must
+    be under share of the power too.
+    """
+    if frequency[0] > span[0] * (1 + 1e-6) or frequency[-1] < span[1] * (1 - 1e-6):
+        raise MeasurementError(f"the noise record covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                               f"not {span[0]:.4g} to {span[1]:.4g} Hz")
+    lowest = frequency <= frequency[0] * 10 * (1 + 1e-6)
+    if integrated_noise(frequency[lowest], density[lowest]) ** 2 > share * total ** 2:
+        raise MeasurementError("the lowest decade of the noise record holds more than "
+                               f"{share:.0%} of the power, so the lower end decides the figure")
+    if density[-1] ** 2 * frequency[-1] > share * total ** 2:
+        raise MeasurementError("the noise density has not fallen off by the end of the record")
+
+
+def noise_parts(frequency, density, loads, capacitance, temperature):
+    """Integrated output noise, the kT/C of the hold nodes, the excess over it and the share of
+    the load resistors, all as mean squares in V^2 but the share."""
+    total = integrated_noise(frequency, density)
+    if total <= 0:
+        raise MeasurementError("the output noise is zero")
+    noise_coverage(frequency, density, total)
+    for name, load in loads.items():
+        if np.any(load <= 0):
+            raise MeasurementError(f"{name}: the load resistor gives no noise over part of the record")
+    ktc = 2 * BOLTZMANN * temperature / capacitance
+    load_power = sum(integrated_noise(frequency, load) ** 2 for load in loads.values())
+    return total ** 2, ktc, total ** 2 - ktc, load_power / total ** 2
+
+
+def signed_root(power):
+    """Root of a mean square, negative when the mean square is."""
+    return math.copysign(math.sqrt(abs(power)), power)
+
+
 def measure_track(folder):
+    temperature = temperature_kelvin()
     time, columns = read_table(os.path.join(folder, "track.dat"), ["v(outp,outn)", "v(srcp,srcn)"])
     bandwidth = bandwidth_from_step(time, columns["v(outp,outn)"], columns["v(srcp,srcn)"],
                                     start=43.5e-9, stop=49.5e-9)
     report("bandwidth_mhz", bandwidth / 1e6)
 
-    frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"], scale="frequency")
-    density = np.interp(100e6, frequency, noise["onoise_spectrum"])
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    hold_capacitance = 300e-15
-    buffer_power = density ** 2 * math.pi / 2 * bandwidth
-    sampled_power = 2 * BOLTZMANN * temperature / hold_capacitance
-    report("buffer_noise_uvrms", math.sqrt(buffer_power) * 1e6)
-    report("noise_uvrms", math.sqrt(buffer_power + sampled_power) * 1e6)
+    # operating point of the noise analysis
+    # With the switches off in the transient itself, print no noise figure and end normally. The
+    # bandwidth row then fails on its figure, and signoff counts a planted fault as caught only
+    # by a run that ends normally.
+    drive = switch_drive(read_printed(os.path.join(folder, "switch.txt"), SWITCH_COLUMNS))
+    if drive is None:
+        print("the switches are not on in the track transient, so no track noise is estimated", flush=True)
+        return
+    report("switch_vgs_v", drive)
+
+    # hold node capacitance in hold
+    frequency, impedance = read_table(os.path.join(folder, "capacitance.dat"), CAPACITANCE_COLUMNS,
+                                      scale="frequency")
+    capacitance = hold_capacitance(frequency, impedance["impedance_re"], impedance["impedance_im"])
+    report("hold_capacitance_ff", capacitance * 1e15)
+
+    # track noise and its parts
+    frequency, noise = read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum"] + NOISE_LOADS,
+                                  scale="frequency")
+    total, ktc, excess, load_share = noise_parts(frequency, noise["onoise_spectrum"],
+                                                 {name: noise[name] for name in NOISE_LOADS},
+                                                 capacitance, temperature)
+    report("ktc_uvrms", math.sqrt(ktc) * 1e6)
+    report("excess_uvrms", signed_root(excess) * 1e6)
+    report("load_share", load_share)
+    report("noise_uvrms", math.sqrt(total) * 1e6)
 
 
 # sampler devices as drain, gate, source, with {side} for p or n
@@ -108,6 +245,7 @@ SAMPLER_DEVICES = {
     "release_p": ("release{side}", "mid{side}", "vdd"),
 }
 OVER_RANGE = (53e-9, 70e-9)
+SETTLE_END = 50e-9
 
 
 def sampler_column(net):
@@ -143,13 +281,15 @@ def stress_columns():
 def measure_step(folder):
     time, columns = read_table(os.path.join(folder, "step.dat"), ["v(outp,outn)"])
     response = columns["v(outp,outn)"]
-    window = time <= 50e-9
+    if time[-1] < SETTLE_END - 1e-12:
+        raise MeasurementError("the step record ends before the settling window")
+    window = time <= SETTLE_END
     settle = settle_time(time[window], response[window], step_time=41.2e-9, tolerance=1e-3)
     report("settle_ns", settle * 1e9)
 
     time, columns = read_table(os.path.join(folder, "stress.dat"), stress_columns())
     window = (time >= OVER_RANGE[0]) & (time <= OVER_RANGE[1])
-    if time[-1] < OVER_RANGE[1] - PERIOD:
+    if time[-1] < OVER_RANGE[1] - 1e-12:
         raise MeasurementError("the stress record ends before the over-range input")
     stress = device_stress(columns, window)
     for device, value in stress.items():
@@ -161,8 +301,8 @@ def measure_pedestal(folder):
     time, columns = read_table(os.path.join(folder, "pedestal.dat"), ["v(outp,outn)"])
     output = columns["v(outp,outn)"]
     falling_edges = 3.5e-9 + PERIOD * (np.arange(5) * 4 + 7)
-    tracked = np.interp(falling_edges - 60e-12, time, output)
-    held = np.interp(falling_edges + 1.5e-9, time, output)
+    tracked = interpolate(time, output, falling_edges - 60e-12)
+    held = interpolate(time, output, falling_edges + 1.5e-9)
     spread, pedestal = pedestal_spread(tracked, held)
     for index, value in enumerate(pedestal):
         report(f"pedestal{index}_mv", value * 1e3)
@@ -171,10 +311,7 @@ def measure_pedestal(folder):
 
 def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=128, signal_bin=63):
     time, columns = read_table(os.path.join(folder, filename), ["v(outp,outn)", *extra])
-    instants = hold_instants(first_edge, count)
-    if instants[-1] > time[-1]:
-        raise MeasurementError(f"{filename}: record ends before the last held sample")
-    samples = np.interp(instants, time, columns["v(outp,outn)"])
+    samples = interpolate(time, columns["v(outp,outn)"], hold_instants(first_edge, count))
     sfdr, held_amplitude = spectrum_figures(samples, signal_bin)
     np.savetxt(os.path.join(folder, "held_samples.txt"), samples)
     return sfdr, 20 * math.log10(held_amplitude / amplitude), time, columns
@@ -182,11 +319,15 @@ def measure_sine(folder, filename, first_edge, extra=(), amplitude=0.2, count=12
 
 HEADROOM_COLUMNS = ["vds_pos", "vdsat_pos", "vds_neg", "vdsat_neg"]
 SFDR_TRACK_EDGE = 50.985e-9  # a rising clock edge of the sfdr bench, before the first held sample
+SFDR_FIRST_EDGE = 51e-9
 
 
-def triode_margin(time, columns, start, track_window=None, period=PERIOD):
+def triode_margin(time, columns, start, last_sample, track_window=None, period=PERIOD):
     """Least V_DS - V_DSAT of the two buffer input devices from start to the end of the record,
-    or only where the time after each track edge at start + k * period lies inside track_window."""
+    which must reach last_sample, or only where the time after each track edge at
+    start + k * period lies inside track_window."""
+    if time[-1] < last_sample:
+        raise MeasurementError("the headroom record ends before the last held sample")
     window = time >= start
     if track_window is not None:
         phase = (time - start) % period
@@ -198,19 +339,20 @@ def triode_margin(time, columns, start, track_window=None, period=PERIOD):
 
 
 def measure_sfdr(folder):
-    sfdr, gain, _, _ = measure_sine(folder, "sfdr.dat", first_edge=51e-9)
+    sfdr, gain, _, _ = measure_sine(folder, "sfdr.dat", first_edge=SFDR_FIRST_EDGE)
     report("sfdr_dbc", sfdr)
     report("gain_db", gain)
 
     # V_DSAT is the PSP model's own saturation voltage (vdss), which sits well
     # above the square-law overdrive in moderate inversion.
     time, columns = read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS)
-    report("headroom_mv", triode_margin(time, columns, start=SFDR_TRACK_EDGE) * 1e3)
+    last_sample = hold_instants(SFDR_FIRST_EDGE, 128)[-1]
+    report("headroom_mv", triode_margin(time, columns, SFDR_TRACK_EDGE, last_sample) * 1e3)
 
     # Judge the last 1.5 ns of each track phase apart. The charge of the hold capacitors
     # pulls the outputs down for about 0.5 ns after each track edge, and the pair
     # leaves triode again long before the hold edge.
-    settled = triode_margin(time, columns, start=SFDR_TRACK_EDGE, track_window=(1.0e-9, 2.5e-9))
+    settled = triode_margin(time, columns, SFDR_TRACK_EDGE, last_sample, track_window=(1.0e-9, 2.5e-9))
     report("headroom_settled_mv", settled * 1e3)
 
 
@@ -292,7 +434,7 @@ def settling_error(time, tracked, code, hold_edges, start, stop, period=PERIOD):
         span = (time >= change) & (time <= repeat)
         if repeat >= stop or np.any(code[span] != code[span][0]):
             continue
-        errors.append(abs(np.interp(first, time, tracked) - np.interp(repeat, time, tracked)))
+        errors.append(abs(float(np.diff(interpolate(time, tracked, [first, repeat]))[0])))
     if not errors:
         raise MeasurementError("no code is held for two hold edges")
     return max(errors)
@@ -312,7 +454,7 @@ def decision_timing(time, columns, done_time, hold_lead=20e-12, held_delay=0.5e-
     transitions = [moment for moment, _ in crossing_times(time, columns["v(cmp_out)"], threshold)
                    if RELEASE < moment < done_time]
     arrivals = decision_arrivals(rising, falling, transitions)
-    held_at = lambda hold: np.interp(hold + held_delay, time, columns["v(outp,outn)"])
+    held_at = lambda hold: float(interpolate(time, columns["v(outp,outn)"], hold + held_delay))
     code = sum((columns[f"v(code{bit})"] > threshold) * (1 << bit) for bit in range(6))
     hold_edges = [edge - hold_lead for edge in falling]
     return (latest_arrival(arrivals, held_at, smallest_residue),
@@ -340,8 +482,9 @@ def search_window(time, enable, threshold, settle=5 * PERIOD):
     if len(high) == 0:
         raise MeasurementError("cmp_en never rises")
     low_after = np.nonzero(enable[high[0]:] <= threshold)[0]
-    stop = time[high[0] + low_after[0]] if len(low_after) else time[-1]
-    return time[high[0]] + settle, stop
+    if len(low_after) == 0:
+        raise MeasurementError("cmp_en never falls, so the record ends inside the search")
+    return time[high[0]] + settle, time[high[0] + low_after[0]]
 
 
 def measure_calibrate(folder):
@@ -369,10 +512,7 @@ def measure_calibrate(folder):
     report("short_mv", float(np.max(np.abs(columns["v(inp,inn)"][shorted]))) * 1e3)
 
     first_edge = 1e-9 + PERIOD * math.ceil((done_time - 1e-9) / PERIOD) + 2 * PERIOD
-    instants = hold_instants(first_edge, 4)
-    if instants[-1] > time[-1]:
-        raise MeasurementError("the record ends before the held samples after calibration")
-    held = np.interp(instants, time, columns["v(outp,outn)"])
+    held = interpolate(time, columns["v(outp,outn)"], hold_instants(first_edge, 4))
     report("offset_mv", float(held.mean()) * 1e3)
 
 
@@ -383,9 +523,14 @@ def measure_system(folder):
     done_time, cycles, code = calibration_figures(time, columns, RELEASE)
     if done_time > first_edge - PERIOD / 5:
         raise MeasurementError("calibration did not end before the sine record")
-    window = (time >= first_edge) & (time <= first_edge + 128 * PERIOD)
+    stop = first_edge + 128 * PERIOD
+    if time[-1] < stop - 1e-12:
+        raise MeasurementError("the system record ends before the end of the sine record")
+    window = (time >= first_edge) & (time <= stop)
     power = -columns["v(vdd)"][window] * columns["i(vdd)"][window]
     average = np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
+    if average <= 0:
+        raise MeasurementError("the supply delivers no power, so i(vdd) has the wrong sign")
     report("cycles", cycles)
     report("code", code)
     report("sfdr_dbc", sfdr)
@@ -415,11 +560,14 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in MEASUREMENTS:
         print(f"usage: measure.py {{{'|'.join(MEASUREMENTS)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR must be set", file=sys.stderr)
+        return 1
     print(f"measuring {arguments[0]} in {folder}", flush=True)
     try:
         MEASUREMENTS[arguments[0]](folder)
-    except MeasurementError as error:
+    except (MeasurementError, BenchError) as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
     return 0
