@@ -74,7 +74,7 @@ def save(figure, path):
 
 def plot_spectra(run, output):
     folder = bench_folder(run, "model", "typical")
-    held, _, _ = model_bench.read_records(folder)
+    held = model_bench.read_held(folder)
     parameters = phenda.read_parameters(os.path.join(folder, "phenda.params"))
     model_held = phenda.held(parameters, held.instants, model_bench.AMPLITUDE, model_bench.FREQUENCY)
 

@@ -6,6 +6,8 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+FIT_ITERATIONS = 20
+APERTURE_TOLERANCE = 1e-18  # s
 
 
 @dataclass(frozen=True)
@@ -16,11 +18,11 @@ class Parameters:
     p0: float  # V
     p1: float
     p3: float  # 1/V^2
-    aperture: float  # s, input-slope term
+    aperture: float  # s, t_a
     v_res: float  # V
-    noise_density: float  # V/sqrt(Hz), buffer output, differential
+    buffer_noise: float  # V rms, differential, track noise in excess of kT/C
     temperature: float  # K
-    hold_capacitance: float = 300e-15  # F, a side
+    hold_capacitance: float  # F, a side, differential mode
 
 
 NAMES = [field.name for field in fields(Parameters)]
@@ -66,8 +68,8 @@ def check(parameters):
     for name in ("gain", "pole_hz", "temperature", "hold_capacitance"):
         if not getattr(parameters, name) > 0:
             raise ValueError(f"{name} must be positive, not {getattr(parameters, name)}")
-    if parameters.noise_density < 0:
-        raise ValueError(f"noise_density must not be negative, not {parameters.noise_density}")
+    if parameters.buffer_noise < 0:
+        raise ValueError(f"buffer_noise must not be negative, not {parameters.buffer_noise}")
     return parameters
 
 
@@ -100,14 +102,6 @@ def tracked(parameters, time, amplitude, frequency, phase=0.0):
                for harmonic, level, delay in tones(parameters, amplitude, frequency))
 
 
-def tracked_slope(parameters, time, amplitude, frequency, phase=0.0):
-    """dv/dt of tracked()."""
-    omega = 2 * math.pi * frequency
-    angle = omega * np.asarray(time, dtype=float) + phase
-    return sum(harmonic * omega * level * np.cos(harmonic * angle + delay)
-               for harmonic, level, delay in tones(parameters, amplitude, frequency))
-
-
 def fit_track(source, first, third, frequency):
     """G, a3 and f_p from complex amplitudes at f (source, output) and 3f (output).
 
@@ -136,44 +130,69 @@ def fit_track(source, first, third, frequency):
 
 # Hold
 
-def pedestal(parameters, v, slope):
-    """p(v) = p0 + p1 v + p3 v^3 + t_a dv/dt."""
+def pedestal(parameters, v):
+    """p(v) = p0 + p1 v + p3 v^3."""
     v = np.asarray(v, dtype=float)
-    return (parameters.p0 + parameters.p1 * v + parameters.p3 * v ** 3
-            + parameters.aperture * np.asarray(slope, dtype=float))
+    return parameters.p0 + parameters.p1 * v + parameters.p3 * v ** 3
+
+
+def sampled_noise(temperature, hold_capacitance):
+    """2kT/C, the power of the kT/C noise of both hold capacitors."""
+    return 2 * BOLTZMANN * temperature / hold_capacitance
+
+
+def excess_noise(integrated, temperature, hold_capacitance):
+    """Buffer noise from a track-mode integral that already holds the kT/C of the hold capacitors."""
+    power = integrated ** 2 - sampled_noise(temperature, hold_capacitance)
+    if power < 0:
+        raise ValueError(f"the track noise of {integrated * 1e6:.4g} uVrms lies below the kT/C noise of "
+                         f"{math.sqrt(sampled_noise(temperature, hold_capacitance)) * 1e6:.4g} uVrms")
+    return math.sqrt(power)
 
 
 def noise_rms(parameters):
-    """kT/C of both hold capacitors plus the buffer noise over the pole's noise bandwidth."""
-    sampled = 2 * BOLTZMANN * parameters.temperature / parameters.hold_capacitance
-    buffer = parameters.noise_density ** 2 * math.pi / 2 * parameters.pole_hz
-    return math.sqrt(sampled + buffer)
+    """n_k, the kT/C noise of both hold capacitors plus the buffer noise."""
+    return math.sqrt(sampled_noise(parameters.temperature, parameters.hold_capacitance)
+                     + parameters.buffer_noise ** 2)
 
 
 def held(parameters, instants, amplitude, frequency, phase=0.0, generator=None):
-    """Held samples v(t_k) + p(v) + V_res + n_k; no noise without a generator."""
-    v = tracked(parameters, instants, amplitude, frequency, phase)
-    slope = tracked_slope(parameters, instants, amplitude, frequency, phase)
-    samples = v + pedestal(parameters, v, slope) + parameters.v_res
+    """Held samples v(t_k + t_a) + p(v) + V_res + n_k; no noise without a generator."""
+    v = tracked(parameters, np.asarray(instants, dtype=float) + parameters.aperture, amplitude, frequency, phase)
+    samples = v + pedestal(parameters, v) + parameters.v_res
     if generator is not None:
         samples = samples + generator.normal(0.0, noise_rms(parameters), samples.shape)
     return samples
 
 
-def fit_pedestal(v, slope, pedestal_samples):
-    """Least-squares p0, p1, p3 and t_a of held minus tracked samples, and the rms residual."""
-    columns = [np.asarray(values, dtype=float) for values in (v, slope, pedestal_samples)]
-    v, slope, pedestal_samples = columns
-    if v.ndim != 1 or any(values.shape != v.shape for values in columns) or v.size < 5:
-        raise ValueError("the pedestal fit needs matching tracked, slope and held values at five inputs or more")
+def fit_pedestal(level, slope, pedestal_samples):
+    """p0, p1, p3 and t_a from held minus tracked values of DC levels and ramps, and the rms residual.
+
+    A record holds the tracked value v_k and slope s_k at t_k. On a level or a ramp
+    v(t_k + t_a) = v_k + t_a s_k, so held minus tracked is t_a s_k + p(v_k + t_a s_k). The held
+    level depends on t_a, so the linear fit is repeated on the levels of the last t_a until
+    t_a stands still.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (level, slope, pedestal_samples)]
+    level, slope, pedestal_samples = columns
+    if level.ndim != 1 or any(values.shape != level.shape for values in columns) or level.size < 5:
+        raise ValueError("the pedestal fit needs matching tracked, slope and held values at five records or more")
     if not all(np.all(np.isfinite(values)) for values in columns):
         raise ValueError("the pedestal fit got values that are not finite")
-    basis = np.stack([np.ones_like(v), v, v ** 3, slope], axis=1)
-    scale = np.abs(basis).max(axis=0)
-    if np.any(scale == 0) or np.linalg.matrix_rank(basis / scale) < 4:
-        raise ValueError("the tracked values do not span enough levels and slopes for the pedestal fit")
-    coefficients, _, _, _ = np.linalg.lstsq(basis / scale, pedestal_samples, rcond=None)
-    coefficients = coefficients / scale
-    residual = pedestal_samples - basis @ coefficients
-    p0, p1, p3, aperture = (float(value) for value in coefficients)
-    return p0, p1, p3, aperture, float(np.sqrt(np.mean(residual ** 2)))
+
+    aperture = 0.0
+    for _ in range(FIT_ITERATIONS):
+        v = level + aperture * slope
+        basis = np.stack([np.ones_like(v), v, v ** 3, slope], axis=1)
+        scale = np.abs(basis).max(axis=0)
+        if np.any(scale == 0) or np.linalg.matrix_rank(basis / scale) < 4:
+            raise ValueError("the records do not span enough levels and slopes for the pedestal fit")
+        coefficients, _, _, _ = np.linalg.lstsq(basis / scale, pedestal_samples, rcond=None)
+        coefficients = coefficients / scale
+        change = abs(coefficients[3] - aperture)
+        aperture = float(coefficients[3])
+        if change < APERTURE_TOLERANCE:
+            residual = pedestal_samples - basis @ coefficients
+            p0, p1, p3 = (float(value) for value in coefficients[:3])
+            return p0, p1, p3, aperture, float(np.sqrt(np.mean(residual ** 2)))
+    raise ValueError(f"the pedestal fit did not settle within {FIT_ITERATIONS} passes")

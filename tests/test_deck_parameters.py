@@ -80,14 +80,19 @@ def test_trim_yield_deck_takes_ibias_and_cm(tmp_path, kit):
 
 
 def test_model_decks_take_ibias_and_cm(tmp_path, kit):
-    print("writing the model decks at 110 uA and 0.925 V")
-    paths = model_bench.write_decks(str(tmp_path), "header.spice", "cells.spice", kit, other_ibias())
-    for path in paths.values():
-        with open(path) as handle:
+    print("writing the model decks of the whole circuit and the buffer at 110 uA and 0.925 V")
+    runs = model_bench.plan_runs(str(tmp_path), "header.spice", "cells.spice", kit, other_ibias())
+    for run in runs:
+        if run.needs:
+            continue
+        with open(run.write()) as handle:
             text = handle.read()
         assert "Ibias vdd ibias dc 0.00011\n" in text
-        assert "sin(0.925 0.1 " in text and "sin(0.925 -0.1 " in text
-        assert "100u" not in text
+        if run.name == "output":
+            assert "Vsp srcp 0 dc 0.925\n" in text and "Vsn srcn 0 dc 0.925\n" in text
+        else:
+            assert "sin(0.925 0.1 " in text and "sin(0.925 -0.1 " in text
+        assert "100u" not in text and "0.9 " not in text
 
 
 def test_bias_loop_deck_takes_ibias_and_cm(tmp_path):
