@@ -65,6 +65,10 @@ SOURCE_STEP = 3.0e-9  # before the clock edge, in the hold phase before it
 STEP_TIME = 50e-12
 RAMP_START = 2.0e-9  # before the clock edge
 RAMP_STOP = 0.5e-9  # after the clock edge
+# Hold each ramp's level for a cycle before the ramp. At slow_cold a held sample keeps about
+# -2.3e-4 of the step from the previous held level, which ramps right after other levels put into
+# p1 and p3.
+RAMP_LEAD_CYCLES = 1
 LEVEL_TOLERANCE = 2e-3
 SLOPE_TOLERANCE = 0.05
 
@@ -358,8 +362,9 @@ def sampler_plan():
     """Steps and the differential source as (time, value) pairs.
 
     Each level steps in the hold phase before its first cycle and is read at the edge of its last.
-    Each ramp steps to its start level in the hold phase before its cycle, ramps from RAMP_START
-    before the edge to RAMP_STOP after it, and passes its level at the edge.
+    Each ramp follows a cycle at its own level, steps to its start level in the hold phase before
+    its cycle, ramps from RAMP_START before the edge to RAMP_STOP after it, and passes its level
+    at the edge.
     """
     pairs = [(0.0, 0.0)]
     steps = []
@@ -374,6 +379,8 @@ def sampler_plan():
         cycle += LEVEL_CYCLES
         steps.append(Step(edge + PERIOD * (LEVEL_CYCLES - 1), level, 0.0))
     for slope, level in RAMPS:
+        step_to(CLOCK_FALL + PERIOD * cycle - SOURCE_STEP, level)
+        cycle += RAMP_LEAD_CYCLES
         edge = CLOCK_FALL + PERIOD * cycle
         start = level - slope * RAMP_START
         step_to(edge - SOURCE_STEP, start)
