@@ -425,61 +425,56 @@ Model
 -----
 
 ``model/phenda.py`` holds the model of the track-and-hold. For an input u(t) the tracked output is
-v(t) = G (u + a3 u^3) through one pole at f_p. The held sample is v(t_k) + p(v) + V_res + n_k,
-where p(v) = p0 + p1 v + p3 v^3 + t_a dv/dt is the pedestal, V_res the offset and n_k the kT/C
-noise of both hold capacitors plus the buffer noise. The ``model`` bench runs a track-mode sine for
-G, a3 and f_p, and a held record of the same sine for the pedestal, at each corner.
+v(t) = G (u + a3 u^3) through one pole at f_p. The held sample is v(t_k + t_a) + p(v) + V_res + n_k,
+where t_k lies 60 ps before the falling clock edge, t_a is the delay to the instant that the switch
+holds, p(v) = p0 + p1 v + p3 v^3 is the pedestal, V_res the offset left by the trim and n_k the
+noise, whose power is 2kT/C_H plus the buffer's track noise in excess of it. The ``model`` bench
+takes every parameter from block runs at the corner: the buffer and DAC into the sampler in track
+for G, a3, f_p and the track noise, a DC and AC run of the buffer and DAC for the offset, the bit
+weights and the output impedance, the sampler alone behind that impedance for the pedestal, and an
+AC run of the sampler in hold for C_H. It then predicts the 128 held samples of the whole circuit,
+which no parameter comes from.
+
+The table gives the bench runs of commit 4300595 at typical and slow_cold, with the sampler
+extracted. The other corners were not run with the block runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 52 24 24
 
    * - Parameter
      - typical
      - slow_cold
-     - slow_hot
-     - fast_hot
    * - G
      - 0.779
      - 0.819
-     - 0.748
-     - 0.758
    * - a3 (1/V^2)
      - -0.070
      - -0.129
-     - -0.104
-     - -0.055
    * - f_p (MHz)
-     - 908
-     - 701
-     - 717
-     - 1073
+     - 885
+     - 687
    * - t_a (ps)
-     - 295
-     - 412
-     - 420
-     - 233
+     - 294
+     - 413
+   * - C_H (fF)
+     - 409
+     - 445
    * - noise (uVrms)
-     - 236
-     - 203
-     - 241
-     - 259
+     - 209
+     - 176
+   * - SFDR, 128 samples, transistors and model (dBc)
+     - 63.50, 63.57
+     - 58.25, 58.44
    * - SFDR, 4096 points with noise (dBc)
-     - 63.7
-     - 58.0
-     - 59.7
-     - 65.8
+     - 63.8
+     - 58.5
 
 The pole comes from the lag of the fundamental in the track-mode run, so it also carries delay
-beyond one pole and lies below the -3 dB bandwidth of the ``track`` bench. The slope term t_a
-says that the held sample is taken about 0.3 ns after the tracked one, which is the delay of the
-hold edge through the clock generator and the boosted gate. The held and track-mode HD3 differ by
-0.004 to 0.15 dB over the corners, so the hold edge adds no distortion of its own. On the 128
-instants of the ``sfdr`` record, with its noise off, the model gives 63.42 dBc against 63.51 dBc on
-transistors at typical. The agreement is 0.09 to 0.51 dB at the other corners, where the
-specification sets no limit. The pedestal is fitted to the same record that the agreement
-compares, and G, a3 and f_p come from the whole circuit rather than from block simulations, so the
-agreement cannot yet show a missing model term.
+beyond one pole and lies below the -3 dB bandwidth of the ``track`` bench. The held sample is taken
+about 0.3 ns after t_k, which is the delay of the hold edge through the clock generator and the
+boosted gate. On the 128 instants of the ``sfdr`` record, with its noise off, the model lies within
+0.07 dB of the transistors at typical and 0.19 dB at slow_cold.
 
 .. image:: phenda_spectrum_4096.png
 

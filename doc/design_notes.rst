@@ -511,3 +511,83 @@ it did at the rails, and the trim search that follows shows what such a calibrat
 fault now gives a yield of 0.55). One sample at ff, -40 C, 1.32 V, wcs stopped on a time step too
 small just after cmp_en fell, with up to 10 or 50 Newton iterations a time point. The same sample
 ran through with 200, and the bench now allows that many.
+
+Model pedestal from the sampler alone
+-------------------------------------
+
+The ``model`` bench now takes its pedestal from the sampler alone rather than from the held record
+that it is compared with. Four forms were run at typical on the extracted sampler, each compared
+with the 128 held samples of the whole circuit (63.50 dBc, gain -2.254 dB), with G, a3 and f_p
+from the block run of the buffer into the sampler in track, before the ramps had the lead cycle
+described below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Sampler source and held sample
+     - p1
+     - p3 (1/V^2)
+     - model SFDR (dBc)
+     - model gain (dB)
+     - agreement (dB)
+   * - bare resistance, v(t_k) + p(v) + t_a dv/dt
+     - 0.0023
+     - -0.0044
+     - 62.27
+     - -2.076
+     - 1.24
+   * - bare resistance, v(t_k + t_a) + p(v)
+     - 0.0023
+     - -0.0044
+     - 63.19
+     - -2.218
+     - 0.32
+   * - resistance and capacitance, v(t_k) + p(v) + t_a dv/dt
+     - -0.00012
+     - 0.00052
+     - 62.56
+     - -2.098
+     - 0.94
+   * - resistance and capacitance, v(t_k + t_a) + p(v)
+     - -0.00012
+     - 0.00046
+     - 63.56
+     - -2.239
+     - 0.05
+
+The slope term is the first step of a Taylor series of a delay of about 0.29 ns. At 98.44 MHz the
+delay is 0.18 rad of the fundamental and 0.55 rad of its third harmonic, so the slope term keeps
+1.7 % too much of the fundamental and about 1.1 dB too much of the third harmonic. The old bench
+fitted its pedestal to the held record and hid this in p1 = -0.019. The held sample is now the
+tracked output delayed by t_a. Behind a bare resistance the sampler's charge at the hold edge moved
+bufp, which the buffer's output capacitance holds in the circuit, and the DC pedestal spread over
++-0.18 V was 0.77 mV against 0.038 mV with the capacitance. The buffer's output is now a
+resistance and a capacitance a side from a DC and AC run of the buffer and DAC (160.4 ohm and
+218.5 fF at typical).
+
+At slow_cold the same bench gave 0.69 dB, with a fit residual of 17.1 uV against 0.71 uV at
+typical. Those residuals did not change with reltol 1e-5. They follow the step from the previous
+held level, of which a held sample keeps about -2.3e-4 at slow_cold and under 1e-5 at typical,
+and the ramps, which came right after other levels, put that into p1 and p3. Each ramp now follows
+a cycle at its own level, which brought the residual to 0.65 uV and the agreement to 0.19 dB
+(0.07 dB at typical). The term is linear in the step, so it moves the gain of the whole circuit by under 0.01 dB and is not
+in the model.
+
+Block decks without a supply
+----------------------------
+
+The first sampler and hold decks of the ``model`` bench had no Vdd or Vss, and ngspice ran them
+without an error. The hold node stayed within 1 mV of zero at a level of -0.18 V, and the hold
+capacitance read 410.3 fF against 408.5 fF. Both decks now carry the supply, and the bench checks
+that the sampler tracks every level within 2 mV and every ramp's slope within 5 % before it fits
+the pedestal.
+
+Hold node off its common mode in the capacitance run
+----------------------------------------------------
+
+The hold-node capacitance comes from an AC current into the hold nodes with the sampler in hold. A
+1e11 ohm resistor from each hold node to the buffer's common mode left the nodes at 1.19 V in the
+operating point, because the open cross switch leaks from the comparator inputs parked at vdd. A
+1 Mohm resistor holds them at 0.944 V. It adds only conductance, and the capacitance comes from the
+susceptance, which moved from 408.56 to 408.50 fF.

@@ -15,7 +15,7 @@ that the specification's ranges allow and at the edges of the ibias and common-m
 (``trim_yield`` with 40 samples, ``calibrate``, ``sfdr``, and the V_DS - V_DSAT of the
 preamplifier during the search). Each finding below is kept with the run or test that exercises
 it, and a finding is closed only where that run meets its limit. Rows that still miss are listed in
-``signoff/pending``, and so are the findings that belong to later work (R25 and R31 to R33).
+``signoff/pending``, and so are the findings that belong to later work (R31 to R33).
 
 .. list-table::
    :header-rows: 1
@@ -219,9 +219,20 @@ it, and a finding is closed only where that run meets its limit. Rows that still
        fitted to, and G, a3 and f_p come from a track run of the whole circuit, so the row reads
        0.09 to 0.42 dB whatever the circuit does.
      - serious
-     - Not yet. The model must take every parameter from block simulations at the corner and
-       predict a whole-circuit record that it never saw. Listed in ``signoff/pending``.
-     - ``model`` bench, later work
+     - Every parameter now comes from block runs at the corner, on the netlist with the sampler
+       extracted. The buffer and DAC drive the sampler held in track for G, a3, f_p and the track
+       noise. A DC and AC run of the buffer and DAC gives the offset, the bit weights and the
+       output as a resistance and capacitance a side. The sampler alone behind that output gives
+       p0, p1, p3 and t_a from seven DC levels and eight ramps, and an AC run of it in hold gives
+       C_H. The model then predicts the held record of the whole circuit, which no parameter comes
+       from. The held sample became v(t_k + t_a), because the slope term t_a dv/dt missed by
+       0.94 dB with the block pedestal. The model lies within 0.07 dB of the transistors at
+       typical and 0.19 dB at slow_cold (bench runs of commit 4300595).
+     - ``model_agreement`` row on the ``model`` bench. ``tests/test_model.py`` checks that an
+       extra HD3 spur gives its agreement, that ``sfdr_dbc`` follows a known a3 within 0.5 dB,
+       that a doubled a3 or a pedestal of the other sign in the whole circuit misses by more than
+       3 dB, and that a missing or garbled block record, a sampler that does not follow its
+       source, a track noise below kT/C or a run without SIGNOFF_TEMP fails.
    * - R26
      - The input pair was 22 mV from triode at ff, 85 C, 1.08 V with wcs passives, because the load
        drop was a fixed 100 uA times a tail mirror that runs 15 to 18 % high there, times rppd at

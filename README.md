@@ -327,18 +327,58 @@ detailed router's violations, the clock-to-output delays and the logic's power a
 
 `model/phenda.py` is the model of the track-and-hold, and `model/spectrum.py` holds the spectrum
 function that the benches and the model share. For an input u(t) the tracked output is
-v(t) = G (u + a3 u^3) through one pole at f_p. The held sample is v(t_k) + p(v) + V_res + n_k,
-with the pedestal p(v) = p0 + p1 v + p3 v^3 + t_a dv/dt, the offset V_res and the noise n_k, which
-is the kT/C noise of both hold capacitors plus the buffer noise from `.noise`. The `model` bench
-(`benches/model_bench.py`) runs two simulations of the whole circuit at each corner: a track-mode
-sine with the clock held high, which gives G, a3 and f_p at the signal frequency, and the 128-sample
-held record of the `sfdr` bench, whose held minus tracked samples give the pedestal. It prints each
-parameter, the held and track-mode HD3, `agreement_db` (the model against the transistors on the
-same 128 instants, with the model's noise off) and `sfdr_dbc` on a 4096-point record of 2017 cycles
-with the noise on. The pedestal is fitted to the same record that `agreement_db` compares, and G,
-a3 and f_p come from the whole circuit rather than from block simulations, so the agreement row
-cannot yet fail on a missing model term (listed in `signoff/pending`). The model needs numpy only. The specification names scipy too, but no part of
-the model needs it, so it is not installed.
+v(t) = G (u + a3 u^3) through one pole at f_p. The held sample is v(t_k + t_a) + p(v) + V_res + n_k,
+where t_k lies 60 ps before the falling clock edge, t_a is the delay to the instant that the switch
+holds, p(v) = p0 + p1 v + p3 v^3 is the pedestal, V_res the offset left by the trim and n_k the
+noise. The power of n_k is 2kT/C_H plus the buffer's track noise in excess of it.
+
+The `model` bench (`benches/model_bench.py`) takes every parameter from block runs at the corner,
+each on signoff's header and netlist (the sampler extracted), and then predicts the 128 held samples
+of the whole circuit in the `sfdr` bench's record, which no parameter comes from. It runs its five
+decks as ngspice processes, at most three at once, and the whole-circuit run takes most of the
+time (3 min 51 s at typical and 3 min 39 s at slow_cold, with other work on the machine).
+
+| Run | Circuit | Parameters |
+|---|---|---|
+| output | buffer and DAC at code 32, a DC sweep over the codes and an injected differential current, and an AC run | buffer offset and bit weights, output common mode, resistance and capacitance a side |
+| buffer | buffer and DAC into the sampler held in track after six clock cycles, 0.4 Vppd at 98.44 MHz from 2 x 50 ohm, then `.noise` of v(outp,outn) with the bootstrap capacitors held | G, a3 and f_p from the fundamental and the third harmonic, track noise from 10 kHz to 100 GHz |
+| sampler | sampler alone behind the buffer output (ideal sources at its common mode through its resistance and capacitance), clock edges from phenda_clockgen, seven DC levels and eight ramps | p0, p1, p3 and t_a |
+| hold | the same circuit in hold, a differential AC current into the hold nodes | C_H |
+| held | whole circuit, the `sfdr` bench's deck | the transistor record |
+
+The buffer, sampler and hold runs load the hold nodes as `phenda_top` does: the open cross switch,
+the wire loads and the next stage of 5.72 x 5.72 um MIM capacitors. They leave out the kit cells on
+the logic inputs, which ideal sources replace, and the comparator and decision flop behind the open
+cross switch. Each ramp passes its level at the clock edge after a cycle held at that level, because
+at slow_cold a held sample keeps about -2.3e-4 of the step from the previous held level. V_res is
+the buffer's offset at the code that the trim search of `model/trim.py` finds on the held offset at
+code 32 (buffer offset plus p0), with the comparator tripping at zero, since the chopped search
+cancels its offset. The track noise already holds the kT/C noise of every resistance in series with
+the hold capacitors, so the buffer's excess is its square less 2kT/C_H, and the bench fails if that
+comes out negative.
+
+The bench prints every parameter and block figure, the track-mode, held and model HD3,
+`agreement_db` (the model against the transistors on the same 128 instants, with the model's noise
+off) and `sfdr_dbc` on a 4096-point record of 2017 cycles with the noise on. The model needs numpy
+only. The specification names scipy too, but no part of the model needs it, so it is not installed.
+
+| Figure, bench runs of commit 4300595 | typical | slow_cold |
+|---|---|---|
+| G | 0.7793 | 0.8192 |
+| a3 (1/V^2) | -0.0697 | -0.1288 |
+| f_p (MHz) | 884.9 | 687.2 |
+| p0 (uV) | -2.4 | 0.2 |
+| p1 | -0.00013 | 0.00174 |
+| p3 (1/V^2) | 0.00065 | 0.00060 |
+| t_a (ps) | 293.6 | 413.3 |
+| V_res (mV) | 0.50 | 0.44 |
+| C_H (fF) | 408.5 | 444.6 |
+| track noise, kT/C, buffer excess (uVrms) | 209.1, 142.4, 153.1 | 175.6, 120.3, 127.9 |
+| held HD3, transistors and model (dBc) | -63.50, -63.57 | -58.25, -58.44 |
+| SFDR of the 128 samples, transistors and model (dBc) | 63.50, 63.57 | 58.25, 58.44 |
+| held gain, transistors and model (dB) | -2.254, -2.239 | -1.850, -1.839 |
+| `agreement_db` | 0.07 | 0.19 |
+| `sfdr_dbc` | 63.82 | 58.52 |
 
 ## Trim yield
 
