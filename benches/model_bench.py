@@ -421,6 +421,9 @@ wrdata sampler.dat v(outp,outn)
 
 
 def hold_deck(source):
+    # Keep the hold nodes at the buffer's common mode through 1 Mohm, because the open cross switch
+    # leaks from the comparator inputs parked at vdd and a 1e11 ohm keeper left them at 1.19 V. A
+    # keeper adds conductance only, and the capacitance comes from the susceptance.
     level = f"dc {source.common_mode:.9g}"
     return f"""{source_lines(source, level, level)}
 * clock low, hold
@@ -428,7 +431,7 @@ Vclk clk 0 dc 0
 
 Xsam bufp bufn outp outn track track_b vdd vss phenda_sampler
 {CLOCK_GENERATOR}{HOLD_LOADS}
-* hold nodes kept at the buffer's common mode, and a differential AC current into them
+* hold nodes kept at the buffer's common mode, differential AC current into them
 Rkeepp outp srcp {KEEP_RESISTANCE:.6g}
 Rkeepn outn srcn {KEEP_RESISTANCE:.6g}
 Iprobe outn outp dc 0 ac 1
