@@ -51,20 +51,20 @@ Signal path
    :header: Crossing, Track bandwidth (MHz), Track noise estimate (uVrms), Settling (ns), Largest device voltage (V), Same at 1.32 V (V), Pedestal spread (mV), SFDR (dBc), Held gain (dB), Settled headroom (mV)
 
    Limit, at least 700, at most 250 (stretch), at most 2.0, at most 1.65, at most 1.65, at most 2, at least 48, -4 to 1, above 0
-   slow_cold_high, 1258, 231, 0.98, 1.55, 1.55, 0.338, 61.2, -1.47, 463
-   fast_hot_low, 952, 258, 1.16, 1.24, 1.48, 0.015, 59.2, -2.98, 76
-   slow_bcs, 946, 207, 1.64, 1.32, 1.55, 0.015, 57.1, -2.03, 281
-   fast_wcs, 1040, 273, 0.96, 1.48, 1.48, 0.068, 64.9, -2.32, 254
-   sf, 1087, 247, 1.08, 1.40, 1.51, 0.117, 62.9, -2.14, 296
-   fs, 1106, 248, 1.06, 1.39, 1.51, 0.135, 63.5, -2.30, 242
-   fs_cold_low, 911, 216, 1.40, 1.29, 1.53, 0.338, 59.7, -2.15, 195
-   fs_cold_high, 1044, 234, 1.03, 1.53, 1.53, 0.184, 64.8, -1.58, 375
-   fs_hot_low, 923, 255, 1.33, 1.25, 1.49, 0.160, 60.2, -2.93, 103
-   fs_hot_high, 1028, 272, 1.05, 1.49, 1.49, 0.053, 64.7, -2.27, 281
-   sf_cold_low, 1031, 211, 1.32, 1.29, 1.53, 0.130, 57.7, -2.15, 255
-   sf_cold_high, 1290, 233, 0.86, 1.53, 1.53, 0.451, 62.0, -1.59, 437
-   sf_hot_low, 1078, 252, 1.21, 1.26, 1.50, 0.342, 59.9, -2.93, 169
-   sf_hot_high, 1279, 271, 0.87, 1.50, 1.50, 0.600, 65.1, -2.31, 350
+   slow_cold_high, 1258, 202, 0.98, 1.55, 1.55, 0.338, 61.2, -1.47, 463
+   fast_hot_low, 952, 211, 1.16, 1.24, 1.48, 0.015, 59.2, -2.98, 76
+   slow_bcs, 946, 179, 1.64, 1.32, 1.55, 0.015, 57.1, -2.03, 281
+   fast_wcs, 1040, 227, 0.96, 1.48, 1.48, 0.068, 64.9, -2.32, 254
+   sf, 1087, 209, 1.08, 1.40, 1.51, 0.117, 62.9, -2.14, 296
+   fs, 1106, 211, 1.06, 1.39, 1.51, 0.135, 63.5, -2.30, 242
+   fs_cold_low, 911, 180, 1.40, 1.29, 1.53, 0.338, 59.7, -2.15, 195
+   fs_cold_high, 1044, 198, 1.03, 1.53, 1.53, 0.184, 64.8, -1.58, 375
+   fs_hot_low, 923, 209, 1.33, 1.25, 1.49, 0.160, 60.2, -2.93, 103
+   fs_hot_high, 1028, 226, 1.05, 1.49, 1.49, 0.053, 64.7, -2.27, 281
+   sf_cold_low, 1031, 183, 1.32, 1.29, 1.53, 0.130, 57.7, -2.15, 255
+   sf_cold_high, 1290, 203, 0.86, 1.53, 1.53, 0.451, 62.0, -1.59, 437
+   sf_hot_low, 1078, 216, 1.21, 1.26, 1.50, 0.342, 59.9, -2.93, 169
+   sf_hot_high, 1279, 234, 0.87, 1.50, 1.50, 0.600, 65.1, -2.31, 350
 
 Calibration
 -----------
@@ -93,18 +93,19 @@ Three own rows miss:
 
 - ``comparator_arrival`` at slow_bcs, 4.81 ns against 4.75 ns. With bcs passives the
   preamplifier's loads and its load-drop reference are both low, and at -40 C and 1.08 V the
-  decision comes 0.87 ns later than at slow_cold (3.94 ns in CI).
+  decision comes 0.87 ns later than at slow_cold (3.94 ns in CI's run of commit 1ccc3a5).
 - ``preamp_saturation`` at fast_hot_low (-9.6 mV) and fs_hot_low (-10.9 mV). At 85 C and 1.08 V
   with wcs passives a cascode or pair device leaves saturation briefly during the search.
 
 These cases are not mended in this commit and are not yet rows of
 ``signoff/phenda_windows.toml``. They are listed in ``signoff/pending``. The calibrated offsets
-stay within -0.05 to +1.13 mV at every crossing. The track noise column holds the earlier
-estimate, one density of the buffer at 100 MHz with the sampler in hold, integrated over the track
-pole and added to the kT/C of 300 fF, which counted the load resistors twice. It misses its stretch
-limit at every crossing at 85 C (252 to 273 uVrms). The crossings were not run again with the
-track-mode estimate of the datasheet (section Track noise), which gives 176 to 237 uVrms at the
-four corners.
+stay within -0.05 to +1.13 mV at every crossing.
+
+The track noise column comes from the track-mode estimate of the datasheet (section Track
+noise), run again with the same ``track`` command at the 14 crossings on commit b6013ce, whose
+blocks are those of commit 9322f37. Every other column of that table comes from the runs of
+commit 9322f37, and the bandwidths of the new run equal them in every printed digit. The
+estimate lies within 179 to 234 uVrms at the crossings, inside its stretch limit.
 
 Device stress
 -------------
