@@ -49,9 +49,11 @@ test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Map the calibration logic onto the kit's cells
+# The Liberty is read first as cell boxes, so that the clock gates stay the kit's sg13g2_lgcp_1.
 $(GATES): rtl/phenda_cal.sv
 	mkdir -p $(dir $@)
-	yosys -q -l $(dir $@)synth.log -p "read_verilog -sv rtl/phenda_cal.sv; synth -top phenda_cal -flatten; \
+	yosys -q -l $(dir $@)synth.log -p "read_liberty -lib $(CELL_LIBERTY); read_verilog -sv rtl/phenda_cal.sv; \
+		synth -top phenda_cal -flatten; \
 		dfflibmap -liberty $(CELL_LIBERTY); abc -liberty $(CELL_LIBERTY); opt_clean -purge; \
 		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; stat -liberty $(CELL_LIBERTY); \
 		write_verilog -noattr -noexpr $@"

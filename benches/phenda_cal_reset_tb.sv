@@ -110,6 +110,16 @@ module phenda_cal_reset_tb;
             $fatal(1);
         end
 
+        // Reset after done, while the clock gates are shut, then run to done again
+        @(negedge clk) #(SETTLED);
+        $display("reset again after done");
+        reset_and_release("the reset after done");
+        run_edges(CYCLE_LIMIT, finished);
+        if (!finished) begin
+            $display("ERROR done did not rise within %0d cycles of the reset after done", CYCLE_LIMIT);
+            $fatal(1);
+        end
+
         $display("%0d samples of 10 output bits", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -14,6 +14,9 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
+# Place the DAC pins together
+export IO_CONSTRAINTS = $(PHENDA_ROOT)/flow/pins.tcl
+
 # Size a small die
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
@@ -24,13 +27,21 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
-# Keep the clock tree within the fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Build a clock tree behind the state gate only
+# The DAC gate drives its 8 flops itself, within the fanout limit of 8, and clk reaches both gates
+# straight from the port. Trees on those two nets put the DAC outputs 1.28 ns after the clock edge
+# at the slow corner, against a budget of 0.95 ns. The state tree keeps the same fanout limit.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -clk_nets state_clk
 
 # Route on the cells' grid with spare capacity
 export MAKE_TRACKS = $(PHENDA_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PHENDA_ROOT)/flow/fastroute.tcl
+
+# Buffer the inputs only
+# With output buffers the DAC outputs came 0.94 ns after the clock edge at the slow corner, within
+# 10 ps of their budget, against 0.84 ns without them. The 10 fF port load needs no buffer.
+export BUFFER_PORTS_ARGS = -inputs
 
 # Fill without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -33,8 +33,8 @@ FIGURES = {
     "hold_slack_slow_ns": "0.4212",
     "setup_slack_fast_ns": "0.6321",
     "hold_slack_fast_ns": "0.1720",
-    "power_search_uw": "572.0",
-    "power_idle_uw": "95.0",
+    "power_search_typical_uw": "571.39",
+    "power_after_done_typical_uw": "6.43",
     "cell_count": "205",
     "core_area_um2": "7304.8",
     "clock_to_output_ns": "0.8862",
@@ -59,6 +59,10 @@ def run_sta(tmp_path, top, queries, clock=CLOCK):
 def write_figures(path, figures):
     path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     return str(path)
+
+
+def annotations(count=2):
+    return [os.path.join(CASES, "flow_activity_full.rpt")] * count
 
 
 # timing queries on fixed delays: register 0.3 ns, buffer 0.2 ns, 5 percent derate
@@ -124,49 +128,192 @@ def test_every_figure_is_printed(tmp_path, capsys):
     slow = dict(list(FIGURES.items())[:2])
     rest = dict(list(FIGURES.items())[2:])
     paths = [write_figures(tmp_path / "slow.txt", slow), write_figures(tmp_path / "rest.txt", rest)]
-    assert collect.main([str(report)] + paths) == 0
-    lines = capsys.readouterr().out.splitlines()
+    assert collect.main([str(report)] + annotations() + paths) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     assert lines[0] == "setup_slack_slow_ns = 0.1138"
     assert "route_violations = 0" in lines
     assert "cell_count = 205" in lines
+    assert "power_after_done_typical_uw = 6.43" in lines
     assert len(lines) == len(collect.NAMES)
 
 
 def test_violations_reach_the_figures(tmp_path):
     path = write_figures(tmp_path / "figures.txt", FIGURES)
-    figures = collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), [path])
+    figures, annotated = collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), annotations(), [path])
     assert figures["route_violations"] == 3
+    assert annotated == {"search": 715, "done": 715}
 
 
-@pytest.mark.parametrize("name", ["hold_slack_fast_ns", "clock_to_output_ns", "power_idle_uw"])
+@pytest.mark.parametrize("name", ["hold_slack_fast_ns", "clock_to_output_ns", "power_search_typical_uw",
+                                  "power_after_done_typical_uw"])
 def test_missing_figure_fails(tmp_path, name):
     figures = {key: value for key, value in FIGURES.items() if key != name}
     path = write_figures(tmp_path / "figures.txt", figures)
     with pytest.raises(collect.FlowError):
-        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), [path])
+        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), annotations(), [path])
 
 
-@pytest.mark.parametrize("value", ["nan", "inf", "", "0.1 ns", "-"])
-def test_unreadable_figure_fails(tmp_path, value):
-    path = write_figures(tmp_path / "figures.txt", dict(FIGURES, hold_slack_slow_ns=value))
+@pytest.mark.parametrize("name", ["hold_slack_slow_ns", "power_after_done_typical_uw"])
+@pytest.mark.parametrize("value", ["nan", "inf", "", "0.1 ns", "-", "6.43e-06"])
+def test_unreadable_figure_fails(tmp_path, name, value):
+    path = write_figures(tmp_path / "figures.txt", dict(FIGURES, **{name: value}))
     with pytest.raises(collect.FlowError):
-        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), [path])
+        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), annotations(), [path])
 
 
 def test_repeated_figure_fails(tmp_path):
     first = write_figures(tmp_path / "first.txt", FIGURES)
     second = write_figures(tmp_path / "second.txt", {"setup_slack_slow_ns": "-0.5"})
     with pytest.raises(collect.FlowError):
-        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), [first, second])
+        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), annotations(), [first, second])
 
 
 def test_route_violations_only_from_the_report(tmp_path):
     path = write_figures(tmp_path / "figures.txt", dict(FIGURES, route_violations="0"))
     with pytest.raises(collect.FlowError):
-        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), [path])
+        collect.collect(os.path.join(CASES, "flow_drc_three.rpt"), annotations(), [path])
 
 
 def test_missing_figure_file_exits_non_zero(tmp_path):
     report = tmp_path / "5_route_drc.rpt"
     report.write_text("")
-    assert collect.main([str(report), str(tmp_path / "slow.txt")]) == 1
+    assert collect.main([str(report)] + annotations() + [str(tmp_path / "slow.txt")]) == 1
+
+
+# activity annotation of the power sessions
+
+def test_full_annotation_is_counted():
+    assert collect.count_annotated(os.path.join(CASES, "flow_activity_full.rpt")) == 715
+
+
+def test_missing_annotation_report_fails(tmp_path):
+    with pytest.raises(collect.FlowError, match="no activity annotation report"):
+        collect.count_annotated(str(tmp_path / "activity_done.rpt"))
+
+
+def test_garbled_annotation_report_fails():
+    with pytest.raises(collect.FlowError, match="unreadable line"):
+        collect.count_annotated(os.path.join(CASES, "flow_activity_garbled.rpt"))
+
+
+def test_unannotated_pins_fail():
+    with pytest.raises(collect.FlowError, match="3 pins without activity"):
+        collect.count_annotated(os.path.join(CASES, "flow_activity_unannotated.rpt"))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "vcd           715\n",
+    "vcd           715\nunannotated     0\n",
+    "unannotated   715\nUnannotated pins:\n",
+    "vcd           700\ninput          15\nunannotated     0\nUnannotated pins:\n",
+    "vcd           715\nvcd           715\nunannotated     0\nUnannotated pins:\n",
+])
+def test_incomplete_annotation_fails(tmp_path, text):
+    report = tmp_path / "activity_search.rpt"
+    report.write_text(text)
+    with pytest.raises(collect.FlowError):
+        collect.count_annotated(str(report))
+
+
+def test_missing_annotation_exits_non_zero(tmp_path):
+    report = tmp_path / "5_route_drc.rpt"
+    report.write_text("")
+    figures = write_figures(tmp_path / "figures.txt", FIGURES)
+    search = os.path.join(CASES, "flow_activity_full.rpt")
+    assert collect.main([str(report), search, str(tmp_path / "activity_done.rpt"), figures]) == 1
+    assert collect.main([str(report), search, figures]) == 2
+
+
+# activity testbench on the RTL
+
+TESTBENCH = os.path.join(ROOT, "flow", "phenda_cal_activity_tb.sv")
+RTL = os.path.join(ROOT, "rtl", "phenda_cal.sv")
+
+
+def read_dump(path, scope):
+    """Count the value changes of each variable in one scope, and give the first and last time stamps."""
+    names = {}
+    counts = {}
+    scopes = []
+    times = []
+    initial = True
+    with open(path) as handle:
+        tokens = handle.read().split()
+    index = 0
+    while index < len(tokens):
+        token = tokens[index]
+        if token == "$scope":
+            scopes.append(tokens[index + 2])
+            index += 4
+            continue
+        if token == "$upscope":
+            scopes.pop()
+        elif token == "$var":
+            if ".".join(scopes) == scope:
+                names[tokens[index + 3]] = tokens[index + 4]
+            index += tokens.index("$end", index) - index
+        elif token.startswith("#"):
+            times.append(int(token[1:]))
+            initial = len(times) == 1
+        elif token[0] in "01xz" and token[1:] in names and not initial:
+            counts[names[token[1:]]] = counts.get(names[token[1:]], 0) + 1
+        elif token[0] == "b" and index + 1 < len(tokens) and tokens[index + 1] in names:
+            if not initial:
+                counts[names[tokens[index + 1]]] = counts.get(names[tokens[index + 1]], 0) + 1
+            index += 1
+        index += 1
+    return counts, times[0], times[-1]
+
+
+@pytest.fixture(scope="module")
+def activity_image(tmp_path_factory):
+    image = str(tmp_path_factory.mktemp("activity") / "activity.vvp")
+    print("compiling the activity testbench on the RTL")
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "phenda_cal_activity_tb", "-o", image, RTL,
+                    TESTBENCH], check=True)
+    return image
+
+
+def run_window(image, folder, window):
+    vcd = folder / f"{window}.vcd"
+    trace = folder / f"{window}.txt"
+    result = subprocess.run(["vvp", "-n", image, f"+window={window}", f"+vcd={vcd}", f"+trace={trace}"],
+                            capture_output=True, text=True, timeout=60)
+    return result, vcd, trace
+
+
+@pytest.mark.parametrize("window, start_ps", [("search", 16250), ("done", 196250)])
+def test_window_spans_33_whole_periods(activity_image, tmp_path, window, start_ps):
+    result, vcd, _ = run_window(activity_image, tmp_path, window)
+    assert result.returncode == 0, result.stdout + result.stderr
+    counts, first, last = read_dump(vcd, "phenda_cal_activity_tb.dut")
+    assert (first, last) == (start_ps, start_ps + 33 * 5000)
+    assert counts["clk"] == 66
+
+
+def test_gated_clocks_stop_after_done(activity_image, tmp_path):
+    result, vcd, trace = run_window(activity_image, tmp_path, "done")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "done rose at edge 34" in result.stdout
+    counts, _, _ = read_dump(vcd, "phenda_cal_activity_tb.dut")
+    assert counts["clk"] == 66
+    for name in ["state_clk", "dac_clk", "code", "swap", "done", "cmp_out"]:
+        assert counts.get(name, 0) == 0, name
+    assert len(trace.read_text().splitlines()) == 69
+
+
+def test_gated_clocks_run_in_the_search(activity_image, tmp_path):
+    result, vcd, trace = run_window(activity_image, tmp_path, "search")
+    assert result.returncode == 0, result.stdout + result.stderr
+    counts, _, _ = read_dump(vcd, "phenda_cal_activity_tb.dut")
+    assert counts["state_clk"] == 66 and counts["dac_clk"] == 66
+    assert counts["code"] > 0 and counts["cmp_out"] > 0
+    assert len(trace.read_text().splitlines()) == 33
+
+
+@pytest.mark.parametrize("arguments", [[], ["+window=idle", "+vcd=x.vcd", "+trace=x.txt"]])
+def test_activity_testbench_needs_its_window(activity_image, tmp_path, arguments):
+    result = subprocess.run(["vvp", "-n", activity_image] + arguments, cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode != 0
