@@ -332,23 +332,25 @@ Power
    * - Analog blocks and kit cells, 200 MS/s after calibration
      - 4.29
      - extracted, ``system`` bench
-   * - Calibration logic after done, clock only
-     - 0.38
-     - flow, typical Liberty
+   * - Calibration logic after done, clock gated
+     - 0.0064
+     - flow, typical Liberty, simulated activity
    * - Calibration logic during the search
-     - 0.65
-     - flow, typical Liberty
+     - 0.57
+     - flow, typical Liberty, simulated activity
    * - Total after calibration
-     - 4.67
+     - 4.30
      - limit at most 8
 
 The analog power is the average supply power while a full-scale sine is sampled after calibration.
 The comparator's
 preamplifier draws its tail only while cmp_en is high, so it costs nothing after calibration. The
-logic keeps its 27 flops clocked after done, and the kit's flops take about 32 fJ of internal
-energy on each clock cycle, which is most of the 0.38 mW. The logic figures come from OpenSTA's
-power report of the routed logic at 1.2 V and 25 C, with every data input static after done and
-cmp_out toggling at half the clock rate during the search.
+clock of the logic passes two clock gates, which close when done rises, so after calibration the
+logic draws the internal energy of the gates' own clock pins (16 fJ a cycle each) and leakage. The
+logic figures come from OpenSTA's power report of the routed logic at 1.2 V and 25 C, with the
+switching of a gate-level simulation of the routed netlist during the search and after done, in
+the ``flow`` bench of commit 7a5bcd4. They leave out the clk net between the port and the gates
+(21 fF, about 6 uW at 200 MHz), which the driver of clk supplies.
 
 Calibration
 -----------
@@ -500,6 +502,8 @@ Calibration logic
 -----------------
 
 ``phenda_cal`` goes through the stock OpenROAD flow of the kit with the sg13g2_stdcell library.
+Its clock passes two of the kit's clock gates, which close while done is high and open again at
+reset. The figures below come from the ``flow`` bench of commit 7a5bcd4, which added the gates.
 
 .. list-table::
    :header-rows: 1
@@ -509,28 +513,31 @@ Calibration logic
      - Value
      - Limit
    * - Setup slack, slow corner, 5 % derate (ns)
-     - 0.046
+     - 0.112
      - at least 0
    * - Hold slack, slow corner (ns)
-     - 0.165
+     - 0.360
      - at least 0
    * - Setup slack, fast corner (ns)
-     - 0.58
+     - 0.602
      - at least 0
    * - Hold slack, fast corner (ns)
-     - 0.18
+     - 0.144
      - at least 0
    * - Detailed route violations
      - 0
      - 0
    * - Latest code and swap after the clock edge, slow corner (ns)
-     - 0.90
+     - 0.84
      - at most 0.95 (own)
+   * - Power after done, typical (uW)
+     - 6.43
+     - at most 10 (own)
    * - Standard cells
-     - 198
+     - 206
      -
    * - Core area (um2)
-     - 7720
+     - 8535
      -
 
 The decision flop takes cmp_out at the falling clock edge, driven by the kit inverter

@@ -272,10 +272,51 @@ through the 2.8 to 4.1 ohm switch, which the search would trim as offset. The si
 Clock power of the calibration logic
 ------------------------------------
 
-The routed logic draws 0.37 mW at typical after done (``flow`` bench), with every data input static, because its
-27 flops keep toggling on the 200 MHz clock. The kit's flops take about 32 fJ of internal energy
-on each clock cycle (Liberty at 1.2 V and 25 C), which is most of that figure. Gating the clock
-after done would remove it, but the logic stays well inside the power row as it is.
+The routed logic drew 0.37 mW at typical after done (``flow`` bench), with every data input static, because its
+27 flops kept toggling on the 200 MHz clock. The kit's flops take about 32 fJ of internal energy
+on each clock cycle (Liberty at 1.2 V and 25 C), which is most of that figure. Taken through the
+activity run of commit 7a5bcd4, the logic of commit 41ba293 draws 414 uW after done. The clock now
+passes two of the kit's clock gates, which close when done rises, and the logic draws 6.43 uW after
+done (``flow`` bench of commit 7a5bcd4), nearly all of it the internal energy of the gates' own
+clock pins.
+
+Clock gate ahead of the DAC outputs
+-----------------------------------
+
+With one clock gate ahead of a two-level clock tree, code and swap left the logic 1.06 ns after the
+clock edge at the slow corner (setup slack -0.109 ns), against their budget of 0.95 ns, because the
+gate added 0.15 ns ahead of the tree. A second gate for the DAC register and the analog enables
+alone made it 1.28 ns, because the tree builder put two levels of buffers on the clk net to the two
+gates and two more behind the DAC gate. With the tree built behind the state gate only, the DAC gate drove
+its eight flops directly and the figure was 1.01 ns. Those flops followed their ports over two
+edges of the block, so the gate drove 49 fF with a slew of 0.32 ns. Leaving out the output buffers
+gave 0.956 ns. clk and the DAC outputs now share the top edge of the block, which gives 0.84 ns,
+and 0.94 ns with the output buffers kept, so only the inputs are buffered. These were ``flow``
+bench runs on working trees before commit 7a5bcd4.
+
+Guessed activity behind a clock gate
+------------------------------------
+
+With the gate in place, the flow's guessed activities (``set_power_activity`` on the inputs) gave
+6.8 uW during the search and 3.5 uW after done. OpenSTA propagated no activity through the gate to
+its output, so the flops behind it showed no clock power at all. The power now comes from a
+gate-level run of the routed netlist, whose dumps OpenSTA reads with ``read_vcd``.
+
+Two activity dumps in one session
+---------------------------------
+
+A dump read with a wrong scope annotated no pin, while the annotation report still counted every
+pin from the dump read before it in the same OpenSTA session (session on a working tree, not
+kept). Reading the window after done into the session of the search window would have left every
+pin that the second dump misses at its search activity. Each window now has a session of its own,
+and the bench fails unless every pin of the session took its activity from that window's dump.
+
+Latch model rejected by Verilator
+---------------------------------
+
+The simulation model of the clock gate first held the enable with a non-blocking assignment in an
+``always_latch`` block, and Verilator 5.046 stopped the co-simulation build on the COMBDLY warning.
+The model now uses a blocking assignment, which Icarus runs alike.
 
 Layout builds that remove each other's files
 --------------------------------------------

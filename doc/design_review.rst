@@ -15,7 +15,7 @@ that the specification's ranges allow and at the edges of the ibias and common-m
 (``trim_yield`` with 40 samples, ``calibrate``, ``sfdr``, and the V_DS - V_DSAT of the
 preamplifier during the search). Each finding below is kept with the run or test that exercises
 it, and a finding is closed only where that run meets its limit. Rows that still miss are listed in
-``signoff/pending``, and so are the findings that belong to later work (R25 and R31 to R33).
+``signoff/pending``, and so are the findings that belong to later work (R25, R31 and R32).
 
 .. list-table::
    :header-rows: 1
@@ -293,9 +293,17 @@ it, and a finding is closed only where that run meets its limit. Rows that still
    * - R33
      - The logic keeps clocking after done, and the power row leaves the logic out.
      - minor
-     - Not yet. The datasheet states the logic's power from the ``flow`` bench beside the analog
-       power.
-     - ``flow`` bench, later work
+     - Two of the kit's latch-based clock gates (sg13g2_lgcp_1) close when done rises, and reset
+       opens them again by clearing done. One drives the DAC register and the analog enables
+       without a clock tree, so that code and swap keep their 0.95 ns budget (0.84 ns at the slow
+       corner), and the other drives the rest, the decision flop included. The logic's power now
+       comes from a gate-level run of the routed netlist: 6.43 uW after done and 0.57 mW during
+       the search at typical (``flow`` bench of commit 7a5bcd4), against 414 uW after done without
+       the gates. The ``calibrate`` bench at typical gives the same figures with and without the
+       gates (commits 7a5bcd4 and 41ba293). The power row still counts the analog blocks alone,
+       and the datasheet states the logic's power beside it.
+     - own row ``logic_power_after_done`` on the ``flow`` bench, ``logic`` bench, ``reset`` bench
+       with a reset after done
    * - R34
      - Holding 50 mV of headroom with ibias +10 % and the common mode +25 mV needs about 74 mV off
        a 212 mV load drop, a replica bias built from ibias still scales with ibias, and the low

@@ -87,6 +87,7 @@ marked own, which are the project's. A row that is not met is listed in `signoff
 | Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.58, 0.18 | | | | flow | flow |
 | Detailed route violations | 0 | 0 | | | | flow | flow |
 | Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.90 | | | | flow | flow |
+| Logic power after done, typical (own) | at most 10 uW | 6.43 | | | | flow | flow |
 | Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
 | LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
 | Track noise, estimate (stretch) | at most 250 uVrms | 247 | 211 | 251 | 274 | extracted sampler | track |
@@ -123,8 +124,11 @@ the trim yield down to 0.55, the bootstrap
 bottom plate on vss brings the track bandwidth down to 71 to 73 MHz, the via dropped from a
 bootstrap top plate fails LVS, and search B keeping a bit on a high decision gives 2950 failed
 checks in the logic testbench. The same bootstrap fault is listed as a miss of the pedestal bench.
-The logic draws 0.38 mW after done and 0.65 mW during the search (flow, typical Liberty), on top
-of the 4.29 mW of the analog blocks. `doc/crossings.rst` gives the figures of the crossing benches
+The logic's clock stops when done rises. The logic then draws 6.43 uW, against 0.57 mW during the
+search, beside the 4.29 mW of the analog blocks. Those two figures, the row of the logic's power
+after done and the figures of the gated logic under Logic flow come from the `flow` bench of
+commit 7a5bcd4, which added the clock gates after CI's run, so the other flow rows of the table
+still show the logic without them. `doc/crossings.rst` gives the figures of the crossing benches
 at the crossings of process, supply, temperature and passives that the corners leave out, and at
 the edges of the bias windows. Three own rows miss there (listed in `signoff/pending`).
 
@@ -242,14 +246,14 @@ residue and is not used.
 | 23, 25, 27, 29, 31, 33 | search B, a bit is kept when cmp_out was low |
 | 34 | code = (A + B + 1) >> 1, short_en and cmp_en low, cross switch open, done high |
 
-done rises on the 34th rising edge after reset release, 170 ns at 200 MHz. The `calibrate` bench
-counts 35 clock periods from the release to done, because the logic outputs follow the edge by
-0.95 ns there. The last decision of a search tests a residue within one LSB of the trip point,
-where the comparator is slowest. A late decision can reach only the decision flop, and a wrong
-decision on an input that small moves a search result by one LSB at most. On residues of 1 mV or
-more cmp_out settles at most 4.06 ns after the rising edge of its cycle (CI run of the `calibrate`
-bench at slow_cold, nominal and 8 mismatch samples), and the constraints of the logic give it the
-whole cycle, 5.0 ns.
+done rises on the 34th rising edge after reset release, 170 ns at 200 MHz, and closes the clock
+gates of the logic until the next reset. The `calibrate` bench counts 35 clock periods from the
+release to done, because the logic outputs follow the edge by 0.95 ns there. The last decision of a
+search tests a residue within one LSB of the trip point, where the comparator is slowest. A late
+decision can reach only the decision flop, and a wrong decision on an input that small moves a
+search result by one LSB at most. On residues of 1 mV or more cmp_out settles at most 4.06 ns after
+the rising edge of its cycle (CI run of the `calibrate` bench at slow_cold, nominal and 8 mismatch
+samples), and the constraints of the logic give it the whole cycle, 5.0 ns.
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
 on-resistance of the input-short switch (2.2 to 3.6 ohm over the corners at a common mode of
@@ -303,9 +307,10 @@ or the one before it. Every seventh case first resets the logic in the middle of
 The RTL hands every flop the same cmp_out, so only a timed gate-level run could show a torn code.
 
 `benches/phenda_cal_reset_tb.sv` holds reset for three cycles with cmp_out unknown, releases it in
-the hold phase, resets again in the middle of the calibration and runs to done. It counts every
-output bit that is X or Z after each clock edge and prints `unknown_outputs`. `make logic-gates`
-runs both testbenches on a Yosys netlist of the kit's cells, without delays, outside the sign-off.
+the hold phase, resets again in the middle of the calibration and runs to done, and then resets once
+more while the clock gates are closed and runs to done again. It counts every output bit that is X
+or Z after each clock edge and prints `unknown_outputs`. `make logic-gates` runs both testbenches on
+a Yosys netlist of the kit's cells, without delays, outside the sign-off.
 
 ## Logic flow
 
@@ -322,6 +327,47 @@ outputs and swap must arrive 0.95 ns after the rising edge, because the DAC took
 `system` benches delay every logic output by those 0.95 ns, and the own row `logic_clock_to_output`
 bounds the routed delay by the same figure. The script prints the slack at both corners, the
 detailed router's violations, the clock-to-output delays and the logic's power at 200 MHz.
+
+The clock of the logic passes two of the kit's clock gates (sg13g2_lgcp_1), which close while done
+is high. Each gate holds its enable in a latch that is open while clk is low, so it never cuts a
+clock pulse. Reset clears done asynchronously and so opens the gates before the next rising edge.
+One gate drives the eight flops of the DAC register and the analog enables directly, and the other
+drives the rest of the logic, the decision flop included, through a clock tree. The DAC flops have
+a gate of their own because the delay of a gate ahead of a clock tree put code and swap 1.06 ns
+after the clock edge at the slow corner. To keep those outputs within their budget, the clock tree
+is built behind the state gate only, clk and the DAC outputs share the top edge of the block
+(`flow/pins.tcl`), and only the inputs get port buffers. OpenSTA times the enable of each gate
+against clk as a clock-gating check, and `flow/figures.tcl` stops the flow unless clk drives
+exactly the two gates. Synthesis places the kit cell, while the RTL benches and the co-simulation
+run a model of it (a latch and an AND) inside `rtl/phenda_cal.sv`, because they compile that file
+alone. `make logic-gates` and the flow's activity run use the kit's own model of the cell.
+
+The power figures come from the switching of the routed netlist. The script simulates
+`6_final.v` on the kit's cell models in Icarus, without delays, through
+`flow/phenda_cal_activity_tb.sv`, which resets the logic, answers each comparison with a seeded
+cmp_out and runs on past done. One run dumps the 33 clock periods from the first rising edge after
+reset release, and another the 33 periods from the third rising edge after done. The RTL runs the
+same testbench, and the two must give the same outputs at every edge. OpenSTA reads each dump in a
+session of its own at the typical Liberty with the extracted parasitics, and `flow/collect.py`
+fails the bench unless every pin took its activity from the dump. The figures leave out the
+switching power of the clk net itself (21 fF from the port to both gates, about 6 uW at 200 MHz),
+which its driver outside the logic supplies.
+
+| Figure | Without gates, commit 41ba293 | With gates, commit 7a5bcd4 |
+|---|---|---|
+| Setup and hold slack, slow corner | 0.046, 0.165 ns | 0.112, 0.360 ns |
+| Setup and hold slack, fast corner | 0.576, 0.180 ns | 0.602, 0.144 ns |
+| Detailed route violations | 0 | 0 |
+| Latest code and swap after the clock edge, slow corner | 0.904 ns | 0.838 ns |
+| Slack of the clock-gating checks, slow corner, setup and hold | | 3.73, 1.01 ns |
+| Standard cells, core area | 198, 7720 um2 | 206, 8535 um2 |
+| Power during the search, typical | 542 uW | 567 uW |
+| Power after done, typical | 414 uW | 6.43 uW |
+
+Both columns come from the `flow` bench (`signoff sim` at typical). The first takes the RTL and flow
+settings of commit 41ba293 through the activity run of commit 7a5bcd4, without the check of the
+gates. After done, nearly all of the 6.43 uW is the internal energy of the two gates' clock pins,
+16 fJ a cycle each.
 
 ## Model
 
@@ -393,5 +439,5 @@ about 30 s (two ngspice runs).
 | `tests/` | pytest suite, test cases and planted faults |
 | `layout/` | sampler layout script, layout picture script and own rule checks |
 | `model/` | the model of the track-and-hold, the shared spectrum function and the trim search |
-| `flow/` | OpenROAD flow script, its settings and constraints |
+| `flow/` | OpenROAD flow script, its settings, constraints and pin placement, and the activity testbench |
 | `doc/` | datasheet and its plot script, design review, design notes, crossings and the plots |
