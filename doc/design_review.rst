@@ -158,10 +158,10 @@ listed in ``signoff/pending``.
      - A model with seeded noise against a noiseless transistor record passes or fails the
        agreement row on the seed, and a DC pedestal misses the slope-dependent hold-edge error.
      - serious
-     - Agreement with the model's noise off, pedestal from held minus tracked samples of one sine
-       with an odd cubic term. The held records also need an input-slope term, because the held
-       sample is taken about 0.3 ns after the tracked one. The held and track-mode HD3 differ by
-       0.02 dB at typical, so the hold edge adds no cubic term of its own.
+     - Agreement with the model's noise off, and a pedestal with an odd cubic term in the level.
+       The held sample is taken about 0.3 ns after the tracked one, so since R25 the model holds
+       the tracked output delayed by t_a, and the sampler alone gives the pedestal from DC levels
+       and ramps of known slope.
      - ``model`` bench (``model_agreement``, ``sfdr_model``), ``tests/test_model.py``
    * - R18
      - One n-well for every PMOS of a side would short topp to vdd or forward-bias the topp
