@@ -101,6 +101,10 @@ These cases are not mended in this commit and are not yet rows of
 ``signoff/phenda_windows.toml``. They are listed in ``signoff/pending``. The calibrated offsets
 stay within -0.05 to +1.13 mV at every crossing.
 
+The ``calibrate`` runs were made again at the 14 crossings with the clock-gated logic of commit
+2c3a524, with the same command and ``calibrate`` only, and gave every figure of the calibration
+table in every printed digit.
+
 The track noise column comes from the track-mode estimate of the datasheet (section Track
 noise), run again with the same ``track`` command at the 14 crossings on commit b6013ce, whose
 blocks are those of commit 9322f37. Every other column of that table comes from the runs of
