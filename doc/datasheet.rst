@@ -426,8 +426,7 @@ Calibration
 -----------
 
 You start a calibration by releasing rst_n. The input must be quiet until done rises, because a
-differential DC from the driver leaks through the input-short switch (2.2 to 3.6 ohm at a common
-mode of 0.875 V) into the trimmed offset. The trim code stays fixed after done until the next reset.
+differential DC from the driver leaks through the input-short switch into the trimmed offset. The trim code stays fixed after done until the next reset.
 
 The logic updates on the rising clock edge, which starts the track phase. The DAC settles during
 track, the sampler holds on the falling edge, and the comparator fires in the hold phase. cmp_out

@@ -36,16 +36,17 @@ inverter (sg13g2_inv_2). The calibration logic is `rtl/phenda_cal.sv`.
 
 ## Results
 
-The figures below come from CI's run of commit 1ccc3a5 on 2026-12-25, from a clean clone with an
-empty HOME and nothing beside it, which ended with exit 0 in 27 min 30 s on 8 cores
-(`signoff/phenda.toml` 1576 s, `signoff/phenda_windows.toml` 1614 s, run at once). Every row of
+The figures below come from CI's run of commit 9641707 on 2026-12-26, from a clean clone with an
+empty HOME and nothing beside it, which ended with exit 0 in 37 min 22 s on 8 cores
+(`signoff/phenda.toml` 2143 s, `signoff/phenda_windows.toml` 2170 s, run at once). Every row of
 `signoff/phenda.toml` and `signoff/phenda_windows.toml` passed, `signoff/phenda_windows.toml` and
 `signoff/phenda_sampler.toml` ended SIGNOFF PASS, and `signoff/phenda.toml` ended SIGNOFF OPEN on
-its one listed miss, the bootstrap fault on the pedestal bench. The figures of
-`signoff/phenda.toml` equal those of CI's run of commit 3095401 (values.csv compared), which took
-39 min 17 s while crossing runs shared the machine, and in which the DAC fault stopped one
-trim sample instead of failing it and one sample of the residual row stopped on a time step.
-Commit 1ccc3a5 mended both in the trim bench.
+its one listed miss, the bootstrap fault on the pedestal bench. Every figure of the transistor
+benches equals that of CI's run of commit 1ccc3a5 (values.csv compared), which took 27 min 30 s.
+Only the model, the track noise estimate and the clock-gated logic are new. At typical the
+`track`, `model` and `calibrate` benches take the same processor time in both commits within
+4 %, and the `flow` bench 40 s more (`signoff sim` runs of both commits on an idle machine), so
+most of the longer run is the machine's. The time is above the 30 minutes that CI aims at.
 
 In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
@@ -79,14 +80,14 @@ marked own, which are the project's. A row that is not met is listed in `signoff
 | Residual within 2 mV after trim, share of 40 mismatch samples | at least 0.95 | | 1.00 | | | extracted sampler, trim search | trim_yield |
 | Carry DNL of the trim DAC, 40 mismatch samples (own) | within +-0.5 LSB | | -0.24 to 0.30 | | | extracted sampler | trim_yield |
 | Trim range margin with 15 mV either way, mean less 3 sigma of 40 samples (own) | at least 0 mV | | 5.6 | | | extracted sampler, trim search | trim_yield |
-| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.05 | | | | model, extracted sampler | model |
-| SFDR of the model, 4096 points, 98.49 MHz (stretch) | at least 55 dBc | 63.7 | 58.0 | 59.7 | 65.8 | model | model |
+| Model against transistors, SFDR on the 128 samples | at most 3 dB | 0.07 | | | | model from block runs, extracted sampler | model |
+| SFDR of the model, 4096 points, 98.49 MHz (stretch) | at least 55 dBc | 63.8 | 58.5 | 60.3 | 66.0 | model from block runs | model |
 | Failed checks of the logic testbench | 0 | 0 | | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | reset |
-| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.046, 0.165 | | | | flow | flow |
-| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.58, 0.18 | | | | flow | flow |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.112, 0.360 | | | | flow | flow |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.60, 0.14 | | | | flow | flow |
 | Detailed route violations | 0 | 0 | | | | flow | flow |
-| Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.90 | | | | flow | flow |
+| Latest code and swap after the clock edge, slow corner (own) | at most 0.95 ns | 0.84 | | | | flow | flow |
 | Logic power after done, typical (own) | at most 10 uW | 6.43 | | | | flow | flow |
 | Track bandwidth of the sampler alone | at least 700 MHz | 1307 | 954 | 1002 | 1558 | extracted sampler | sampler |
 | LU.b and wide-line spacing violations (own) | 0 | 0 | | | | layout | rules |
@@ -125,10 +126,10 @@ bottom plate on vss brings the track bandwidth down to 71 to 73 MHz, the via dro
 bootstrap top plate fails LVS, and search B keeping a bit on a high decision gives 2950 failed
 checks in the logic testbench. The same bootstrap fault is listed as a miss of the pedestal bench.
 The logic's clock stops when done rises. The logic then draws 6.43 uW, against 0.57 mW during the
-search, beside the 4.29 mW of the analog blocks. Those two figures, the row of the logic's power
-after done and the figures of the gated logic under Logic flow come from the `flow` bench of
-commit 7a5bcd4, which added the clock gates after CI's run, so the other flow rows of the table
-still show the logic without them. `doc/crossings.rst` gives the figures of the crossing benches
+search (`flow` bench, gate-level activity), so the IP draws 4.29 mW after calibration, the analog
+blocks of the `system` bench and the logic together. The clk net between the port and the clock
+gates (about 21 fF) is charged by the driver of clk and is not in either figure.
+`doc/crossings.rst` gives the figures of the crossing benches
 at the crossings of process, supply, temperature and passives that the corners leave out, and at
 the edges of the bias windows. Three own rows miss there (listed in `signoff/pending`).
 
@@ -136,9 +137,7 @@ The track noise is an estimate, because ngspice has no periodic noise analysis. 
 step the `track` bench holds each bootstrap capacitor at its voltage in track, lifts the clock to
 vdd and runs `.noise` on outp - outn at that operating point, with both switches on. The density
 is integrated from 10 kHz to 100 GHz, and the integral already holds the kT/C noise of the loads
-and switches in series with the hold capacitors. The figures of that row come from `signoff sim`
-runs of the `track` bench at each corner on commit fe50780, not from the CI run, and the datasheet
-gives their parts. The power is the average supply power of the analog blocks and the kit
+and switches in series with the hold capacitors. The datasheet gives the parts of the figure at each corner. The power is the average supply power of the analog blocks and the kit
 cells while a full-scale sine is sampled after calibration. The calibration logic runs in the
 XSPICE co-simulation and is not counted in that figure.
 
@@ -201,14 +200,13 @@ in `doc/`.
 | code0 to code5, swap, short_en, cmp_en | digital input | from the calibration logic |
 | cmp_out | digital output | comparator decision, held until the next evaluation |
 
-The held gain is about 0.77 (-2.25 dB in the `sfdr` run of CI at typical, extracted sampler), so
+The held gain is about 0.77 (-2.25 dB in the `sfdr` run at typical, extracted sampler), so
 full scale at the output is about 0.31 Vppd. ibias may lie within +-10 % of 100 uA and the input
 common mode within +-25 mV of 0.90 V, the windows over which the buffer was run at both squeezes
 (see `doc/crossings.rst`). rst_n must stay low for 1 us after the supply starts to rise, so that the
-buffer's bias loop has settled (276 ns at most, `startup` bench) before the search starts. Raising
-the code lowers outp - outn by one LSB a step, twice the unit current of about 2.9 uA across the
-170 ohm loads: 0.89 to 1.01 mV over the 40 mismatch samples at slow_cold (`trim_yield` in CI), and
-0.94 to 1.03 mV over two samples at each other corner (see Trim yield).
+buffer's bias loop has settled (282 ns at most, `startup` bench) before the search starts. Raising
+the code lowers outp - outn by one LSB a step, 0.75 to 0.95 mV over the 40 mismatch samples at
+slow_cold (`trim_yield`), and 0.75 to 1.26 mV over the window corners (see Trim yield).
 
 ## Sampler layout
 
@@ -257,12 +255,12 @@ release to done, because the logic outputs follow the edge by 0.95 ns there. The
 search tests a residue within one LSB of the trip point, where the comparator is slowest. A late
 decision can reach only the decision flop, and a wrong decision on an input that small moves a
 search result by one LSB at most. On residues of 1 mV or more cmp_out settles at most 4.06 ns after
-the rising edge of its cycle (CI run of the `calibrate` bench at slow_cold, nominal and 8 mismatch
-samples), and the constraints of the logic give it the whole cycle, 5.0 ns.
+the rising edge of its cycle (`calibrate` bench at slow_cold, nominal and 8 mismatch samples, CI's run
+of commit 9641707), and the constraints of the logic give it the whole cycle, 5.0 ns.
 
 The input must be quiet during calibration. A differential DC from the driver leaks through the
-on-resistance of the input-short switch (2.2 to 3.6 ohm over the corners at a common mode of
-0.875 V, from DC operating points of the buffer alone that are not kept) into the trimmed offset.
+on-resistance of the input-short switch into the trimmed offset (the `input_short` row bounds the
+gate-to-gate voltage with 10 mV of source DC).
 The switch's n-well sits on the input common mode, so its resistance does not rise with vdd.
 
 The comparator has a resistor-loaded preamplifier in front of the StrongARM latch, a 24/0.5 um
@@ -329,7 +327,7 @@ an input delay at the end of the comparator's cycle (5.0 ns after the rising edg
 arrival on residues of 1 mV or more in the `calibrate` bench at slow_cold is 4.06 ns, and the own
 rows `comparator_arrival` and `comparator_arrival_mismatch` keep a tenth of the half period before
 the input delay. The earliest arrival, 3.04 ns at fast_hot, bounds the hold check. The code
-outputs and swap must arrive 0.95 ns after the rising edge, because the DAC took 1.55 ns to settle within 0.25 mV before the hold edge at 2.5 ns. The `calibrate` and
+outputs and swap must arrive 0.95 ns after the rising edge, which leaves the DAC 1.55 ns to settle before the hold edge at 2.5 ns. The `calibrate` and
 `system` benches delay every logic output by those 0.95 ns, and the own row `logic_clock_to_output`
 bounds the routed delay by the same figure. The script prints the slack at both corners, the
 detailed router's violations, the clock-to-output delays and the logic's power at 200 MHz.
@@ -370,7 +368,8 @@ which its driver outside the logic supplies.
 | Power during the search, typical | 542 uW | 567 uW |
 | Power after done, typical | 414 uW | 6.43 uW |
 
-Both columns come from the `flow` bench (`signoff sim` at typical). The first takes the RTL and flow
+Both columns come from the `flow` bench (`signoff sim` at typical), and CI's run of commit
+9641707 gives the second column in every printed digit. The first takes the RTL and flow
 settings of commit 41ba293 through the activity run of commit 7a5bcd4, without the check of the
 gates. After done, nearly all of the 6.43 uW is the internal energy of the two gates' clock pins,
 16 fJ a cycle each.
@@ -388,7 +387,7 @@ The `model` bench (`benches/model_bench.py`) takes every parameter from block ru
 each on signoff's header and netlist (the sampler extracted), and then predicts the 128 held samples
 of the whole circuit in the `sfdr` bench's record, which no parameter comes from. It runs its five
 decks as ngspice processes, at most three at once, and the whole-circuit run takes most of the
-time (3 min 51 s at typical and 3 min 39 s at slow_cold, with other work on the machine).
+time (about 4 minutes a corner on an idle machine).
 
 | Run | Circuit | Parameters |
 |---|---|---|
@@ -414,23 +413,28 @@ The bench prints every parameter and block figure, the track-mode, held and mode
 off) and `sfdr_dbc` on a 4096-point record of 2017 cycles with the noise on. The model needs numpy
 only. The specification names scipy too, but no part of the model needs it, so it is not installed.
 
-| Figure, bench runs of commit 4300595 | typical | slow_cold |
-|---|---|---|
-| G | 0.7793 | 0.8192 |
-| a3 (1/V^2) | -0.0697 | -0.1288 |
-| f_p (MHz) | 884.9 | 687.2 |
-| p0 (uV) | -2.4 | 0.2 |
-| p1 | -0.00013 | 0.00174 |
-| p3 (1/V^2) | 0.00065 | 0.00060 |
-| t_a (ps) | 293.6 | 413.3 |
-| V_res (mV) | 0.50 | 0.44 |
-| C_H (fF) | 408.5 | 444.6 |
-| track noise, kT/C, buffer excess (uVrms) | 209.1, 142.4, 153.1 | 175.6, 120.3, 127.9 |
-| held HD3, transistors and model (dBc) | -63.50, -63.57 | -58.25, -58.44 |
-| SFDR of the 128 samples, transistors and model (dBc) | 63.50, 63.57 | 58.25, 58.44 |
-| held gain, transistors and model (dB) | -2.254, -2.239 | -1.850, -1.839 |
-| `agreement_db` | 0.07 | 0.19 |
-| `sfdr_dbc` | 63.82 | 58.52 |
+| Figure, CI's run of commit 9641707 | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| G | 0.7793 | 0.8192 | 0.7480 | 0.7574 |
+| a3 (1/V^2) | -0.0697 | -0.1288 | -0.1044 | -0.0549 |
+| f_p (MHz) | 884.9 | 687.2 | 701.7 | 1037.2 |
+| p0 (uV) | -2.4 | 0.2 | -2.1 | -6.5 |
+| p1 | -0.00013 | 0.00174 | 0.00127 | -0.00169 |
+| p3 (1/V^2) | 0.00065 | 0.00060 | -0.00002 | 0.00047 |
+| t_a (ps) | 293.6 | 413.3 | 421.1 | 231.5 |
+| V_res (mV) | 0.50 | 0.44 | 0.44 | 0.56 |
+| C_H (fF) | 408.5 | 444.6 | 444.9 | 372.4 |
+| track noise, kT/C, buffer excess (uVrms) | 209.1, 142.4, 153.1 | 175.6, 120.3, 127.9 | 205.3, 149.1, 141.1 | 236.4, 163.0, 171.3 |
+| held HD3, transistors and model (dBc) | -63.50, -63.57 | -58.25, -58.44 | -60.17, -60.22 | -65.43, -65.54 |
+| SFDR of the 128 samples, transistors and model (dBc) | 63.50, 63.57 | 58.25, 58.44 | 60.17, 60.22 | 65.43, 65.54 |
+| held gain, transistors and model (dB) | -2.254, -2.239 | -1.850, -1.839 | -2.634, -2.622 | -2.504, -2.481 |
+| `agreement_db` | 0.07 | 0.19 | 0.06 | 0.11 |
+| `sfdr_dbc` | 63.82 | 58.52 | 60.34 | 65.96 |
+
+The model lies within 0.2 dB of the transistors at every corner. Its pedestal terms are small (p1
+moves the gain by under 0.02 dB, and p3 the held record by a few microvolts), so the prediction
+rests mostly on G, a3, f_p and t_a of the block runs. The attempts
+that led to the delayed form v(t_k + t_a) are in the design notes.
 
 ## Trim yield
 
@@ -449,8 +453,7 @@ rounded mean and the offset left at that code. The bench trims the mismatch alon
 range margin with the 15 mV offset of the `calibrate` bench added at either sign.
 
 The DAC's unit current is a copy of the replica branch of the buffer's bias loop, whose current is
-0.2 vdd over 20 R_L less the sense divider, so the LSB follows vdd. ibias moves it by under 1 % and
-the rppd corner by 1 to 2 % (DC sweeps of the buffer and DAC, schematic, not kept). CI runs the
+0.2 vdd over 20 R_L less the sense divider, so the LSB follows vdd rather than ibias or the rppd corner. CI runs the
 40 samples at three corners: slow_cold, the corner of the specification's row; ss, -40 C, 1.08 V,
 bcs with 90 uA and 0.925 V, where the LSB is smallest; and ff, -40 C, 1.32 V, wcs with 110 uA and
 0.875 V, where it is largest.
@@ -466,9 +469,8 @@ bcs with 90 uA and 0.925 V, where the LSB is smallest; and ff, -40 C, 1.32 V, wc
 | `range_margin_mv` | least distance from a trip point to an end of the range, with 15 mV at the buffer gain added either way | 7.0 to 14.5 mV, mean less 4 sigma 3.8 mV | 7.1 to 14.5 mV, mean less 4 sigma 4.0 mV | 13.1 to 24.5 mV |
 | `residual_mv`, `within` | offset left after trim, and whether it lies within 2 mV | -0.48 to 1.07 mV, 40 of 40 | -0.39 to 0.97 mV, 40 of 40 | -0.73 to 1.02 mV, 40 of 40 |
 
-The figures come from the 40 samples of each corner in CI's run of commit 1ccc3a5, with sigmas
-over the samples. The LSB spreads more than the old DAC's (sigma 5.1 % at slow_cold, against
-3.2 %), because the copy of the replica tail and the replica tail each draw their own threshold
+The figures come from the 40 samples of each corner in CI's run of commit 9641707, with sigmas
+over the samples. The LSB spreads more than the old DAC's (sigma 5.1 % at slow_cold), because the copy of the replica tail and the replica tail each draw their own threshold
 mismatch. At the smallest LSB the range margin keeps a mean less 4 sigma of 4.0 mV, which the two
 rows of `signoff/phenda_windows.toml` bound through a mean less 3 sigma of at least 3.5 mV and a
 sigma of at most 3.5 mV. The residual at the largest LSB stays within 1.02 mV. A sample takes
