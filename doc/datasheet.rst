@@ -11,8 +11,8 @@ while a comparator reads the held output. The search runs twice, the second time
 comparator inputs crossed, and the rounded mean of the two codes is kept, so the offset of the
 comparator cancels.
 
-Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit 1ccc3a5
-on 2026-12-25 from a clean clone, unless its text names another run. The plots are drawn from the
+Every figure in this datasheet comes from one CI run, the whole ``signoff run`` of commit 9641707
+on 2026-12-26 from a clean clone, unless its text names another run. The plots are drawn from the
 same run by ``doc/plots.py`` (``make plots RUN=FOLDER``), and the layout picture by
 ``layout/plot.py``. A figure marked *extracted* comes from the whole circuit with the sampler
 extracted from its drawn layout (capacitance only) and the other blocks as schematics with
@@ -118,18 +118,18 @@ Operating conditions
      -
    * - Load on outp and outn, each (fF)
      -
-     - 33
+     - 50
      -
 
-The load is the next stage as the benches model it, a 5.72 x 5.72 um MIM capacitor on each
-output. Every row holds over the windows of ibias and of the input common mode. CI judges each
+The load is the next stage as the benches model it, a MIM capacitor of about 50 fF on each
+output (the kit's cap_cmim, 5.72 x 5.72 um). Every row holds over the windows of ibias and of the input common mode. CI judges each
 window edge at the crossing where it is tightest (``signoff/phenda_windows.toml``): the high edges
 at ff, 85 C and 1.08 V with wcs passives, where the input pair is closest to triode, the low edges
 at ss, -40 C and 1.32 V with bcs passives, where the input short is weakest, the trim range at the
 smallest LSB and the residual at the largest, and the preamplifier at ff, 85 C and 1.32 V with wcs
 passives. The figures are in the table below, and ``doc/crossings.rst`` gives the other
 crossings. The buffer's bias loop settles within
-276 ns of the start of a 100 ns supply ramp (``startup`` bench), so rst_n must stay low for 1 us
+282 ns of the start of a 100 ns supply ramp (``startup`` bench), so rst_n must stay low for 1 us
 after the supply starts to rise. The figures hold at the four corners of the table below. typical is tt at 1.2 V and 27 C,
 slow_cold is ss at 1.08 V and -40 C, slow_hot is ss at 1.08 V and 85 C, and fast_hot is ff at
 1.32 V and 85 C, with the passives at their worst (wcs) in both slow corners and at their best
@@ -281,19 +281,19 @@ where it acts.
      - at most 250
      - extracted
    * - SFDR of the model, 4096 points, 98.49 MHz (stretch)
-     - 58.0
-     - 63.7
-     - 65.8
+     - 58.5
+     - 63.8
+     - 66.0
      - dBc
      - at least 55
      - model
    * - Model against transistors, SFDR on the 128 samples
-     -
-     - 0.05
-     -
+     - 0.06
+     - 0.07
+     - 0.19
      - dB
-     - at most 3
-     - model, extracted
+     - at most 3 (typical)
+     - model from block runs, extracted
    * - Residual offset after trim, 40 mismatch samples at slow_cold
      - -0.48
      -
@@ -374,9 +374,7 @@ the excess over that share, which the buffer's devices make.
      - 0.944
      - V
 
-These figures come from ``signoff sim`` runs of the ``track`` bench at each corner on commit
-fe50780 (extracted sampler), not from the CI run. The track bandwidth of those runs equals the CI
-figures. The bench fails when the switch V_GS at the noise operating point differs from the track
+These figures come from the ``track`` bench in the CI run (extracted sampler). The bench fails when the switch V_GS at the noise operating point differs from the track
 transient by more than 10 mV, or when a load resistor gives no noise. When the switches are not on
 in the track transient itself (a V_GS below half the supply), it prints the bandwidth and no noise
 figure, so the noise row has no value.
@@ -409,8 +407,8 @@ Power
      - 0.57
      - flow, typical Liberty, simulated activity
    * - Total after calibration
-     - 4.30
-     - limit at most 8
+     - 4.29
+     - the power row (at most 8) judges the analog blocks
 
 The analog power is the average supply power while a full-scale sine is sampled after calibration.
 The comparator's
@@ -419,7 +417,7 @@ clock of the logic passes two clock gates, which close when done rises, so after
 logic draws the internal energy of the gates' own clock pins (16 fJ a cycle each) and leakage. The
 logic figures come from OpenSTA's power report of the routed logic at 1.2 V and 25 C, with the
 switching of a gate-level simulation of the routed netlist during the search and after done, in
-the ``flow`` bench of commit 7a5bcd4. They leave out the clk net between the port and the gates
+the ``flow`` bench. They leave out the clk net between the port and the gates
 (21 fF, about 6 uW at 200 MHz), which the driver of clk supplies.
 
 Calibration
@@ -506,46 +504,63 @@ weights and the output impedance, the sampler alone behind that impedance for th
 AC run of the sampler in hold for C_H. It then predicts the 128 held samples of the whole circuit,
 which no parameter comes from.
 
-The table gives the bench runs of commit 4300595 at typical and slow_cold, with the sampler
-extracted. The other corners were not run with the block runs.
+The table gives the ``model`` bench at the four corners, with the sampler extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 36 16 16 16 16
 
    * - Parameter
      - typical
      - slow_cold
+     - slow_hot
+     - fast_hot
    * - G
      - 0.779
      - 0.819
+     - 0.748
+     - 0.757
    * - a3 (1/V^2)
      - -0.070
      - -0.129
+     - -0.104
+     - -0.055
    * - f_p (MHz)
      - 885
      - 687
+     - 702
+     - 1037
    * - t_a (ps)
      - 294
      - 413
+     - 421
+     - 232
    * - C_H (fF)
      - 409
      - 445
+     - 445
+     - 372
    * - noise (uVrms)
      - 209
      - 176
+     - 205
+     - 236
    * - SFDR, 128 samples, transistors and model (dBc)
      - 63.50, 63.57
      - 58.25, 58.44
+     - 60.17, 60.22
+     - 65.43, 65.54
    * - SFDR, 4096 points with noise (dBc)
      - 63.8
      - 58.5
+     - 60.3
+     - 66.0
 
 The pole comes from the lag of the fundamental in the track-mode run, so it also carries delay
 beyond one pole and lies below the -3 dB bandwidth of the ``track`` bench. The held sample is taken
 about 0.3 ns after t_k, which is the delay of the hold edge through the clock generator and the
 boosted gate. On the 128 instants of the ``sfdr`` record, with its noise off, the model lies within
-0.07 dB of the transistors at typical and 0.19 dB at slow_cold.
+0.07 dB of the transistors at typical and within 0.19 dB at every corner.
 
 .. image:: phenda_spectrum_4096.png
 
@@ -567,7 +582,7 @@ Calibration logic
 
 ``phenda_cal`` goes through the stock OpenROAD flow of the kit with the sg13g2_stdcell library.
 Its clock passes two of the kit's clock gates, which close while done is high and open again at
-reset. The figures below come from the ``flow`` bench of commit 7a5bcd4, which added the gates.
+reset.
 
 .. list-table::
    :header-rows: 1
@@ -614,7 +629,8 @@ Limits not met
 --------------
 
 Every binding limit of the specification is met at the corners and at the crossings. Three own
-bounds miss at crossings outside the corners (``doc/crossings.rst``): the latest cmp_out arrival
+bounds miss at crossings outside the corners (``doc/crossings.rst``, calibrate runs of commits
+9322f37 and 2c3a524): the latest cmp_out arrival
 at ss, -40 C, 1.08 V with bcs passives (4.81 ns against 4.75 ns), and the preamplifier margin at
 85 C and 1.08 V with wcs passives at ff (-9.6 mV) and fs (-10.9 mV) against 0 mV. Under mismatch at slow_hot the preamplifier margin spreads from -9.2 to +11.5 mV
-(8 samples, outside CI). The calibrated offset stays within 2 mV in all of these cases.
+(8 samples, a run of commit 9cd0c04 outside CI). The calibrated offset stays within 2 mV in all of these cases.

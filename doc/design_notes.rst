@@ -367,7 +367,7 @@ A wider preamplifier pair cut the comparator offset, but its input capacitance b
 switch raised the DAC settling error of the ``calibrate`` bench at slow_cold above the 0.2 mV of
 the own row ``dac_settling``. A cascode on each side of the pair keeps its Miller capacitance off
 the comparator inputs, and the pair is 24/0.5 um. The comparator's own offset has a sigma of
-1.92 mV at the held output over the 40 samples at slow_cold, and the settling error is 0.104 mV
+1.89 mV at the held output over the 40 samples at slow_cold, and the settling error is 0.104 mV
 there (``trim_yield`` and ``calibrate``, CI run of commit 1ccc3a5, extracted sampler).
 
 Recovery time of the decision flop

@@ -265,8 +265,8 @@ listed in ``signoff/pending``.
      - serious
      - A 24/0.5 um preamplifier pair with a cascode on each side. The ``trim_yield`` bench prints
        each sample's comparator offset, the offsets that searches A and B trim, and the range
-       margin. Over its 40 samples at slow_cold the comparator offset has a sigma of 1.92 mV and
-       the offset that search A trims one of 3.03 mV (CI run of commit 1ccc3a5, extracted
+       margin. Over its 40 samples at slow_cold the comparator offset has a sigma of 1.89 mV and
+       the offset that search A trims one of 2.99 mV (CI run of commit 1ccc3a5, extracted
        sampler). The logic bench draws the comparator offset within 12.9 LSB, more than 4 sigma
        of that comparator offset.
      - ``trim_range_margin`` row on the ``trim_yield`` bench, ``logic`` bench
@@ -434,7 +434,10 @@ listed in ``signoff/pending``.
        of them. ``signoff/phenda.toml`` runs twice as many jobs as cores, so that the DAC fault
        gets four, and the window configuration runs on four cores beside it. A clean clone of
        commit 1ccc3a5 ran ``.ci/run`` in 27 min 30 s, and one of commit 3095401, with the window
-       configuration on three cores and crossing runs beside it, in 39 min 17 s.
+       configuration on three cores and crossing runs beside it, in 39 min 17 s. One of commit
+       9641707 took 37 min 22 s with the same figures and, at typical, the same processor time in
+       the benches that changed (within 4 %, and 40 s more in ``flow``), so the finding stays open
+       until a clean run keeps within 30 minutes.
      - ``.ci/run``
    * - R45
      - At fs, -40 C, 1.32 V with wcs passives the DC solver found no operating point for the
