@@ -434,10 +434,10 @@ listed in ``signoff/pending``.
        of them. ``signoff/phenda.toml`` runs twice as many jobs as cores, so that the DAC fault
        gets four, and the window configuration runs on four cores beside it. A clean clone of
        commit 1ccc3a5 ran ``.ci/run`` in 27 min 30 s, and one of commit 3095401, with the window
-       configuration on three cores and crossing runs beside it, in 39 min 17 s. One of commit
-       9641707 took 37 min 22 s with the same figures and, at typical, the same processor time in
-       the benches that changed (within 4 %, and 40 s more in ``flow``), so the finding stays open
-       until a clean run keeps within 30 minutes.
+       configuration on three cores and crossing runs beside it, in 39 min 17 s. On 2026-12-26
+       clean clones of commits 9641707 and 20c113f took 37 min 22 s and 36 min 20 s, and one of
+       commit 1ccc3a5 again took 37 min 58 s on the same machine, so the finding stays open until
+       a clean run keeps within 30 minutes.
      - ``.ci/run``
    * - R45
      - At fs, -40 C, 1.32 V with wcs passives the DC solver found no operating point for the

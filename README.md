@@ -43,10 +43,11 @@ empty HOME and nothing beside it, which ended with exit 0 in 37 min 22 s on 8 co
 `signoff/phenda_sampler.toml` ended SIGNOFF PASS, and `signoff/phenda.toml` ended SIGNOFF OPEN on
 its one listed miss, the bootstrap fault on the pedestal bench. Every figure of the transistor
 benches equals that of CI's run of commit 1ccc3a5 (values.csv compared), which took 27 min 30 s.
-Only the model, the track noise estimate and the clock-gated logic are new. At typical the
-`track`, `model` and `calibrate` benches take the same processor time in both commits within
-4 %, and the `flow` bench 40 s more (`signoff sim` runs of both commits on an idle machine), so
-most of the longer run is the machine's. The time is above the 30 minutes that CI aims at.
+CI's run of commit 20c113f, which runs the clock-to-output row once and starts the window
+configuration's preamplifier run earlier, gave the same figures in 36 min 20 s. Only the model,
+the track noise estimate and the clock-gated logic are new. The same clean CI of commit 1ccc3a5,
+run again on 2026-12-26 on the same machine, took 37 min 58 s, so this commit adds no CI time, and
+the machine ran slower that day. The time is above the 30 minutes that CI aims at.
 
 In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
 (capacitance only) and the other blocks are schematics with estimated wire loads. The column
