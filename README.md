@@ -46,7 +46,7 @@ benches equals that of CI's run of commit 1ccc3a5 (values.csv compared), which t
 CI's run of commit 20c113f, which runs the clock-to-output row once and starts the window
 configuration's preamplifier run earlier, gave the same figures in 36 min 20 s. Only the model,
 the track noise estimate and the clock-gated logic are new. The same clean CI of commit 1ccc3a5,
-run again on 2026-12-26 on the same machine, took 37 min 58 s, so this commit adds no CI time, and
+run again on 2026-12-26 on the same machine, took 37 min 58 s, so the changes since that commit add no CI time, and
 the machine ran slower that day. The time is above the 30 minutes that CI aims at.
 
 In every whole-circuit bench the sampler is the netlist extracted from its drawn layout
