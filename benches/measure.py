@@ -9,11 +9,11 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from model.phenda import sampled_noise  # noqa: E402
 from model.spectrum import MeasurementError, integrated_noise, spectrum_figures  # noqa: E402
 from runs import BenchError, interpolate, read_table, report, resample, temperature_kelvin  # noqa: E402
 
 PERIOD = 5e-9
-BOLTZMANN = 1.380649e-23
 RELEASE = 12e-9  # reset release in the calibrate and system benches
 CALIBRATION_COLUMNS = ["v(done)", "v(vdd)"] + [f"v(code{bit})" for bit in range(6)]
 
@@ -183,7 +183,7 @@ def noise_parts(frequency, density, loads, capacitance, temperature):
     for name, load in loads.items():
         if np.any(load <= 0):
             raise MeasurementError(f"{name}: the load resistor gives no noise over part of the record")
-    ktc = 2 * BOLTZMANN * temperature / capacitance
+    ktc = sampled_noise(temperature, capacitance)
     load_power = sum(integrated_noise(frequency, load) ** 2 for load in loads.values())
     return total ** 2, ktc, total ** 2 - ktc, load_power / total ** 2
 

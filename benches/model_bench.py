@@ -78,6 +78,7 @@ KEEP_RESISTANCE = 1e6
 CAPACITANCE_SPREAD = 0.01
 
 END_TOLERANCE = 1e-12
+TOP = os.path.join(ROOT, "ip", "phenda_top.spice")
 
 
 # Decks
@@ -119,15 +120,26 @@ Xdecision decision decision_b clk cmp_out vdd vdd vss sg13g2_dfrbp_1
 XCroute cmp_out vss cparasitic c=20f
 """
 
+
+def wire_loads(*nets):
+    """The wire loads that phenda_top puts on the given nets, as its own lines.
+
+    The block decks read them from phenda_top, so that a block that loses its estimated loads
+    once drawn loses them in the model too.
+    """
+    with open(TOP) as handle:
+        lines = [line.strip() for line in handle if " cparasitic " in line]
+    loads = [line for line in lines if line.split()[1] in nets]
+    found = {line.split()[1] for line in loads}
+    if len(loads) != len(found):
+        raise BenchError(f"{TOP}: a net carries more than one wire load")
+    return "\n".join(loads) + "\n"
+
+
 # The block decks take the loads of phenda_top. They leave out the kit cells on the logic inputs,
 # which ideal sources replace, and the comparator and decision flop, which sit behind the open
 # cross switch.
-BUFFER_LOADS = """
-* wire loads of the buffer outputs and the bias
-XCwbufp bufp vss cparasitic c=8f
-XCwbufn bufn vss cparasitic c=8f
-XCwbias ibias vss cparasitic c=20f
-"""
+BUFFER_LOADS = "\n* wire loads of the buffer outputs and the bias\n" + wire_loads("bufp", "bufn", "ibias")
 
 CODE_32 = """
 * code 32, input short off
@@ -143,10 +155,7 @@ Vshort short_en 0 0
 CLOCK_GENERATOR = """
 * clock generator and its wire loads
 Xclk clk cmp_en track track_b cmp_clk vdd vss phenda_clockgen
-XCwtrack track vss cparasitic c=10f
-XCwtrackb track_b vss cparasitic c=10f
-XCwcmpclk cmp_clk vss cparasitic c=5f
-"""
+""" + wire_loads("track", "track_b", "cmp_clk")
 
 HOLD_LOADS = """
 * cross switch open, comparator off
@@ -155,11 +164,7 @@ Vswap swap 0 0
 Xcross outp outn swap cmp_en cinp cinn vdd vss phenda_cross
 
 * wire loads of the hold nodes and the comparator inputs
-XCwoutp outp vss cparasitic c=10f
-XCwoutn outn vss cparasitic c=10f
-XCwcinp cinp vss cparasitic c=5f
-XCwcinn cinn vss cparasitic c=5f
-
+""" + wire_loads("outp", "outn", "cinp", "cinn") + """
 * next stage
 XCnextp outp vss cap_cmim w=5.72u l=5.72u
 XCnextn outn vss cap_cmim w=5.72u l=5.72u
@@ -456,7 +461,7 @@ def deck_text(title, header, netlist, body, kit=None):
         lines.append(f".include {standard_cells(kit)}")
     lines.append(f".include {netlist}")
     if kit is not None:
-        lines.append(f".include {os.path.join(ROOT, 'ip', 'phenda_top.spice')}")
+        lines.append(f".include {TOP}")
     lines.append(f".param fin={FREQUENCY:.9g}")
     return "\n".join(lines) + "\n" + body + ".end\n"
 
