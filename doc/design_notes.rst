@@ -270,7 +270,8 @@ Guessed activity behind a clock gate
 ------------------------------------
 
 With the gate in place, the flow's guessed activities (``set_power_activity`` on the inputs) gave
-6.8 uW during the search and 3.5 uW after done. OpenSTA propagated no activity through the gate to
+6.8 uW during the search and 3.5 uW after done (``flow`` bench on a working tree before commit
+7a5bcd4, not kept). OpenSTA propagated no activity through the gate to
 its output, so the flops behind it showed no clock power at all. The power now comes from a
 gate-level run of the routed netlist, whose dumps OpenSTA reads with ``read_vcd``.
 
