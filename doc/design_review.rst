@@ -435,7 +435,8 @@ listed in ``signoff/pending``.
        gets four, and the window configuration runs on four cores beside it. A clean clone of
        commit 1ccc3a5 ran ``.ci/run`` in 27 min 30 s, and one of commit 3095401, with the window
        configuration on three cores and crossing runs beside it, in 39 min 17 s. On 2026-12-26
-       clean clones of commits 9641707 and 20c113f took 37 min 22 s and 36 min 20 s, and one of
+       clean clones of commits 9641707, 20c113f and b3a40f0 took 37 min 22 s, 36 min 20 s and
+       38 min 18 s, and one of
        commit 1ccc3a5 again took 37 min 58 s on the same machine, so the finding stays open until
        a clean run keeps within 30 minutes.
      - ``.ci/run``

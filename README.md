@@ -44,7 +44,7 @@ empty HOME and nothing beside it, which ended with exit 0 in 37 min 22 s on 8 co
 its one listed miss, the bootstrap fault on the pedestal bench. Every figure of the transistor
 benches equals that of CI's run of commit 1ccc3a5 (values.csv compared), which took 27 min 30 s.
 CI's run of commit 20c113f, which runs the clock-to-output row once and starts the window
-configuration's preamplifier run earlier, gave the same figures in 36 min 20 s. Only the model,
+configuration's preamplifier run earlier, gave the same figures in 36 min 20 s, and so did the run of commit b3a40f0 in 38 min 18 s. Only the model,
 the track noise estimate and the clock-gated logic are new. The same clean CI of commit 1ccc3a5,
 run again on 2026-12-26 on the same machine, took 37 min 58 s, so the changes since that commit add no CI time, and
 the machine ran slower that day. The time is above the 30 minutes that CI aims at.
