@@ -66,6 +66,9 @@ Signal path
    sf_hot_low, 1078, 216, 1.21, 1.26, 1.50, 0.342, 59.9, -2.93, 169
    sf_hot_high, 1279, 234, 0.87, 1.50, 1.50, 0.600, 65.1, -2.31, 350
 
+The settling is timed from the input step, which comes 0.2 ns after the clk rising edge that
+starts track.
+
 Calibration
 -----------
 

@@ -182,7 +182,8 @@ where it acts.
      - MHz
      - at least 700
      - extracted
-   * - Settling of a 0.4 V step to 1 mV
+   * - Settling of a 0.4 V step to 1 mV, input step 0.2 ns after the clk rising edge that starts
+       track, timed from the step
      - 0.77
      - 1.07
      - 1.72

@@ -190,8 +190,9 @@ settling of the whole circuit at slow_cold came close to its 2.0 ns limit. boost
 three long Metal2 channels beside gatepp and track_b, which fall while boostp rises. It now
 crosses between channels at the cascode end, and the tracks are ordered so that boostp lies beside
 nets that rise with it and gatepp beside nets that fall with it. In CI's run of commit 1ccc3a5 the
-settling at slow_cold is 1.72 ns (``step``, extracted sampler) and the sampler alone tracks at
-954 MHz there (``sampler`` bench of ``signoff/phenda_sampler.toml``).
+settling at slow_cold is 1.72 ns, timed from an input step 0.2 ns after the clk rising edge that
+starts track (``step``, extracted sampler), and the sampler alone tracks at 954 MHz there
+(``sampler`` bench of ``signoff/phenda_sampler.toml``).
 
 Dummy retuned on the extracted pedestal
 ---------------------------------------

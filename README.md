@@ -60,7 +60,7 @@ marked own, which are the project's. A row that is not met is listed in `signoff
 | SFDR, 0.4 Vppd, 98.44 MHz, 128 held samples | at least 48 dBc | 63.5 | 58.3 | 60.2 | 65.4 | extracted sampler | sfdr |
 | Held-sample gain at 98.44 MHz | -4 to 1 dB | -2.25 | -1.85 | -2.63 | -2.50 | extracted sampler | sfdr |
 | Track bandwidth | at least 700 MHz | 1094 | 827 | 853 | 1309 | extracted sampler | track |
-| Settling of a 0.4 V step to 1 mV | at most 2.0 ns | 1.07 | 1.72 | 1.62 | 0.77 | extracted sampler | step |
+| Settling of a 0.4 V step to 1 mV, input step 0.2 ns after the clk rising edge that starts track, timed from the step | at most 2.0 ns | 1.07 | 1.72 | 1.62 | 0.77 | extracted sampler | step |
 | Largest sampler device voltage, 1.3 x over-range (own) | at most 1.65 V | 1.40 | 1.32 | 1.28 | 1.48 | extracted sampler | step |
 | Same at 1.32 V (own) | at most 1.65 V | | 1.55 | | | extracted sampler | step |
 | Pedestal spread over +-0.2 V | at most 2 mV | 0.098 | 0.57 | 0.34 | 0.69 | extracted sampler | pedestal |
